@@ -2,16 +2,26 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 BENCH ?= vco
 CORNER ?= tt
 
 CELLS := bias vco miller_core cml_div2 cml2cmos tspc_div8 tspc_div4 pfd cp loop_filter outbuf
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist lock behav test sim plots clean
+.PHONY: all venv netlist lock behav test sim plots clean
 
 all: netlist
+
+# Python environment for benches, model and plots
+venv: $(VENV)/.stamp
+
+$(VENV)/.stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
 
 # Netlist every leaf cell from its schematic
 netlist: $(NETLISTS)
@@ -23,28 +33,28 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # Main job: the transistor loop at typical
-lock: netlist
+lock: venv netlist
 	signoff sim signoff/wiska.toml loop --corner tt | tee build/lock_tt.txt
 	$(PYTHON) scripts/plot_lock.py build/signoff/wiska.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 	@grep -E '^loop\.(locked|power_mw|settle_ns|wall_s) ' build/lock_tt.txt
 
 # Fast regression: the loop with behavioural blocks
-behav:
+behav: venv
 	$(PYTHON) benches/behav_loop.py build/behav
 
 # One bench at one corner while designing
-sim: netlist
+sim: venv netlist
 	signoff sim signoff/wiska.toml $(BENCH) --corner $(CORNER)
 
 # What CI runs
-test: netlist
+test: venv netlist
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) benches/behav_loop.py build/behav
-	signoff run signoff/wiska.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+	signoff run signoff/wiska.toml
 
-plots: netlist
+plots: venv netlist
 	$(PYTHON) scripts/plot_vco.py doc/plots/vco_tuning.png
 
 clean:

@@ -9,6 +9,7 @@ CELLS = ["bias", "vco", "miller_core", "cml_div2", "cml2cmos", "tspc_div8", "tsp
          "pfd", "cp", "loop_filter", "outbuf"]
 RATIO = 32
 TRIM_MAP = [0, 0, 0, 1, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 7]
+PD_RELEASE = 70e-9
 COIL_OF = {"ind_vco": "vco", "ind_mil": "miller_core"}
 
 
@@ -63,7 +64,8 @@ def code_sources(band, trim, ramp):
 
 
 def loop_deck(*, title, includes, core, band, trim, vtune, fref, first_edge, enable_time,
-              step_time, step, stop, ramp=50e-9, max_step=5e-12, raw="loop.raw", filter_node="n1"):
+              step_time, step, stop, ramp=50e-9, pd_release=70e-9, max_step=5e-12, raw="loop.raw",
+              filter_node="n1"):
     """A closed-loop deck: supply ramp, preset codes and vtune, reference with a phase step."""
     include_lines = "\n".join(f".include {path}" for path in includes)
     return f"""{title}
@@ -72,7 +74,7 @@ def loop_deck(*, title, includes, core, band, trim, vtune, fref, first_edge, ena
 * supply, codes and controls
 vdd vdd 0 pwl(0 0 {ramp:.3e} {{vdd}})
 {code_sources(band, trim, ramp)}
-vpd pd 0 0
+vpd pd 0 pwl(0 0 {ramp:.3e} {{vdd}} {pd_release:.4e} {{vdd}} {pd_release + 100e-12:.6e} 0)
 vpreset preset 0 0
 vcpen cp_en 0 pwl(0 0 {enable_time:.6e} 0 {enable_time + 50e-12:.6e} {{vdd}})
 
@@ -107,7 +109,8 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
     judge the last microsecond. run(deck, workdir, name) runs ngspice."""
     from ngspice import read_raw
     from measure import crossings
-    from loopmeasure import lock_verdict, mean_power, phase_error, reference_edges, settle_time
+    from loopmeasure import (lock_verdict, mean_power, phase_error, reference_edges, settle_time,
+                             startup_time)
 
     common = dict(title="* WISKA closed loop", includes=includes, core=core, band=band,
                   trim=trim, vtune=vtune, fref=fref, filter_node=filter_node, max_step=max_step)
@@ -120,6 +123,8 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
     run(deck, workdir, "align")
     wave = read_raw(Path(workdir) / "align.raw")
     fb = crossings(wave["time"], wave["v(xcore.fb)"], 0.9, "rise")
+    startup = startup_time(fb, PD_RELEASE)
+    report(f"loop: steady feedback {startup * 1e9:.1f} ns after pd falls")
     fb = fb[fb >= enable_time - 100e-9]
     if fb.size < 3:
         raise RuntimeError(f"only {fb.size} feedback edges before the pump starts")
@@ -154,6 +159,7 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
              window=np.array(window))
     return {
         "locked": int(locked),
+        "startup_ns": startup * 1e9,
         "settle_ns": (settled_at - step_time) * 1e9,
         "static_error_ps": final * 1e12,
         "worst_edge_ps": worst * 1e12,

@@ -70,3 +70,17 @@ def mean_power(time, supply_voltage, supply_current, window):
         raise ValueError("the window holds fewer than two samples")
     power = -np.asarray(supply_voltage)[mask] * np.asarray(supply_current)[mask]
     return np.trapezoid(power, time[mask]) / (time[mask][-1] - time[mask][0])
+
+
+def startup_time(edges, release, tolerance=0.01, steady=10):
+    """Time from release to the first edge after which every period lies within tolerance of the
+    median of the last steady periods."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= release]
+    if edges.size < steady + 2:
+        raise ValueError(f"only {edges.size} edges after release, too few to call it steady")
+    periods = np.diff(edges)
+    typical = np.median(periods[-steady:])
+    bad = np.nonzero(np.abs(periods / typical - 1.0) > tolerance)[0]
+    first = 0 if bad.size == 0 else bad[-1] + 1
+    return edges[first] - release

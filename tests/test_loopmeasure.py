@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from loopmeasure import lock_verdict, mean_power, phase_error, reference_edges, settle_time
+from loopmeasure import (lock_verdict, mean_power, phase_error, reference_edges, settle_time,
+                         startup_time)
 
 FREF = 150e6
 PERIOD = 1 / FREF
@@ -99,3 +100,19 @@ def test_mean_power_sign_and_value():
 def test_mean_power_needs_samples():
     with pytest.raises(ValueError):
         mean_power(np.array([0.0, 1.0]), np.ones(2), np.ones(2), (2.0, 3.0))
+
+
+def test_startup_after_irregular_edges():
+    steady = 100e-9 + PERIOD * np.arange(30)
+    early = np.array([75e-9, 90e-9])
+    assert startup_time(np.concatenate([early, steady]), 70e-9) == pytest.approx(30e-9)
+
+
+def test_startup_ignores_edges_before_release():
+    edges = 20e-9 + PERIOD * np.arange(40)
+    assert startup_time(edges, 70e-9) == pytest.approx(edges[edges >= 70e-9][0] - 70e-9)
+
+
+def test_startup_needs_edges():
+    with pytest.raises(ValueError):
+        startup_time(np.array([80e-9, 90e-9]), 70e-9)
