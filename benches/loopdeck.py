@@ -103,7 +103,7 @@ write {raw} v(ref) v(xcore.fb) v(xcore.vtune) v(outp) v(outn) v(vdd) i(vdd) v(wi
 
 
 def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, step=100e-12,
-                    enable_time=250e-9, step_delay=100e-9, settle_budget=0.8e-6, judged=1.0e-6,
+                    enable_time=200e-9, step_delay=60e-9, settle_budget=0.7e-6, judged=1.0e-6,
                     tolerance=10e-12, filter_node="n1", max_step=5e-12, report=print):
     """Align the reference to the free-running feedback, close the loop, step the reference and
     judge the last microsecond. run(deck, workdir, name) runs ngspice."""

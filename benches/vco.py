@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+from loopdeck import TRIM_MAP  # noqa: E402
 
 BANDS = 16
 STEP_V = 0.025
@@ -23,7 +24,6 @@ KVCO_OFFSET_V = 0.30
 KVCO_HALF_SPAN_V = 0.05
 MIN_CYCLES = 20
 MID_BAND = 8
-TRIM_OF_BAND = (0, 0, 0, 1, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 7)
 OUTBUF_LOAD = "100f"
 SAVED = ("v(outp)", "v(outn)", "v(vtune)", "i(vtune)", "i(vsupply)")
 
@@ -169,7 +169,7 @@ def deck(band, vdd, header, netlist, root):
     ramp_s = points * point_time(band)
     stop_s = SETTLE_S + ramp_s
     bits = [(band >> bit) & 1 for bit in range(4)]
-    trim = TRIM_OF_BAND[band]
+    trim = TRIM_MAP[band]
     lines = [f"* vco band {band:02d}", header, netlist,
              f".include {root / 'spice' / 'ind_vco.spice'}",
              f".include {root / 'spice' / 'ind_mil.spice'}"]
