@@ -55,7 +55,8 @@ test: venv netlist
 	signoff run signoff/wiska.toml
 
 plots: venv netlist
-	$(PYTHON) scripts/plot_vco.py doc/plots/vco_tuning.png
+	signoff sim signoff/wiska.toml vco --corner tt
+	$(PYTHON) scripts/plot_vco.py build/signoff/wiska.sim.vco/spec/vco/tt doc/plots/vco_tuning_tt.png
 
 clean:
 	rm -rf build
