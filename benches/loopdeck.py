@@ -65,7 +65,7 @@ def code_sources(band, trim, ramp):
 
 def loop_deck(*, title, includes, core, band, trim, vtune, fref, first_edge, enable_time,
               step_time, step, stop, ramp=50e-9, pd_release=70e-9, max_step=5e-12, raw="loop.raw",
-              filter_node="n1"):
+              filter_node="zero"):
     """A closed-loop deck: supply ramp, preset codes and vtune, reference with a phase step."""
     include_lines = "\n".join(f".include {path}" for path in includes)
     return f"""{title}
@@ -104,7 +104,7 @@ write {raw} v(ref) v(xcore.fb) v(xcore.vtune) v(outp) v(outn) v(vdd) i(vdd) v(wi
 
 def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, step=100e-12,
                     enable_time=200e-9, step_delay=60e-9, settle_budget=0.7e-6, judged=1.0e-6,
-                    tolerance=10e-12, filter_node="n1", max_step=5e-12, report=print):
+                    tolerance=10e-12, filter_node="zero", max_step=5e-12, report=print):
     """Align the reference to the free-running feedback, close the loop, step the reference and
     judge the last microsecond. run(deck, workdir, name) runs ngspice."""
     from ngspice import read_raw

@@ -1,0 +1,67 @@
+WISKA bias start-up and output currents
+
+* device under test, each output into a diode-connected nfet
+xdut vdd vss pd ib_vco ib_mil ib_cml ib_c2c ib_cp ib_ob bias
+vsvco ib_vco dvco 0
+vsmil ib_mil dmil 0
+vscml ib_cml dcml 0
+vsc2c ib_c2c dc2c 0
+vscp ib_cp dcp 0
+vsob ib_ob dob 0
+xlvco dvco dvco vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
+xlmil dmil dmil vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
+xlcml dcml dcml vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
+xlc2c dc2c dc2c vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
+xlcp dcp dcp vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
+xlob dob dob vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
+
+* supply ramp in 100 ns, pd raised at 1.5 us
+vdd vdd 0 pwl(0 0 100n {vdd})
+vss vss 0 0
+vpd pd 0 pwl(0 0 1.5u 0 1.51u {vdd})
+
+.options method=trap
+.tran 1n 2u
+
+.control
+run
+
+* currents at 1.4 us
+meas tran i_vco find i(vsvco) at=1.4u
+meas tran i_mil find i(vsmil) at=1.4u
+meas tran i_cml find i(vscml) at=1.4u
+meas tran i_c2c find i(vsc2c) at=1.4u
+meas tran i_cp find i(vscp) at=1.4u
+meas tran i_ob find i(vsob) at=1.4u
+let ib_min_ua = 1e6
+let ib_max_ua = 0
+foreach name i_vco i_mil i_cml i_c2c i_cp i_ob
+  let value = $name * 1e6
+  if value < ib_min_ua
+    let ib_min_ua = value
+  end
+  if value > ib_max_ua
+    let ib_max_ua = value
+  end
+end
+echo ib_min_ua = $&ib_min_ua
+echo ib_max_ua = $&ib_max_ua
+
+* start-up: ib_cp within 2 % of its final value
+let target = 0.98 * i_cp
+meas tran startup_s when i(vscp)=$&target rise=1
+let startup_ns = startup_s * 1e9
+echo startup_ns = $&startup_ns
+
+* power with pd low and high
+meas tran idd_on avg i(vdd) from=1.3u to=1.4u
+meas tran idd_off avg i(vdd) from=1.9u to=2u
+meas tran supply find v(vdd) at=1.4u
+let bias_mw = -idd_on * supply * 1e3
+echo bias_mw = $&bias_mw
+meas tran i_off find i(vscp) at=1.95u
+let ib_off_na = i_off * 1e9
+echo ib_off_na = $&ib_off_na
+.endc
+
+.end

@@ -1,0 +1,94 @@
+WISKA PFD and charge pump: mismatch, net charge in lock, wide_pulse
+
+* static pump, one instance up only and one dn only
+xup vdd vss vdd vss vss vdd vcp_up ib_up vdd vss cp
+xdn vdd vss vss vdd vdd vss vcp_dn ib_dn vdd vss cp
+vcpup vcp_up 0 0.9
+vcpdn vcp_dn 0 0.9
+iibup 0 ib_up 20u
+iibdn 0 ib_dn 20u
+
+* pfd into pump on their own supply, vcp held at mid-rail, fb late by skew
+.param period=6.6667n skew=0
+xpfd vddl vss ref fb up upb dn dnb wide_pulse pfd
+xcp vddl vss up upb dn dnb vcp ib vddl vss cp
+iib 0 ib 20u
+vcp vcp 0 0.9
+cwide wide_pulse 0 10f
+
+* clocks through 200 ohm with 50 ps edges
+vrefs refs 0 pulse(0 {vdd} 2n 50p 50p {period/2-50p} {period})
+vfbs fbs 0 pulse(0 {vdd} {2n+skew} 50p 50p {period/2-50p} {period})
+rref refs ref 200
+rfb fbs fb 200
+
+* supply
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+vss vss 0 0
+
+.options method=trap
+
+.control
+* up and dn currents over the control window
+op
+let supply = v(vdd)
+let vlow = 0.4
+let vhigh = supply - 0.4
+dc vcpup $&vlow $&vhigh 0.05 vcpdn $&vlow $&vhigh 0.05
+let npts = length(v(vcp_up))
+let nside = sqrt(npts)
+let index = 0
+let worst = 0
+let ilow = 1
+while index < nside
+  let k = index * (nside + 1)
+  let iup = i(vcpup)[k]
+  let idn = -i(vcpdn)[k]
+  let mm = abs(iup - idn) / ((iup + idn) / 2) * 100
+  if mm > worst
+    let worst = mm
+  end
+  if iup < ilow
+    let ilow = iup
+  end
+  if idn < ilow
+    let ilow = idn
+  end
+  let index = index + 1
+end
+echo pump_mismatch_pct = $&worst
+let icp_min_ua = ilow * 1e6
+echo icp_min_ua = $&icp_min_ua
+
+* net charge with both outputs pulsing in lock
+tran 2p 28n
+meas tran qnet integ i(vcp) from=14.667n to=28n
+let offset_ps = qnet / 2 / 380e-6 * 1e12
+echo lock_offset_ps = $&offset_ps
+meas tran idd avg i(vddl) from=14.667n to=28n
+let pump_pfd_mw = -idd * v(vddl)[0] * 1e3
+echo pump_pfd_mw = $&pump_pfd_mw
+meas tran up_width trig v(up) val=0.9 rise=1 td=22n targ v(up) val=0.9 fall=1 td=22n
+meas tran dn_width trig v(dn) val=0.9 rise=1 td=22n targ v(dn) val=0.9 fall=1 td=22n
+let min_pulse_ps = up_width * 1e12
+echo up_width_ps = $&min_pulse_ps
+let min_pulse_ps = dn_width * 1e12
+echo dn_width_ps = $&min_pulse_ps
+meas tran wide_in_lock find v(wide_pulse) at=27.5n
+echo wide_in_lock_v = $&wide_in_lock
+
+* wide_pulse with fb 300 ps late and 300 ps early
+alterparam skew=300p
+reset
+tran 2p 28n
+meas tran wide_late find v(wide_pulse) at=27.5n
+echo wide_late_v = $&wide_late
+alterparam skew=-300p
+reset
+tran 2p 28n
+meas tran wide_early find v(wide_pulse) at=27.5n
+echo wide_early_v = $&wide_early
+.endc
+
+.end

@@ -1,0 +1,44 @@
+PFD design failures
+===================
+
+Long-channel delay chains
+-------------------------
+
+The first PFD built its reset delay and its sampling clock from inverters at L = 0.5 um. The pfet_01v8
+threshold is close to 1 V in these models, so a long-channel pfet has only about 0.8 V of drive,
+and each such inverter took 150 to 250 ps. The up and dn overlap came out at about 900 ps and the
+reset pulse at 1 ns, and wide_pulse stayed high at every phase error.
+
+The reset path was cut to two inverters, the first at L = 0.22 um and the second wide enough to
+drive the four core gates. The overlap is now about 240 to 270 ps at zero phase error, of which
+the core's own gates take most.
+
+Runt up pulse with fb leading
+-----------------------------
+
+With the first reset inverter at minimum length, the u4 low pulse lasted about 140 ps. The up driver
+(into about 45 fF of pfet switch gates) could not follow it, so up never crossed mid-rail when fb
+led by 150 ps or more. The first reset inverter was lengthened to 0.22 um, which gives a full up
+pulse of about 175 ps in that case.
+
+Equal output drivers
+--------------------
+
+With the same driver size on both sides, the pump integrated +7.6 fC a cycle at zero phase error
+(20 ps of Icp) at vcp 0.9 V. up rose 34 ps after dn because the pfet switch gates load up and upb
+about five times more than the nfet switch gates load dn and dnb. Making the dn driver stronger
+moved the charge the wrong way (+10 fC at 0.6 times, +13 fC at 0.8 times), because the dn
+pre-stage then sees more load. The up output stage (gate, pre-inverter and drivers) was scaled
+up and the dn drivers down to 0.4 times. At 1.4 times the residue was +0.9 fC (2.3 ps), and it
+rose to +3.3 fC (8.8 ps) once the dn flop loaded dn directly, so the up stage was set to 1.55
+times (-0.25 fC, -0.7 ps, at vcp 0.9 V).
+
+Sampling too early
+------------------
+
+The up sample clock was first set from the plan's 300 ps after ref. The ref-to-up latency of the
+NAND core is about 270 ps and the overlap another 240 ps, so up was still high at the sample in
+every cycle and wide_pulse never fell. The up sample now comes about 690 ps after ref (one
+minimum inverter and four at 0.5 um). The dn sample is taken at ref with no added delay, because
+the core's ref-to-dn latency already plays the role of the 150 ps delay. The measured thresholds
+at tt are 130 to 160 ps late and 120 to 150 ps early.
