@@ -13,6 +13,9 @@ from loopdeck import CELLS, ROOT, TRIM_MAP, core_variant, run_closed_loop  # noq
 F_BAND0 = 4.30e9
 BAND_STEP = 0.0147
 KVCO = 250e6
+# The XSPICE bridges place each divider edge on an analog time point, so the step bounds the
+# feedback jitter and the apparent dead zone of the behavioural loop.
+STEP = 2e-12
 
 
 def main():
@@ -60,6 +63,7 @@ def main():
     result = run_closed_loop(lambda deck, folder, name: ngspice.run(deck, folder, name),
                              workdir, includes=includes, core="pll_core_mix", band=band,
                              trim=TRIM_MAP[band], vtune=vtune, fref=args.fref,
+                             max_step=STEP,
                              report=lambda text: print(text, flush=True))
     for name, value in result.items():
         print(f"behav.{name} = {value:.6g}")

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 import ngspice  # noqa: E402
-from loopdeck import ROOT, TRIM_MAP, run_closed_loop  # noqa: E402
+from loopdeck import MAX_STEP, ROOT, TRIM_MAP, run_closed_loop  # noqa: E402
 from measure import mean_frequency  # noqa: E402
 
 FREF = 150e6
@@ -43,9 +43,9 @@ xob vdd 0 vp vn op on ibo outbuf
 cop op 0 100f
 con on 0 100f
 .ic v(vp)=1.0 v(vn)=0.8
-.options method=trap bypass=1
+.options method=trap klu vntol=1e-5 abstol=1e-10
 .control
-tran 4p {stop:.3e} 0 4p
+tran {MAX_STEP:.3e} {stop:.3e} 0 {MAX_STEP:.3e}
 write {raw} v(vp) v(vn)
 .endc
 .end
@@ -81,19 +81,14 @@ def pick_band(workdir, header, cells, target):
 
 
 def preset_vtune(workdir, header, cells, band, target, f_mid):
-    """vtune that puts the band on target, by two secant steps from mid-rail."""
-    v0, f0 = 0.9, f_mid
-    v1 = 1.0 if target > f0 else 0.8
-    f1 = vco_frequency(workdir, header, cells, band, v1)
-    for _ in range(2):
-        if f1 == f0:
-            break
-        v2 = float(np.clip(v1 + (target - f1) * (v1 - v0) / (f1 - f0), 0.0, 1.8))
-        v0, f0 = v1, f1
-        v1, f1 = v2, vco_frequency(workdir, header, cells, band, v2)
-        print(f"loop: band {band} at {v1:.3f} V: {f1 * 1e-9:.4f} GHz", flush=True)
-    kvco = (f1 - f0) / (v1 - v0) if v1 != v0 else float("nan")
-    return v1, f1, kvco
+    """vtune that puts the band on target: Kvco from mid-rail and one side, then one correction."""
+    side = 1.0 if target > f_mid else 0.8
+    kvco = (vco_frequency(workdir, header, cells, band, side) - f_mid) / (side - 0.9)
+    vtune = float(np.clip(0.9 + (target - f_mid) / kvco, 0.0, 1.8))
+    frequency = vco_frequency(workdir, header, cells, band, vtune)
+    print(f"loop: band {band} at {vtune:.3f} V: {frequency * 1e-9:.4f} GHz", flush=True)
+    vtune = float(np.clip(vtune + (target - frequency) / kvco, 0.0, 1.8))
+    return vtune, kvco
 
 
 def main():
@@ -109,7 +104,7 @@ def main():
 
     # Band, trim and vtune from a short oscillator sweep
     band, table = pick_band(workdir, header, cells, target)
-    vtune, f_preset, kvco = preset_vtune(workdir, header, cells, band, target, table[band])
+    vtune, kvco = preset_vtune(workdir, header, cells, band, target, table[band])
     print(f"loop: band {band}, trim {TRIM_MAP[band]}, vtune {vtune:.3f} V, "
           f"Kvco {kvco * 1e-6:.0f} MHz/V", flush=True)
     if not WINDOW[0] <= vtune <= WINDOW[1]:

@@ -9,7 +9,11 @@ CELLS = ["bias", "vco", "miller_core", "cml_div2", "cml2cmos", "tspc_div8", "tsp
          "pfd", "cp", "loop_filter", "outbuf"]
 RATIO = 32
 TRIM_MAP = [0, 0, 0, 1, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 7]
-PD_RELEASE = 70e-9
+PD_RELEASE = 60e-9
+# 35 points a 4.8 GHz cycle: the loop's CPU time scales with it, and trap's frequency warping of
+# 0.3 % at this step is common to the band pick and the loop, which use the same step.
+MAX_STEP = 6e-12
+REFERENCE_RANGE = (146.9e6, 153.1e6)
 COIL_OF = {"ind_vco": "vco", "ind_mil": "miller_core"}
 
 
@@ -64,7 +68,7 @@ def code_sources(band, trim, ramp):
 
 
 def loop_deck(*, title, includes, core, band, trim, vtune, fref, first_edge, enable_time,
-              step_time, step, stop, ramp=50e-9, pd_release=70e-9, max_step=5e-12, raw="loop.raw",
+              step_time, step, stop, ramp=50e-9, pd_release=PD_RELEASE, max_step=MAX_STEP, raw="loop.raw",
               filter_node="zero"):
     """A closed-loop deck: supply ramp, preset codes and vtune, reference with a phase step."""
     include_lines = "\n".join(f".include {path}" for path in includes)
@@ -76,7 +80,7 @@ vdd vdd 0 pwl(0 0 {ramp:.3e} {{vdd}})
 {code_sources(band, trim, ramp)}
 vpd pd 0 pwl(0 0 {ramp:.3e} {{vdd}} {pd_release:.4e} {{vdd}} {pd_release + 100e-12:.6e} 0)
 vpreset preset 0 0
-vcpen cp_en 0 pwl(0 0 {enable_time:.6e} 0 {enable_time + 50e-12:.6e} {{vdd}})
+vcpen cp_en 0 pwl(0 0 {enable_time:.9e} 0 {enable_time + 50e-12:.9e} {{vdd}})
 
 * reference through its source impedance
 vrefsrc refsrc 0 pwl(
@@ -92,7 +96,7 @@ clogic clk_logic 0 5f
 ccnt clk_cnt 0 5f
 
 .ic v(xcore.vtune)={vtune:.4f} v(xcore.vcp)={vtune:.4f} v(xcore.xlf.{filter_node})={vtune:.4f}
-.options method=trap bypass=1
+.options method=trap klu vntol=1e-5 abstol=1e-10
 
 .control
 tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}
@@ -103,8 +107,8 @@ write {raw} v(ref) v(xcore.fb) v(xcore.vtune) v(outp) v(outn) v(vdd) i(vdd) v(wi
 
 
 def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, step=100e-12,
-                    enable_time=200e-9, step_delay=60e-9, settle_budget=0.7e-6, judged=1.0e-6,
-                    tolerance=10e-12, filter_node="zero", max_step=5e-12, report=print):
+                    enable_time=260e-9, step_delay=0.0, settle_budget=0.6e-6, judged=1.0e-6,
+                    tolerance=10e-12, filter_node="zero", max_step=MAX_STEP, report=print):
     """Align the reference to the free-running feedback, close the loop, step the reference and
     judge the last microsecond. run(deck, workdir, name) runs ngspice."""
     from ngspice import read_raw
@@ -113,12 +117,12 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
                              startup_time)
 
     common = dict(title="* WISKA closed loop", includes=includes, core=core, band=band,
-                  trim=trim, vtune=vtune, fref=fref, filter_node=filter_node, max_step=max_step)
+                  trim=trim, vtune=vtune, filter_node=filter_node, max_step=max_step)
     period = 1.0 / fref
 
     # Find the feedback phase with the pump off
     report(f"loop: free run to {enable_time * 1e9:.0f} ns, band {band}, trim {trim}, vtune {vtune:.3f} V")
-    deck = loop_deck(**common, first_edge=period, enable_time=1.0, step_time=1.0, step=0.0,
+    deck = loop_deck(**common, fref=fref, first_edge=period, enable_time=1.0, step_time=1.0, step=0.0,
                      stop=enable_time, raw="align.raw")
     run(deck, workdir, "align")
     wave = read_raw(Path(workdir) / "align.raw")
@@ -126,18 +130,24 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
     startup = startup_time(fb, PD_RELEASE)
     report(f"loop: steady feedback {startup * 1e9:.1f} ns after pd falls")
     fb = fb[fb >= enable_time - 100e-9]
-    if fb.size < 3:
+    if fb.size < 7:
         raise RuntimeError(f"only {fb.size} feedback edges before the pump starts")
-    fb_period = (fb[-1] - fb[0]) / (fb.size - 1)
+    fb_period = (fb[-1] - fb[-7]) / 6
     report(f"loop: free-running feedback {1e-6 / fb_period:.3f} MHz against {fref * 1e-6:.3f} MHz")
+
+    # Take the reference at the free-running frequency where the range allows, so that the
+    # preset vtune is the lock value and the loop starts from a pure phase error
+    fref = float(np.clip(1.0 / fb_period, *REFERENCE_RANGE))
+    period = 1.0 / fref
     align = fb[-1]
     first_edge = align - np.floor((align - 20e-9) / period) * period
+    report(f"loop: reference {fref * 1e-6:.3f} MHz")
 
     # Close the loop, step the reference, settle, judge
     step_time = align + step_delay
     stop = step_time + settle_budget + judged + period
     report(f"loop: closed from {align * 1e9:.1f} ns, step at {step_time * 1e9:.1f} ns, stop {stop * 1e9:.0f} ns")
-    deck = loop_deck(**common, first_edge=first_edge, enable_time=align - period / 4,
+    deck = loop_deck(**common, fref=fref, first_edge=first_edge, enable_time=align - period / 4,
                      step_time=step_time - period / 2, step=step, stop=stop, raw="loop.raw")
     run(deck, workdir, "loop")
     wave = read_raw(Path(workdir) / "loop.raw")
@@ -159,6 +169,7 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
              window=np.array(window))
     return {
         "locked": int(locked),
+        "fref_mhz": fref * 1e-6,
         "startup_ns": startup * 1e9,
         "settle_ns": (settled_at - step_time) * 1e9,
         "static_error_ps": final * 1e12,

@@ -72,7 +72,7 @@ def mean_power(time, supply_voltage, supply_current, window):
     return np.trapezoid(power, time[mask]) / (time[mask][-1] - time[mask][0])
 
 
-def startup_time(edges, release, tolerance=0.01, steady=10):
+def startup_time(edges, release, tolerance=0.01, steady=6):
     """Time from release to the first edge after which every period lies within tolerance of the
     median of the last steady periods."""
     edges = np.asarray(edges, dtype=float)
