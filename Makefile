@@ -36,7 +36,7 @@ build/netlist/%.spice: cells/%.sch
 lock: venv netlist
 	signoff sim signoff/wiska.toml loop --corner tt | tee build/lock_tt.txt
 	$(PYTHON) scripts/plot_lock.py build/signoff/wiska.sim.loop/spec/loop/tt doc/plots/lock_tt.png
-	@grep -E '^loop\.(locked|power_mw|settle_ns|wall_s) ' build/lock_tt.txt
+	@grep -E "^(locked|settle_ns|power_mw|fref_mhz|wall_s) = " build/signoff/wiska.sim.loop/spec/loop/tt/command.log
 
 # Fast regression: the loop with behavioural blocks
 behav: venv

@@ -66,7 +66,8 @@ def main():
                              max_step=STEP,
                              report=lambda text: print(text, flush=True))
     for name, value in result.items():
-        print(f"behav.{name} = {value:.6g}")
+        print(f"behav.{name} = {value:.6g}" if value == value and abs(value) != float("inf")
+              else f"behav: {name} has no finite value")
     print(f"behav.wall_s = {time.time() - start:.1f}")
     if not result["locked"]:
         print("behav: the loop did not lock")

@@ -118,13 +118,16 @@ def main():
         core="pll_core", band=band, trim=TRIM_MAP[band], vtune=vtune, fref=FREF,
         report=lambda text: print(text, flush=True))
 
-    print(f"loop.band = {band}")
-    print(f"loop.trim = {TRIM_MAP[band]}")
-    print(f"loop.vtune_preset_v = {vtune:.4f}")
-    print(f"loop.kvco_mhz_per_v = {kvco * 1e-6:.1f}")
+    print(f"band = {band}")
+    print(f"trim = {TRIM_MAP[band]}")
+    print(f"vtune_preset_v = {vtune:.4f}")
+    print(f"kvco_mhz_per_v = {kvco * 1e-6:.1f}")
     for name, value in result.items():
-        print(f"loop.{name} = {value:.6g}")
-    print(f"loop.wall_s = {time.time() - start:.1f}")
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"loop: {name} has no finite value")
+    print(f"wall_s = {time.time() - start:.1f}")
     return 0
 
 

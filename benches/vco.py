@@ -22,7 +22,7 @@ MAX_STEP_S = 4e-12
 WINDOW_MARGIN_V = 0.40
 KVCO_OFFSET_V = 0.30
 KVCO_HALF_SPAN_V = 0.05
-MIN_CYCLES = 20
+MIN_CYCLES = 12
 MID_BAND = 8
 OUTBUF_LOAD = "100f"
 SAVED = ("v(outp)", "v(outn)", "v(vtune)", "i(vtune)", "i(vsupply)")
@@ -280,28 +280,28 @@ def main():
         ranges[band] = window_range(c, f, low_v, high_v)
         inside = (c > low_v) & (c < high_v)
         window_points.append(np.concatenate(([value_at(c, f, low_v)], f[inside], [value_at(c, f, high_v)])))
-        report(f"vco.b{band:02d}_f_mid_ghz", value_at(c, f, mid_v) / 1e9)
-        report(f"vco.b{band:02d}_kvco_mid_mhz_per_v", slope_at(c, f, mid_v) / 1e6)
-        report(f"vco.b{band:02d}_kvco_lo_mhz_per_v", slope_at(c, f, mid_v - KVCO_OFFSET_V) / 1e6)
-        report(f"vco.b{band:02d}_kvco_hi_mhz_per_v", slope_at(c, f, mid_v + KVCO_OFFSET_V) / 1e6)
-        report(f"vco.b{band:02d}_cvtune_lo_ff", value_at(c, row["capacitance"], low_v) * 1e15)
-        report(f"vco.b{band:02d}_cvtune_hi_ff", value_at(c, row["capacitance"], high_v) * 1e15)
-        report(f"vco.b{band:02d}_swing_mv", row["amplitude"] * 1e3)
+        report(f"b{band:02d}_f_mid_ghz", value_at(c, f, mid_v) / 1e9)
+        report(f"b{band:02d}_kvco_mid_mhz_per_v", slope_at(c, f, mid_v) / 1e6)
+        report(f"b{band:02d}_kvco_lo_mhz_per_v", slope_at(c, f, mid_v - KVCO_OFFSET_V) / 1e6)
+        report(f"b{band:02d}_kvco_hi_mhz_per_v", slope_at(c, f, mid_v + KVCO_OFFSET_V) / 1e6)
+        report(f"b{band:02d}_cvtune_lo_ff", value_at(c, row["capacitance"], low_v) * 1e15)
+        report(f"b{band:02d}_cvtune_hi_ff", value_at(c, row["capacitance"], high_v) * 1e15)
+        report(f"b{band:02d}_swing_mv", row["amplitude"] * 1e3)
 
     # Report the worst over the bands
-    report("vco.f_min_ghz", min(value_at(results[b]["centre"], results[b]["frequency"], low_v) for b in bands) / 1e9)
-    report("vco.f_max_ghz", max(value_at(results[b]["centre"], results[b]["frequency"], high_v) for b in bands) / 1e9)
+    report("f_min_ghz", min(value_at(results[b]["centre"], results[b]["frequency"], low_v) for b in bands) / 1e9)
+    report("f_max_ghz", max(value_at(results[b]["centre"], results[b]["frequency"], high_v) for b in bands) / 1e9)
     pairs = [(b, b + 1) for b in bands if b + 1 in ranges]
     if pairs:
-        report("vco.overlap_min_pct", min(overlap_pct(ranges[a], ranges[b]) for a, b in pairs))
-    report("vco.kvco_sign", slope_sign(window_points))
-    report("vco.monotonic_rail", int(all(monotonic(results[b]["frequency"]) for b in bands)))
-    report("vco.cvtune_max_ff", max(max(value_at(results[b]["centre"], results[b]["capacitance"], v)
+        report("overlap_min_pct", min(overlap_pct(ranges[a], ranges[b]) for a, b in pairs))
+    report("kvco_sign", slope_sign(window_points))
+    report("monotonic_rail", int(all(monotonic(results[b]["frequency"]) for b in bands)))
+    report("cvtune_max_ff", max(max(value_at(results[b]["centre"], results[b]["capacitance"], v)
                                         for v in (low_v, high_v)) for b in bands) * 1e15)
-    report("vco.swing_min_mv", min(results[b]["amplitude"] for b in bands) * 1e3)
+    report("swing_min_mv", min(results[b]["amplitude"] for b in bands) * 1e3)
     mid = MID_BAND if MID_BAND in results else bands[len(bands) // 2]
-    report("vco.supply_ma", value_at(results[mid]["centre"], results[mid]["supply"], mid_v) * 1e3)
-    report("vco.wall_s", time.time() - started)
+    report("supply_ma", value_at(results[mid]["centre"], results[mid]["supply"], mid_v) * 1e3)
+    report("wall_s", time.time() - started)
 
 
 if __name__ == "__main__":

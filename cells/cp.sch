@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=presetb}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=preset}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNDIO L=4.0 W=20.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNDIO L=2.0 W=10.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -55,44 +55,35 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=ib}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=ib}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=vss}
-T {ib diode, about 0.7 V at 20 uA, long L for matching} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MNEN L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {ib diode at 20 uA, L 2: matching, yet the mirror gate charges within 100 ns} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MNEN L=0.15 W=8.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=ng}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vcp}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=en}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 lab=ib}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 lab=dnout}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 lab=vss}
-T {passes the mirror gate when enabled} 1540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNOFF L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l25 lab=ng}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=enb}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l28 lab=vss}
-T {holds the sink off when disabled} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MNSINK L=4.0 W=380.0 nf=38 mult=1 model=nfet_01v8 spiceprefix=X
+T {series enable: opens the dn branch, mirrors stay biased} 1540 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MNSINK L=2.0 W=190.0 nf=19 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l29 lab=nsink}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=ng}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=ib}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l32 lab=vss}
-T {dn source 19x ib: wide for 0.3 V headroom, long L for ro} 2140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MNPB L=4.0 W=20.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {dn source 19x ib: wide for 0.3 V headroom, L 2 for ro and a fast start} 2140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MNPB L=2.0 W=10.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l33 lab=pg}
-C {devices/lab_pin.sym} -20 240 0 0 {name=l34 lab=ng}
+C {devices/lab_pin.sym} -20 240 0 0 {name=l34 lab=ib}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l36 lab=vss}
 T {feeds the pfet diode, same as ib diode} 40 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 240 0 0 {name=MPDIO L=2.0 W=20.0 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 240 0 0 {name=MPDIO L=1.0 W=10.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,16 +92,16 @@ C {devices/lab_pin.sym} 280 240 0 0 {name=l38 lab=pg}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 320 240 0 1 {name=l40 lab=vdd}
 T {pfet diode 20 uA} 340 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 240 0 0 {name=MPOFF L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 240 0 0 {name=MPEN L=0.15 W=40.0 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 270 0 1 {name=l41 lab=pg}
-C {devices/lab_pin.sym} 580 240 0 0 {name=l42 lab=en}
-C {devices/lab_pin.sym} 620 210 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 620 270 0 1 {name=l41 lab=vcp}
+C {devices/lab_pin.sym} 580 240 0 0 {name=l42 lab=enb}
+C {devices/lab_pin.sym} 620 210 0 1 {name=l43 lab=upout}
 C {devices/lab_pin.sym} 620 240 0 1 {name=l44 lab=vdd}
-T {holds the up source off when disabled} 640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 240 0 0 {name=MPSRC L=2.0 W=380.0 nf=38 mult=1 model=pfet_01v8 spiceprefix=X
+T {series enable: opens the up branch, 2x switch for low drop} 640 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 240 0 0 {name=MPSRC L=1.0 W=190.0 nf=19 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -118,12 +109,12 @@ C {devices/lab_pin.sym} 920 270 0 1 {name=l45 lab=psrc}
 C {devices/lab_pin.sym} 880 240 0 0 {name=l46 lab=pg}
 C {devices/lab_pin.sym} 920 210 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l48 lab=vdd}
-T {up source 19x: wide for 0.3 V headroom} 940 280 0 0 0.2 0.2 {}
+T {up source 19x: wide for 0.3 V headroom, L 1 for a fast start} 940 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=MPSWO L=0.15 W=20.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l49 lab=vcp}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l49 lab=upout}
 C {devices/lab_pin.sym} 1180 240 0 0 {name=l50 lab=upb}
 C {devices/lab_pin.sym} 1220 210 0 1 {name=l51 lab=psrc}
 C {devices/lab_pin.sym} 1220 240 0 1 {name=l52 lab=vdd}
@@ -141,7 +132,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1800 240 0 0 {name=MNSWO L=0.15 W=4.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 210 0 1 {name=l57 lab=vcp}
+C {devices/lab_pin.sym} 1820 210 0 1 {name=l57 lab=dnout}
 C {devices/lab_pin.sym} 1780 240 0 0 {name=l58 lab=dn}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l59 lab=nsink}
 C {devices/lab_pin.sym} 1820 240 0 1 {name=l60 lab=vss}
@@ -155,7 +146,7 @@ C {devices/lab_pin.sym} 2080 240 0 0 {name=l62 lab=dnb}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l63 lab=nsink}
 C {devices/lab_pin.sym} 2120 240 0 1 {name=l64 lab=vss}
 T {same as dn switch} 2140 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNTAIL L=4.0 W=20.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNTAIL L=2.0 W=10.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -198,7 +189,7 @@ C {devices/lab_pin.sym} 1220 510 0 1 {name=l81 lab=dump}
 C {devices/lab_pin.sym} 1180 480 0 0 {name=l82 lab=oa_n}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1220 480 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=MPTAIL L=2.0 W=20.0 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=MPTAIL L=1.0 W=10.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
