@@ -37,22 +37,12 @@ def core_variant(behavioural, name="pll_core_mix"):
     return "\n".join(lines) + "\n"
 
 
-def reference_pwl(fref, first_edge, stop, step_time, step, edge, vhigh):
-    """PWL points of a square reference whose edges after step_time come step later."""
-    period = 1.0 / fref
-    points = ["0 0"]
-    rise = first_edge
-    while rise < stop:
-        shift = step if rise >= step_time else 0.0
-        start = rise + shift - edge / 2
-        fall = start + period / 2
-        points += [f"{start:.6e} 0", f"{start + edge:.6e} {vhigh}",
-                   f"{fall:.6e} {vhigh}", f"{fall + edge:.6e} 0"]
-        rise += period
-    lines = []
-    for index in range(0, len(points), 8):
-        lines.append("+ " + " ".join(points[index:index + 8]))
-    return "\n".join(lines)
+def reference_source(fref, first_edge, step_time, step, sharpness=20):
+    """A square reference with smooth edges (about 120 ps from 10 to 90 %) whose edges from
+    step_time on come step later. step_time must fall in a flat part of the wave. A behavioural
+    source sets no breakpoints, and PWL corners had stalled the time step at reference edges."""
+    return (f"bref refsrc 0 v = {{vdd}} * 0.5 * (1 + tanh({sharpness} * sin(2 * pi * "
+            f"({fref:.9e} * (time - {first_edge:.9e}) - (time > {step_time:.9e} ? {step * fref:.9e} : 0)))))")
 
 
 def code_sources(band, trim, ramp):
@@ -83,8 +73,7 @@ vpreset preset 0 0
 vcpen cp_en 0 pwl(0 0 {enable_time:.9e} 0 {enable_time + 50e-12:.9e} {{vdd}})
 
 * reference through its source impedance
-vrefsrc refsrc 0 pwl(
-{reference_pwl(fref, first_edge, stop, step_time, step, 100e-12, "{vdd}")})
+{reference_source(fref, first_edge, step_time, step)}
 rref refsrc ref 50
 
 xcore vdd 0 ref pd band3 band2 band1 band0 trim2 trim1 trim0 cp_en preset outp outn
@@ -107,7 +96,7 @@ write {raw} v(ref) v(xcore.fb) v(xcore.vtune) v(outp) v(outn) v(vdd) i(vdd) v(wi
 
 
 def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, step=100e-12,
-                    enable_time=260e-9, step_delay=0.0, settle_budget=0.6e-6, judged=1.0e-6,
+                    enable_time=250e-9, step_delay=0.0, settle_budget=0.4e-6, judged=1.0e-6,
                     tolerance=10e-12, filter_node="zero", max_step=MAX_STEP, report=print):
     """Align the reference to the free-running feedback, close the loop, step the reference and
     judge the last microsecond. run(deck, workdir, name) runs ngspice."""
@@ -148,11 +137,11 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
     stop = step_time + settle_budget + judged + period
     report(f"loop: closed from {align * 1e9:.1f} ns, step at {step_time * 1e9:.1f} ns, stop {stop * 1e9:.0f} ns")
     deck = loop_deck(**common, fref=fref, first_edge=first_edge, enable_time=align - period / 4,
-                     step_time=step_time - period / 2, step=step, stop=stop, raw="loop.raw")
+                     step_time=step_time - period / 4, step=step, stop=stop, raw="loop.raw")
     run(deck, workdir, "loop")
     wave = read_raw(Path(workdir) / "loop.raw")
     time = wave["time"]
-    ref_all = reference_edges(fref, first_edge, stop, step_time - period / 2, step)
+    ref_all = reference_edges(fref, first_edge, stop, step_time - period / 4, step)
     fb = crossings(time, wave["v(xcore.fb)"], 0.9, "rise")
     fb = fb[fb > align - period / 2]
     ref = ref_all[(ref_all > align - period / 2) & (ref_all < stop - period)]

@@ -279,3 +279,21 @@ C {devices/lab_pin.sym} 20 990 0 1 {name=l125 lab=vcp}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l126 lab=presetb}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l127 lab=mid}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l128 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MNPARKU L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2720 -30 0 1 {name=l200 lab=upout}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l201 lab=enb}
+C {devices/lab_pin.sym} 2720 30 0 1 {name=l202 lab=dump}
+C {devices/lab_pin.sym} 2720 0 0 1 {name=l203 lab=vss}
+T {parks the open up branch on dump, so it never floats} 2740 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 240 0 0 {name=MNPARKD L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2720 210 0 1 {name=l204 lab=dnout}
+C {devices/lab_pin.sym} 2680 240 0 0 {name=l205 lab=enb}
+C {devices/lab_pin.sym} 2720 270 0 1 {name=l206 lab=dump}
+C {devices/lab_pin.sym} 2720 240 0 1 {name=l207 lab=vss}
+T {parks the open dn branch on dump} 2740 280 0 0 0.2 0.2 {}

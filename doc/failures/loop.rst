@@ -1,6 +1,14 @@
 Closed-loop design failures
 ===========================
 
+The loop was first closed with every block behavioural (``make behav``), and the blocks were then
+swapped for their transistors in three steps with ``benches/behav_loop.py --transistor``. The
+feedback converter, the TSPC dividers and the output buffer went in first, and the loop locked
+(settling 487 ns, 6.3 ps worst edge in the judged microsecond, 10 min of CPU). Adding the PFD,
+pump, filter and bias broke it, and the note on the pump enable in the pump's notes gives the
+cause and the fix. The oscillator, Miller divider and CML divider went in last, together, in the
+loop bench itself.
+
 Feedback off frequency after the supply ramp
 --------------------------------------------
 

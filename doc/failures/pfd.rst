@@ -42,3 +42,31 @@ every cycle and wide_pulse never fell. The up sample now comes about 690 ps afte
 minimum inverter and four at 0.5 um). The dn sample is taken at ref with no added delay, because
 the core's ref-to-dn latency already plays the role of the 150 ps delay. The measured thresholds
 at tt are 130 to 160 ps late and 120 to 150 ps early.
+
+Edge pulse too short to set the latches
+---------------------------------------
+
+The 53-device version sets a NAND set-reset latch on each side from a rising-edge pulse, the NAND
+of the input and its inverted copy. With the input inverters at L = 0.25 um, the pulse lasted about
+40 ps and fell only to 0.8 V. The latch pfets, with a threshold near 1 V, never turned on, so
+neither latch set and up and dn stayed low. The input inverters were lengthened to L = 0.8 um and
+the nfets of the edge gates widened to 2 um. The pulse now swings fully and lasts about 200 ps at
+tt, which still ends well before the reset releases.
+
+Lock window sampled on fb
+-------------------------
+
+The lock window was first the NAND of fb and its slow complement, sampled on the rising edge of up.
+up rises about 250 ps after ref, so the window ran from 75 ps early to 200 ps late, and fb late by
+150 ps still read as locked. The flop now samples dn in place of fb. dn rises about 110 ps after
+fb, which moves the late threshold to about 120 ps, and the slow inverter was lengthened to
+L = 1.45 um to put the early threshold at about 155 ps (tt).
+
+Up-side output inverters
+------------------------
+
+With equal up-side output inverters (4.0/1.3 um), the pump integrated -2.6 fC a cycle at zero phase
+error (-6.9 ps of Icp) at vcp 0.9 V, because the dn switches follow their latch directly while up and
+upb pass through one more stage. The nfet of the up inverter was cut to 1.0 um and the pfet of the
+upb inverter to 3.8 um, which delay the end of the up-side current pulse. The residue is now +0.1 ps
+at tt, +4.2 ps at ss_hot and -2.1 ps at ff_cold.
