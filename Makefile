@@ -1,5 +1,7 @@
 # WISKA build and checks
 
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV := .venv

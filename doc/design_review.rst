@@ -26,9 +26,9 @@ First review
        wired for the negative sign rails the loop, and Kvco varies four to one about mid-rail.
      - Varactor gates AC-coupled through MIM and biased through res_high_po, so the window stays on
        one branch of the C-V. Pump polarity follows the measured sign.
-     - ``vco`` bench (now): every band over the rail at 25 mV, ``vco.kvco_sign``,
-       ``vco.monotonic_rail`` and Kvco at mid-rail and +-0.3 V. Acquisition from either window
-       edge in the model (*later*).
+     - ``vco`` bench (now): every band over the rail at 25 mV, rows ``kvco_one_sign`` and
+       ``rail_monotonic``, and Kvco at mid-rail and +-0.3 V. Acquisition from either window edge
+       in the model (*later*).
    * - DR-2
      - miller_margin
      - At ss_hot the poly resistors rise 19 %, constant-gm bias lowers gm while the tank's Rp stays,
@@ -57,8 +57,8 @@ First review
        cycles and never sees a loss of lock.
      - Lock from phase: the pfd's ``wide_pulse``. Lock after 64 clean clk_logic cycles, loss after
        4 wide in 16.
-     - ``wide_pulse`` on transistors in the pfd testbench (now, outside sign-off). ``logic`` bench
-       (*later*).
+     - ``pfdlock`` bench rows ``lock_sample_quiet``, ``lock_sample_late`` and
+       ``lock_sample_early`` on transistors (now). ``logic`` bench (*later*).
    * - DR-6
      - lock_time
      - A trim step that repeats a whole count window takes a cold start past 20 us.
@@ -85,7 +85,7 @@ First review
        transistor loop adds 36 to 90 more.
      - Ripple from the VCO's pushing and the model's error transfer. Every bench prints its wall
        time.
-     - ``vco.wall_s`` and ``loop.wall_s`` (now).
+     - ``vco.wall_s`` and ``loop.wall_s`` (now). The loop bench takes about 30 minutes a corner.
    * - DR-10
      - plan figure
      - MIM moves about +-13 % about nominal, not 11 % between corners.
@@ -109,9 +109,11 @@ Second review
      - A flop that samples ``up`` 300 ps after ref never sees an early feedback edge, because the
        reset has cleared ``dn`` by then. A steady lead counts as locked, and a VCO running 1 %
        fast is not flagged.
-     - A second flop, clocked by ref, samples ``dn`` delayed by about 150 ps. ``wide_pulse`` is
-       the OR of both flops.
-     - pfd testbench with feedback early and late by 100 and 300 ps (now, outside sign-off).
+     - The lock flop is clocked by the rising edge of ``up``, about 250 ps after ref, and
+       samples ``dn`` together with a slow complement of fb. A feedback edge more than about
+       120 ps late or 155 ps early (typical) reads as wide.
+     - ``pfdlock`` bench rows ``lock_sample_early`` and ``lock_sample_late`` at 300 ps and
+       ``lock_sample_quiet`` in lock, at every corner (now).
    * - SR-2
      - loop can latch
      - Acquisition can drive vtune past the window into the varactor's inversion branch, where
@@ -119,7 +121,8 @@ Second review
      - The vco bench sweeps vtune rail to rail and reports whether every band is monotonic. The
        model must carry the curve and pump saturation and close the loop from every initial
        phase.
-     - ``vco.monotonic_rail`` (now). Model acquisition runs (*later*).
+     - Row ``rail_monotonic`` of the ``vco`` bench at every corner (now). Model acquisition runs
+       (*later*).
    * - SR-3
      - static_phase_error, ref_spur
      - Mismatch judged at mid-rail can pass while the loop settles near a window edge, where one

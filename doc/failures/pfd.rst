@@ -70,3 +70,12 @@ error (-6.9 ps of Icp) at vcp 0.9 V, because the dn switches follow their latch 
 upb pass through one more stage. The nfet of the up inverter was cut to 1.0 um and the pfet of the
 upb inverter to 3.8 um, which delay the end of the up-side current pulse. The residue is now +0.1 ps
 at tt, +4.2 ps at ss_hot and -2.1 ps at ff_cold.
+
+Departure from the nine-gate core
+---------------------------------
+
+The nine-NAND core with its output drivers and two lock flops took 102 devices, a quarter of the
+closed transistor loop, and the loop bench went past 30 minutes a corner. The PFD is now built from
+two NAND set-reset latches, each set by a short NAND pulse on its input's rising edge and reset
+through a NAND and two inverters, with one TSPC lock flop: 53 devices. It is still tristate and
+NAND-based, but it is not the nine-gate structure of the plan.
