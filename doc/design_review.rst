@@ -109,9 +109,9 @@ Second review
      - A flop that samples ``up`` 300 ps after ref never sees an early feedback edge, because the
        reset has cleared ``dn`` by then. A steady lead counts as locked, and a VCO running 1 %
        fast is not flagged.
-     - The lock flop is clocked by the rising edge of ``up``, about 250 ps after ref, and
-       samples ``dn`` together with a slow complement of fb. A feedback edge more than about
-       120 ps late or 155 ps early (typical) reads as wide.
+     - A second flop, clocked by ref, samples ``dn``. The core's own ref-to-``dn`` latency of
+       about 270 ps stands in for the 150 ps delay. ``wide_pulse`` is high when either flop
+       reads its pulse, from about 164 ps late or 102 ps early at typical.
      - ``pfdlock`` bench rows ``lock_sample_early`` and ``lock_sample_late`` at 300 ps and
        ``lock_sample_quiet`` in lock, at every corner (now).
    * - SR-2

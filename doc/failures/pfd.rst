@@ -43,39 +43,14 @@ minimum inverter and four at 0.5 um). The dn sample is taken at ref with no adde
 the core's ref-to-dn latency already plays the role of the 150 ps delay. The measured thresholds
 at tt are 130 to 160 ps late and 120 to 150 ps early.
 
-Edge pulse too short to set the latches
----------------------------------------
+Lean PFD that lost the loop
+---------------------------
 
-The 53-device version sets a NAND set-reset latch on each side from a rising-edge pulse, the NAND
-of the input and its inverted copy. With the input inverters at L = 0.25 um, the pulse lasted about
-40 ps and fell only to 0.8 V. The latch pfets, with a threshold near 1 V, never turned on, so
-neither latch set and up and dn stayed low. The input inverters were lengthened to L = 0.8 um and
-the nfets of the edge gates widened to 2 um. The pulse now swings fully and lasts about 200 ps at
-tt, which still ends well before the reset releases.
-
-Lock window sampled on fb
--------------------------
-
-The lock window was first the NAND of fb and its slow complement, sampled on the rising edge of up.
-up rises about 250 ps after ref, so the window ran from 75 ps early to 200 ps late, and fb late by
-150 ps still read as locked. The flop now samples dn in place of fb. dn rises about 110 ps after
-fb, which moves the late threshold to about 120 ps, and the slow inverter was lengthened to
-L = 1.45 um to put the early threshold at about 155 ps (tt).
-
-Up-side output inverters
-------------------------
-
-With equal up-side output inverters (4.0/1.3 um), the pump integrated -2.6 fC a cycle at zero phase
-error (-6.9 ps of Icp) at vcp 0.9 V, because the dn switches follow their latch directly while up and
-upb pass through one more stage. The nfet of the up inverter was cut to 1.0 um and the pfet of the
-upb inverter to 3.8 um, which delay the end of the up-side current pulse. The residue is now +0.1 ps
-at tt, +4.2 ps at ss_hot and -2.1 ps at ff_cold.
-
-Departure from the nine-gate core
----------------------------------
-
-The nine-NAND core with its output drivers and two lock flops took 102 devices, a quarter of the
-closed transistor loop, and the loop bench went past 30 minutes a corner. The PFD is now built from
-two NAND set-reset latches, each set by a short NAND pulse on its input's rising edge and reset
-through a NAND and two inverters, with one TSPC lock flop: 53 devices. It is still tristate and
-NAND-based, but it is not the nine-gate structure of the plan.
+To cut the closed loop's CPU time, a 53-device PFD was tried in place of this one: two NAND
+set-reset latches set by short edge pulses, a NAND reset through two inverters, and one TSPC lock
+flop clocked by up. On its own, with the pump and an ideal vcp, it met the net-charge and
+wide_pulse figures at every corner. In the closed transistor loop it did not lock at tt or ss_hot.
+At ss_hot vtune jumped from 0.8 V to 1.6 V as the pump was enabled and stayed there for about
+100 ns while the feedback led the reference by 0.5 to 3 ns, and after a cycle slip the loop pulled
+in slowly (still -130 ps after 1.4 us). The cause was not isolated. The nine-gate PFD, which locks the same loop at every corner, was kept, and the loop
+bench's CPU time was cut elsewhere.
