@@ -36,9 +36,10 @@ build/netlist/%.spice: cells/%.sch
 
 # Main job: the transistor loop at typical
 lock: venv netlist
-	signoff sim signoff/wiska.toml loop --corner tt | tee build/lock_tt.txt
+	signoff sim signoff/wiska.toml loop --corner tt | tee build/lock_tt.txt || true
 	$(PYTHON) scripts/plot_lock.py build/signoff/wiska.sim.loop/spec/loop/tt doc/plots/lock_tt.png
-	@grep -E "^(locked|settle_ns|power_mw|fref_mhz|wall_s) = " build/signoff/wiska.sim.loop/spec/loop/tt/command.log
+	@grep -E "^(locked|settle_ns|static_error_ps|power_mw|fref_mhz|wall_s) = " build/signoff/wiska.sim.loop/spec/loop/tt/command.log
+	@grep -q "^row lock_typical, met" build/lock_tt.txt || { echo "lock: the loop did not lock at tt"; exit 1; }
 
 # Fast regression: the loop with behavioural blocks
 behav: venv

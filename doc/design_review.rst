@@ -85,7 +85,7 @@ First review
        transistor loop adds 36 to 90 more.
      - Ripple from the VCO's pushing and the model's error transfer. Every bench prints its wall
        time.
-     - ``vco.wall_s`` and ``loop.wall_s`` (now). The loop bench takes about 30 minutes a corner.
+     - ``vco.wall_s`` and ``loop.wall_s`` (now). The loop bench took 34 to 36 minutes a corner with the three corners side by side, over the 30 minutes aimed at.
    * - DR-10
      - plan figure
      - MIM moves about +-13 % about nominal, not 11 % between corners.
