@@ -75,7 +75,7 @@ including the Python environment in `.venv`.
 | `make lock` | The main job. It netlists every cell, runs the closed transistor loop at typical, prints the verdict and its figures, and writes `doc/plots/lock_tt.png`. |
 | `make test` | The tests. It netlists every cell, runs the measurement tests and the behavioural loop, prints `signoff/pending` and runs `signoff run signoff/wiska.toml` whole. CI runs this through `.ci/run`. |
 
-Other targets are `make netlist`, `make behav` (the loop with behavioural blocks, about 40 s),
+Other targets are `make netlist`, `make behav` (the loop with behavioural blocks, about 95 s),
 `make sim BENCH=vco CORNER=ss_hot` (one bench at one corner) and `make plots`.
 
 ## Interface
@@ -105,7 +105,7 @@ The band-to-trim map gives codes 0 to 7 to 3, 3, 2, 2, 2, 2, 1 and 1 bands from 
 | `cells/` | xschem leaf cells, one block a file, with the reason for each size beside the device |
 | `spice/` | the core netlist, the coil models and the behavioural views in `spice/behav/` |
 | `benches/` | ngspice decks and Python command benches |
-| `tests/` | measurement tests, `tests/cases/` and `tests/fixtures/` |
+| `tests/` | pytest tests of the benches' measurement code |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `scripts/` | plot scripts |
 | `doc/` | review table, design-failure notes and plots |
@@ -117,6 +117,12 @@ The band-to-trim map gives codes 0 to 7 to 3, 3, 2, 2, 2, 2, 1 and 1 bands from 
 | `vco` | command | every band over the whole rail at 25 mV with the Miller core and output buffer as load: range, overlap, Kvco sign and values, vtune capacitance |
 | `loop` | command | a short oscillator sweep that picks band, trim and vtune, then the whole transistor loop from a supply ramp and pd release, a 100 ps reference step, settling and a judged microsecond |
 | `outbuf` | deck | output swing into 100 fF per side at 4.9 GHz |
+| `pfdlock` | deck | the PFD driving the pump at fixed skews: pump mismatch, offset in lock, and wide_pulse in lock and at 300 ps either way |
 
 The loop bench locks when every reference and feedback edge of its last microsecond lies within
-100 ps and the mean output frequency is within 100 ppm of 32 times the reference.
+100 ps and the mean output frequency is within 100 ppm of 32 times the reference. It presets the
+band, trim code and vtune for a 150 MHz reference, lets the loop run free with the pump off, and
+then takes the reference at the free-running feedback frequency, inside the specification's
+146.9 to 153.1 MHz, aligned to the feedback and 100 ps late. The loop therefore starts from a pure
+phase error. At one thread a corner, the vco bench takes about 15 minutes and the loop bench about
+35, so a whole `signoff run` on eight cores takes about 45 minutes.
