@@ -124,5 +124,5 @@ The loop bench locks when every reference and feedback edge of its last microsec
 band, trim code and vtune for a 150 MHz reference, lets the loop run free with the pump off, and
 then takes the reference at the free-running feedback frequency, inside the specification's
 146.9 to 153.1 MHz, aligned to the feedback and 100 ps late. The loop therefore starts from a pure
-phase error. At one thread a corner, the vco bench takes about 15 minutes and the loop bench about
-35, so a whole `signoff run` on eight cores takes about 45 minutes.
+phase error. At one thread a corner, the vco bench takes 11 to 15 minutes and the loop bench 34 to 36,
+and a whole `signoff run` on eight cores took 31 minutes, over the 30 minutes aimed at.
