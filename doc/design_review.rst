@@ -143,3 +143,93 @@ Second review
        a fault before the host sees it.
      - Sticky bits become write-one-to-clear at address 3.
      - ``logic`` bench case with a fault while the address rests at 3 (*later*).
+
+Review of the first loop
+------------------------
+
+The landed loop was read as netlists, waveforms and plots and run again from a clean clone, and the
+next work was read against the specification and the plan. The table keeps what that review found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 40 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - TR-1
+     - CI time
+     - A straightforward build of the model, miller, pfdcp and logic benches with three faults
+       comes to about 310 CPU-minutes, against 200 for CI on a 2-core machine.
+     - A budget a corner for each bench (vco 5, miller 4, pfdcp 6, model 6, loop 16
+       CPU-minutes). The model measures only what it fits, the loop only what its comparison
+       needs, and each pump sample starts from the nominal lock state.
+     - Every bench prints ``cpu_s``. The README lists them beside the budget.
+   * - TR-2
+     - static_phase_error
+     - Reset pulses of 229 to 326 ps and pump mismatch of 5.8 to 7.0 % give a lock offset of
+       -19.5 ps at ss_hot before any mismatch sample.
+     - Shorter reset and better matching at the lock point before the samples are judged.
+     - ``pfdlock`` bench (offset, reset width, mismatch) and ``pfdcp`` bench, 30 samples at the
+       worse end of the settled vtune range, at every corner.
+   * - TR-3
+     - miller_margin
+     - The Miller testbench showed -0.84 % margin at ss_hot.
+     - Redesign of the Miller core until row 2 holds with 3 % at every corner.
+     - ``miller`` bench at every corner.
+   * - TR-4
+     - divider_silent
+     - The first definition asked the Miller divider to fail at the trim code farthest from the
+       band's own, where at ff_cold it still divides correctly.
+     - The row counts feedback edges only where the Miller divider cannot divide, and with the
+       CML input silent. The limit stays 0.
+     - ``miller`` bench at every corner.
+   * - TR-5
+     - ref_spur
+     - vtune carries 60 to 70 mV in lock, mostly at twice the oscillator frequency and at the
+       fundamental through the varactors. The reference-rate part is about 1.2 mV.
+     - Find the imbalance behind the fundamental. The loop bench prints the reference-rate part
+       and the spur it gives with the measured Kvco.
+     - ``loop.vtune_ref_mv`` and ``loop.spur_dbc`` beside ``pfdcp.ref_spur_dbc``.
+   * - TR-6
+     - step_agreement
+     - After the 100 ps step the transistors stall about 13 ps short and creep through the judged
+       microsecond, 23 % of the step from a linear model at tt and ss_hot, because the
+       free-running frequency still drifts when the loop closes.
+     - Start the step from a settled loop, or give the model the drift.
+     - ``loop.step_error_pct`` at every corner.
+   * - TR-7
+     - readability
+     - Every schematic is a grid of devices with a label on each terminal and no wire.
+     - Redraw each cell as a drawing and compare its new netlist with the old one by netgen.
+     - Miller core with its layout, the other ten cells in the last milestone (*later*).
+   * - TR-8
+     - fault coverage
+     - Once the Miller core is drawn, the benches simulate its extraction, so a trim swap planted
+       in the schematic alone no longer reaches ``miller_margin``.
+     - Plant the swap in the layout script and the schematic alike, and remake the layout in the
+       fault's build.
+     - Trim-swap fault after the layout (*later*).
+   * - TR-9
+     - overrides
+     - A written trim code that cannot divide starts the trim step or sets cal_fail, and a band
+       override with the loop closed rails vtune.
+     - An override pins its code and suspends what would move it. A zero count under a trim
+       override only sets divider_fail. CTRL's open_loop holds preset with the pump off.
+     - ``logic`` bench cases for each. ``overrides`` bench at every corner (*later*).
+   * - TR-10
+     - lock_time
+     - Lock time judged at three round references can miss the worst case, where 32 x fref falls
+       on a band or trim-code edge of that corner.
+     - Worst over a sweep of the reference in steps of 0.1 MHz or less, each band and code edge,
+       and several counter phases.
+     - ``model.lock_time_us`` at every corner.
+   * - TR-11
+     - flow_setup, flow_hold
+     - The flow sees only clk_logic, so the Gray counter on clk_cnt (up to about 45 MHz) gets no
+       tree, no hold repair and no slack.
+     - clk_cnt as an asynchronous clock with a one-period max delay on the Gray bus, the worse
+       slack of both domains, and a failure on any unconstrained endpoint.
+     - ``flow`` bench (*later*).
