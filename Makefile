@@ -11,8 +11,10 @@ CORNER ?= tt
 
 CELLS := bias vco miller_core cml_div2 cml2cmos tspc_div8 tspc_div4 pfd cp loop_filter outbuf
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+RTL := rtl/wiska_pkg.sv rtl/wiska_sync.sv rtl/wiska_gray_counter.sv rtl/wiska_lock_detect.sv \
+       rtl/wiska_registers.sv rtl/wiska_controller.sv
 
-.PHONY: all venv netlist lock behav test sim plots clean
+.PHONY: all venv netlist lock behav test sim plots clean rtl-lint logic
 
 all: netlist
 
@@ -49,8 +51,16 @@ behav: venv
 sim: venv netlist
 	signoff sim signoff/wiska.toml $(BENCH) --corner $(CORNER)
 
+# Lint the controller RTL
+rtl-lint:
+	verilator --lint-only -Wall $(RTL) --top-module wiska_controller
+
+# Controller cases around the model plant, and the reset test
+logic: venv
+	$(PYTHON) benches/logic.py
+
 # What CI runs
-test: venv netlist
+test: venv netlist rtl-lint
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) benches/behav_loop.py build/behav
 	@echo "---- signoff/pending ----"
