@@ -1,0 +1,1 @@
+"""WISKA loop model"""
