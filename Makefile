@@ -14,7 +14,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/wiska_pkg.sv rtl/wiska_sync.sv rtl/wiska_gray_counter.sv rtl/wiska_lock_detect.sv \
        rtl/wiska_registers.sv rtl/wiska_controller.sv
 
-.PHONY: all venv netlist lock behav test sim plots clean rtl-lint logic
+.PHONY: all venv netlist lock behav test sim plots clean rtl-lint logic crossings
 
 all: netlist
 
@@ -67,9 +67,15 @@ test: venv netlist rtl-lint
 	@cat signoff/pending
 	signoff run signoff/wiska.toml
 
+# Tuning curves at the three corners
 plots: venv netlist
-	signoff sim signoff/wiska.toml vco --corner tt
-	$(PYTHON) scripts/plot_vco.py build/signoff/wiska.sim.vco/spec/vco/tt doc/plots/vco_tuning_tt.png
+	signoff sim signoff/wiska.toml vco --corner tt,ss_hot,ff_cold -j 2 --out build/vco_plots
+	$(PYTHON) scripts/plot_vco.py build/vco_plots/spec/vco/tt build/vco_plots/spec/vco/ss_hot \
+	  build/vco_plots/spec/vco/ff_cold doc/plots/vco_tuning.png
+
+# Shortest benches at the crossing corners, outside CI
+crossings: venv netlist
+	$(PYTHON) scripts/crossings.py vco outbuf pfdlock miller
 
 clean:
 	rm -rf build

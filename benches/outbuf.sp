@@ -33,5 +33,8 @@ else
   let swing = 1000 * swing_n
 end
 echo "swing_mv = $&swing"
+
+* CPU time of this run
+shell echo ngspice_cpu_ticks `cut -d" " -f14-15 /proc/$$/stat` `getconf CLK_TCK`
 .endc
 .end

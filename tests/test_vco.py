@@ -1,4 +1,5 @@
 """VCO bench measurements"""
+import subprocess
 import sys
 from pathlib import Path
 
@@ -48,7 +49,7 @@ def test_point_frequencies_skips_start_up():
 
 
 def test_point_frequencies_rejects_too_few_cycles():
-    time_s, diff, vtune = ramp_sine(lambda v: 2e9 + 0 * v, points=4, point_s=5e-9)
+    time_s, diff, vtune = ramp_sine(lambda v: (vco.MIN_CYCLES - 1) / 5e-9 + 0 * v, points=4, point_s=5e-9)
     with pytest.raises(vco.MeasureError):
         vco.point_frequencies(time_s, diff, vtune, np.linspace(0, 1.8, 5))
 
@@ -202,3 +203,26 @@ def test_deck_maps_band_to_trim_code():
     assert "Vtrim0 trim0 0 1.8" in text and "Vtrim1 trim1 0 1.8" in text and "Vtrim2 trim2 0 0" in text
     assert "Vband0 band0 0 1.8" in text and "Vband3 band3 0 1.8" in text and "Vband1 band1 0 0" in text
     assert "miller_core" in text and "outbuf" in text
+
+
+def test_deck_saves_what_it_writes_and_kicks_the_tank():
+    text, _ = vco.deck(3, 1.8, "", ".subckt vco\n.ends", Path("/project"))
+    saved = next(line for line in text.splitlines() if line.startswith(".save ")).split()[1:]
+    written = next(line for line in text.splitlines() if line.startswith("write ")).split()[2:]
+    assert saved == written == list(vco.SAVED)
+    assert f"pulse(0 {vco.KICK_A:g} " in text
+
+
+def test_every_point_holds_enough_cycles_at_the_floor():
+    for band in range(vco.BANDS):
+        cycles = vco.point_time(band) * vco.FLOOR_HZ * vco.FLOOR_STEP ** band
+        assert cycles == pytest.approx(vco.MIN_CYCLES + 1)
+
+
+# ---------------------------------------------------------------- CPU time
+
+def test_cpu_seconds_counts_finished_children():
+    before = vco.cpu_seconds()
+    burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3:\n    pass\n"
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    assert vco.cpu_seconds() - before >= 0.29
