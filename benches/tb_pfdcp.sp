@@ -36,11 +36,14 @@ let supply = v(vdd)
 let vlow = 0.4
 let vhigh = supply - 0.4
 dc vcpup $&vlow $&vhigh 0.05 vcpdn $&vlow $&vhigh 0.05
+let vstart = v(vcp_up)[0]
 let npts = length(v(vcp_up))
 let nside = sqrt(npts)
 let index = 0
 let worst = 0
 let ilow = 1
+let mm_low = 1000
+let mm_high = 1000
 while index < nside
   let k = index * (nside + 1)
   let iup = i(vcpup)[k]
@@ -48,6 +51,13 @@ while index < nside
   let mm = abs(iup - idn) / ((iup + idn) / 2) * 100
   if mm > worst
     let worst = mm
+  end
+  let vnow = vstart + index * 0.05
+  if abs(vnow - 0.6) < 0.01
+    let mm_low = (iup - idn) / ((iup + idn) / 2) * 100
+  end
+  if abs(vnow - 1.2) < 0.01
+    let mm_high = (iup - idn) / ((iup + idn) / 2) * 100
   end
   if iup < ilow
     let ilow = iup
@@ -58,6 +68,8 @@ while index < nside
   let index = index + 1
 end
 echo pump_mismatch_pct = $&worst
+echo mismatch_low_end_pct = $&mm_low
+echo mismatch_high_end_pct = $&mm_high
 let icp_min_ua = ilow * 1e6
 echo icp_min_ua = $&icp_min_ua
 
@@ -75,6 +87,11 @@ let min_pulse_ps = up_width * 1e12
 echo up_width_ps = $&min_pulse_ps
 let min_pulse_ps = dn_width * 1e12
 echo dn_width_ps = $&min_pulse_ps
+let reset_width_ps = up_width * 1e12
+if dn_width > up_width
+  let reset_width_ps = dn_width * 1e12
+end
+echo reset_width_ps = $&reset_width_ps
 meas tran wide_in_lock find v(wide_pulse) at=27.5n
 echo wide_in_lock_v = $&wide_in_lock
 
@@ -89,6 +106,7 @@ reset
 tran 2p 28n
 meas tran wide_early find v(wide_pulse) at=27.5n
 echo wide_early_v = $&wide_early
+shell echo ngspice_cpu_ticks `cut -d" " -f14-15 /proc/$$/stat` `getconf CLK_TCK`
 .endc
 
 .end

@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 580 240 0 0 {name=l42 lab=enb}
 C {devices/lab_pin.sym} 620 210 0 1 {name=l43 lab=upout}
 C {devices/lab_pin.sym} 620 240 0 1 {name=l44 lab=vdd}
 T {series enable: opens the up branch, 2x switch for low drop} 640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 240 0 0 {name=MPSRC L=1.0 W=190.0 nf=19 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 240 0 0 {name=MPSRC L=1.0 W=193.8 nf=19 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 920 270 0 1 {name=l45 lab=psrc}
 C {devices/lab_pin.sym} 880 240 0 0 {name=l46 lab=pg}
 C {devices/lab_pin.sym} 920 210 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l48 lab=vdd}
-T {up source 19x: wide for 0.3 V headroom, L 1 for a fast start} 940 280 0 0 0.2 0.2 {}
+T {up source 19.4x: 2 % over dn centres the lock offset between ss_hot and ff_cold, L 1 for a fast start} 940 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=MPSWO L=0.15 W=20.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 2080 240 0 0 {name=l62 lab=dnb}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l63 lab=nsink}
 C {devices/lab_pin.sym} 2120 240 0 1 {name=l64 lab=vss}
 T {same as dn switch} 2140 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNTAIL L=2.0 W=10.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNTAIL L=2.0 W=40.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -154,8 +154,8 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l65 lab=ntail}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l66 lab=ib}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l68 lab=vss}
-T {20 uA tail} 40 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 480 0 0 {name=MNIN1 L=0.5 W=4.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {80 uA tail: gm high enough to hold dump within 20 mV of vcp} 40 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 480 0 0 {name=MNIN1 L=1.0 W=32.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -163,8 +163,8 @@ C {devices/lab_pin.sym} 320 450 0 1 {name=l69 lab=oa_n}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l70 lab=vcp}
 C {devices/lab_pin.sym} 320 510 0 1 {name=l71 lab=ntail}
 C {devices/lab_pin.sym} 320 480 0 1 {name=l72 lab=vss}
-T {lvt pair: works down to vcp 0.6 V} 340 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 480 0 0 {name=MNIN2 L=0.5 W=4.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {lvt pair: works down to vcp 0.6 V, 32 um2 for a low offset} 340 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 480 0 0 {name=MNIN2 L=1.0 W=32.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 620 450 0 1 {name=l73 lab=dump}
 C {devices/lab_pin.sym} 580 480 0 0 {name=l74 lab=dump}
 C {devices/lab_pin.sym} 620 510 0 1 {name=l75 lab=ntail}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 480 0 0 {name=MPLD1 L=0.5 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 480 0 0 {name=MPLD1 L=0.5 W=16.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 880 480 0 0 {name=l78 lab=oa_n}
 C {devices/lab_pin.sym} 920 450 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 920 480 0 1 {name=l80 lab=vdd}
 T {lvt load: keeps the pair on up to vcp 1.5 V} 940 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 480 0 0 {name=MPLD2 L=0.5 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 480 0 0 {name=MPLD2 L=0.5 W=16.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 1220 510 0 1 {name=l81 lab=dump}
 C {devices/lab_pin.sym} 1180 480 0 0 {name=l82 lab=oa_n}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1220 480 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=MPTAIL L=1.0 W=10.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=MPTAIL L=1.0 W=40.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -197,8 +197,8 @@ C {devices/lab_pin.sym} 1520 510 0 1 {name=l85 lab=ptail}
 C {devices/lab_pin.sym} 1480 480 0 0 {name=l86 lab=pg}
 C {devices/lab_pin.sym} 1520 450 0 1 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 1520 480 0 1 {name=l88 lab=vdd}
-T {20 uA tail} 1540 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 480 0 0 {name=MPIN1 L=0.5 W=8.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {80 uA tail, as the nfet pair} 1540 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 480 0 0 {name=MPIN1 L=1.0 W=64.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -206,8 +206,8 @@ C {devices/lab_pin.sym} 1820 510 0 1 {name=l89 lab=oa_p}
 C {devices/lab_pin.sym} 1780 480 0 0 {name=l90 lab=vcp}
 C {devices/lab_pin.sym} 1820 450 0 1 {name=l91 lab=ptail}
 C {devices/lab_pin.sym} 1820 480 0 1 {name=l92 lab=vdd}
-T {lvt pair: works up to vcp 0.8 V} 1840 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 480 0 0 {name=MPIN2 L=0.5 W=8.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {lvt pair: works up to vcp 0.8 V, 64 um2 for a low offset} 1840 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 480 0 0 {name=MPIN2 L=1.0 W=64.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 2120 510 0 1 {name=l93 lab=dump}
 C {devices/lab_pin.sym} 2080 480 0 0 {name=l94 lab=dump}
 C {devices/lab_pin.sym} 2120 450 0 1 {name=l95 lab=ptail}
 C {devices/lab_pin.sym} 2120 480 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MNLD1 L=0.5 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MNLD1 L=0.5 W=8.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} -20 720 0 0 {name=l98 lab=oa_p}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l100 lab=vss}
 T {mirror load} 40 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=MNLD2 L=0.5 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=MNLD2 L=0.5 W=8.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -36,3 +36,41 @@ about 100 ns after the bias starts. With en rising after start-up, the pump now 
 its first cycles and 120 fC once settled at 300 ps of error. The cost is output resistance: the
 up/dn mismatch over the window rose from 3.1 % to 5.8 % and the lock offset at vcp 0.9 V from
 -0.7 ps to -10.5 ps at tt (benches/tb_pfdcp.sp), against the plan's 5 % budget.
+
+Replica amplifier too weak for the lock point
+---------------------------------------------
+
+While the pump is idle, both sources are steered onto dump, so the replica amplifier must carry
+the difference between the up and dn currents. With 20 uA tails and 2 um2 lvt pairs its
+transconductance left dump up to 60 mV below vcp at vcp 1.2 V, and its own offset moved dump by
+-31 to +42 mV over the first four mismatch samples at tt. At every switching edge psrc and nsink
+jump by that difference, and the charge on their junctions and wiring goes into the filter. In
+the pfdcp bench this was the largest part of the static phase error. The worst of the first
+samples at tt gave 23.5 ps, mismatch in the pump alone gave 20.3 ps, mismatch in the PFD alone
+8.2 ps, and no mismatch 4.9 ps.
+
+Both tails now carry 80 uA, the lvt pairs are 32/1 (nfet) and 64/1 (pfet), and the mirror loads
+are four times wider. With the idle pump at its DC operating point and no mismatch, dump now sits
+within 17 mV of vcp over the settled range of 0.6 to 1.2 V at every corner, and the pump and PFD
+take 1.14 to 1.31 mW (pfdlock bench).
+
+Up source trimmed 2 % above dn
+------------------------------
+
+After the amplifier change the nominal lock offset was +12.1 ps at ss_hot, +4.8 ps at tt and
+-6.2 ps at ff_cold (pfdcp bench, no mismatch), mainly because the dn sink draws 3 to 4 % more than
+the up source at vcp 1.2 V. The up source was widened from 190 to 193.8 um (19 fingers of
+10.2 um), which moves the corners to +9.0, -4.0 and -8.5 ps. At both ends of the settled range the
+up and dn currents now differ by less than 2 % at every corner. The cost is at the low edge of
+the window, where the dn sink runs short of headroom: over the whole window at ss_hot the worst
+difference is now 8.9 %, against 7.0 % before.
+
+Dump node after an enable
+-------------------------
+
+When en rises, the parked branches join the output, and the dump node and both source drains need
+about ten reference cycles to reach their pulsed operating point. With the first amplifier the
+net charge a cycle at aligned clocks moved from +6 fC to -3 fC over those cycles, for one mismatch
+sample at ff_cold. A testbench that enables the pump and measures in the next cycle therefore
+reads a wrong lock point. The pfdcp bench holds en high from the start and sets the PFD latches to
+their idle state, so the pump starts at its operating point.

@@ -54,3 +54,37 @@ At ss_hot vtune jumped from 0.8 V to 1.6 V as the pump was enabled and stayed th
 100 ns while the feedback led the reference by 0.5 to 3 ns, and after a cycle slip the loop pulled
 in slowly (still -130 ps after 1.4 us). The cause was not isolated. The nine-gate PFD, which locks the same loop at every corner, was kept, and the loop
 bench's CPU time was cut elsewhere.
+
+Shorter reset that starved the up switch
+----------------------------------------
+
+The reset pulse is 229 to 326 ps (up and dn widths in lock, pfdlock bench), against the 150 ps of
+the plan, and every current mismatch in the pump acts through it. Two shorter reset paths were
+tried with the present pump, on the schematic without mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset path
+     - dn width in lock, tt / ss_hot (ps)
+     - up width in lock, tt / ss_hot (ps)
+     - Offset at vcp 0.9 V, tt / ss_hot (ps)
+   * - Two inverters, the first at L = 0.22 um (kept)
+     - 269 / 326
+     - 229 / 265
+     - -2.6 / -11.4
+   * - First inverter at L = 0.15 um
+     - 225 / 272
+     - 155 / 173
+     - -78 / -106
+   * - NAND4 output straight to the latches
+     - no pulse
+     - no pulse
+     - 0 / 0
+
+With the first inverter at minimum length the up pulse at the driver is too short for the pfet
+switch gates, so up delivers far less charge than dn. Without the delay inverters neither output
+crosses mid-rail in lock, which opens a dead zone, and wide_pulse stays low with the feedback
+300 ps late at ss_hot. You must give the up output stage more drive before the reset can be
+shortened. The offset is held down in the pump instead, as the charge pump design failures
+describe.
