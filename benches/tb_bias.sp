@@ -1,6 +1,6 @@
 WISKA bias start-up and output currents
 
-* device under test, each output into a diode-connected nfet
+* load each output with a diode-connected nfet
 xdut vdd vss pd ib_vco ib_mil ib_cml ib_c2c ib_cp ib_ob bias
 vsvco ib_vco dvco 0
 vsmil ib_mil dmil 0
@@ -12,10 +12,16 @@ xlvco dvco dvco vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
 xlmil dmil dmil vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
 xlcml dcml dcml vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
 xlc2c dc2c dc2c vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
-xlcp dcp dcp vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
 xlob dob dob vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2
 
-* supply ramp in 100 ns, pd raised at 1.5 us
+* load ib_cp with the pump's own input diode
+xlcp dcp dcp vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1
+
+* hold a copy of the filter's R1 at 1 V
+vr1 r1 0 1
+xr1 r1 0 0 sky130_fd_pr__res_high_po W=1 L=18.8
+
+* ramp the supply in 100 ns and raise pd at 1.5 us
 vdd vdd 0 pwl(0 0 100n {vdd})
 vss vss 0 0
 vpd pd 0 pwl(0 0 1.5u 0 1.51u {vdd})
@@ -26,16 +32,15 @@ vpd pd 0 pwl(0 0 1.5u 0 1.51u {vdd})
 .control
 run
 
-* currents at 1.4 us
+* read the constant-gm outputs at 1.4 us
 meas tran i_vco find i(vsvco) at=1.4u
 meas tran i_mil find i(vsmil) at=1.4u
 meas tran i_cml find i(vscml) at=1.4u
 meas tran i_c2c find i(vsc2c) at=1.4u
-meas tran i_cp find i(vscp) at=1.4u
 meas tran i_ob find i(vsob) at=1.4u
 let ib_min_ua = 1e6
 let ib_max_ua = 0
-foreach name i_vco i_mil i_cml i_c2c i_cp i_ob
+foreach name i_vco i_mil i_cml i_c2c i_ob
   let value = $name * 1e6
   if value < ib_min_ua
     let ib_min_ua = value
@@ -47,21 +52,34 @@ end
 echo ib_min_ua = $&ib_min_ua
 echo ib_max_ua = $&ib_max_ua
 
-* start-up: ib_cp within 2 % of its final value
+* read ib_cp and its product with R1
+meas tran i_cp find i(vscp) at=1.4u
+meas tran i_r1 find i(vr1) at=1.4u
+let ib_cp_ua = i_cp * 1e6
+echo ib_cp_ua = $&ib_cp_ua
+let ib_cp_r1_mv = i_cp / (-i_r1) * 1e3
+echo ib_cp_r1_mv = $&ib_cp_r1_mv
+
+* time ib_cp to within 2 % of its final value
 let target = 0.98 * i_cp
 meas tran startup_s when i(vscp)=$&target rise=1
 let startup_ns = startup_s * 1e9
 echo startup_ns = $&startup_ns
 
-* power with pd low and high
+* measure power with pd low and high
 meas tran idd_on avg i(vdd) from=1.3u to=1.4u
 meas tran idd_off avg i(vdd) from=1.9u to=2u
 meas tran supply find v(vdd) at=1.4u
 let bias_mw = -idd_on * supply * 1e3
 echo bias_mw = $&bias_mw
+let bias_off_na = -idd_off * 1e9
+echo bias_off_na = $&bias_off_na
 meas tran i_off find i(vscp) at=1.95u
 let ib_off_na = i_off * 1e9
 echo ib_off_na = $&ib_off_na
+
+* report the CPU time of this run
+shell echo ngspice_cpu_ticks `cut -d" " -f14-15 /proc/$$/stat` `getconf CLK_TCK`
 .endc
 
 .end

@@ -157,12 +157,13 @@ C {devices/lab_pin.sym} 20 510 0 1 {name=l64 lab=ib_c2c}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l65 lab=pg}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l67 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 480 0 0 {name=MPO4 L=2.0 W=40.0 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 480 0 0 {name=MPO4 L=2.0 W=10.0 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 510 0 1 {name=l68 lab=ib_cp}
-C {devices/lab_pin.sym} 280 480 0 0 {name=l69 lab=pg}
+C {devices/lab_pin.sym} 280 480 0 0 {name=l69 lab=gv}
+T {ib_cp, copy of MPV at 1:1} 340 520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 450 0 1 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 320 480 0 1 {name=l71 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPO5 L=2.0 W=40.0 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
@@ -173,3 +174,130 @@ C {devices/lab_pin.sym} 620 510 0 1 {name=l72 lab=ib_ob}
 C {devices/lab_pin.sym} 580 480 0 0 {name=l73 lab=pg}
 C {devices/lab_pin.sym} 620 450 0 1 {name=l74 lab=vdd}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l75 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 720 0 0 {name=RDT L=20 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 690 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 0 750 0 1 {name=l78 lab=vref}
+C {devices/lab_pin.sym} -20 720 0 0 {name=l79 lab=vss}
+T {vref = vdd/2, 6 uA in the divider} 40 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 720 0 0 {name=RDB L=20 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 690 0 1 {name=l80 lab=vref}
+C {devices/lab_pin.sym} 300 750 0 1 {name=l81 lab=vdiv}
+C {devices/lab_pin.sym} 280 720 0 0 {name=l82 lab=vss}
+T {same as RDT, so only the ratio counts} 340 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 720 0 0 {name=MNDV L=0.15 W=5.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 690 0 1 {name=l83 lab=vdiv}
+C {devices/lab_pin.sym} 580 720 0 0 {name=l84 lab=pdb}
+C {devices/lab_pin.sym} 620 750 0 1 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 620 720 0 1 {name=l86 lab=vss}
+T {pd: divider off, wide so vref moves under 0.1 %} 640 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 720 0 0 {name=MNT L=2.0 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 690 0 1 {name=l87 lab=tail}
+C {devices/lab_pin.sym} 880 720 0 0 {name=l88 lab=ng}
+C {devices/lab_pin.sym} 920 750 0 1 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 920 720 0 1 {name=l90 lab=vss}
+T {tail on ng, in triode: the long pair takes 0.86 V of Vgs and draws 3.5 to 7 uA} 940 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 720 0 0 {name=MNA L=4.0 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 690 0 1 {name=l91 lab=da}
+C {devices/lab_pin.sym} 1180 720 0 0 {name=l92 lab=vr}
+C {devices/lab_pin.sym} 1220 750 0 1 {name=l93 lab=tail}
+C {devices/lab_pin.sym} 1220 720 0 1 {name=l94 lab=vss}
+T {long and narrow: low gm keeps the unity gain below the vr pole} 1240 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 720 0 0 {name=MNB L=4.0 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 690 0 1 {name=l95 lab=gv}
+C {devices/lab_pin.sym} 1480 720 0 0 {name=l96 lab=vref}
+C {devices/lab_pin.sym} 1520 750 0 1 {name=l97 lab=tail}
+C {devices/lab_pin.sym} 1520 720 0 1 {name=l98 lab=vss}
+T {pair with MNA} 1540 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MPA L=2.0 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 750 0 1 {name=l99 lab=da}
+C {devices/lab_pin.sym} 1780 720 0 0 {name=l100 lab=da}
+C {devices/lab_pin.sym} 1820 690 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 1820 720 0 1 {name=l102 lab=vdd}
+T {amplifier load, L 2 for matching} 1840 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 720 0 0 {name=MPB L=2.0 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 750 0 1 {name=l103 lab=gv}
+C {devices/lab_pin.sym} 2080 720 0 0 {name=l104 lab=da}
+C {devices/lab_pin.sym} 2120 690 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 2120 720 0 1 {name=l106 lab=vdd}
+T {mirror of MPA} 2140 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MPV L=2.0 W=10.0 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 990 0 1 {name=l107 lab=vr}
+C {devices/lab_pin.sym} -20 960 0 0 {name=l108 lab=gv}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 20 960 0 1 {name=l110 lab=vdd}
+T {pass device, small gate for a fast loop, Vsd 0.85 V at 1.71 V} 40 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 960 0 0 {name=RV W=1 L=111.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 930 0 1 {name=l111 lab=vr}
+C {devices/lab_pin.sym} 300 990 0 1 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 280 960 0 0 {name=l113 lab=vss}
+T {V/R resistor, 24.5 uA at tt. W 1 as the filter's R1, so the two track} 340 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 960 0 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 930 0 1 {name=l114 lab=gv}
+C {devices/lab_pin.sym} 600 990 0 1 {name=l115 lab=vdd}
+T {0.5 pF on the pass gate: 62 deg or more at every corner} 640 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 960 0 0 {name=MPPDV L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 990 0 1 {name=l116 lab=gv}
+C {devices/lab_pin.sym} 880 960 0 0 {name=l117 lab=pdb}
+C {devices/lab_pin.sym} 920 930 0 1 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 920 960 0 1 {name=l119 lab=vdd}
+T {pd: pass gate to vdd} 940 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 960 0 0 {name=MPSK L=8.0 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 990 0 1 {name=l120 lab=sk}
+C {devices/lab_pin.sym} 1180 960 0 0 {name=l121 lab=pd}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l122 lab=vdd}
+C {devices/lab_pin.sym} 1220 960 0 1 {name=l123 lab=vdd}
+T {weak pull-up, under 1 uA} 1240 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 960 0 0 {name=MNSKD L=1.0 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 930 0 1 {name=l124 lab=sk}
+C {devices/lab_pin.sym} 1480 960 0 0 {name=l125 lab=vr}
+C {devices/lab_pin.sym} 1520 990 0 1 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 1520 960 0 1 {name=l127 lab=vss}
+T {clears sk once vr passes an nfet threshold} 1540 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 960 0 0 {name=MNSKP L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 930 0 1 {name=l128 lab=sk}
+C {devices/lab_pin.sym} 1780 960 0 0 {name=l129 lab=pd}
+C {devices/lab_pin.sym} 1820 990 0 1 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 1820 960 0 1 {name=l131 lab=vss}
+T {pd: kick off} 1840 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 960 0 0 {name=MNK L=1.0 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 930 0 1 {name=l132 lab=gv}
+C {devices/lab_pin.sym} 2080 960 0 0 {name=l133 lab=sk}
+C {devices/lab_pin.sym} 2120 990 0 1 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 2120 960 0 1 {name=l135 lab=vss}
+T {kick: pulls gv down from vdd within 30 ns of pd release} 2140 1000 0 0 0.2 0.2 {}

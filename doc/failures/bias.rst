@@ -17,3 +17,158 @@ filter's own resistor. The first cut draws all six outputs from the one beta-mul
 current goes as 1/(mu R^2) rather than V/R, so Icp x R1 moves with the resistor corner. This
 departs from the plan until a V/R branch is added, and the model will have to carry the loop gain
 that it gives at each corner.
+
+The pump output ib_cp now comes from its own V/R branch, as the next section describes. The other
+five outputs still come from the core.
+
+Bandwidth low at ff_cold
+------------------------
+
+With every output drawn from the core, the pump current was about 370 uA at every corner while R1
+of the filter fell to 5.44 k at ff_cold, so Icp R1 there was 16 % below tt. Kvco at ff_cold also
+falls to 139 MHz/V near vtune 0.64 V on the lowest bands where the loop settles. The model gave
+1.43 MHz at ff_cold against the 2.0 MHz that row 6 of the specification asks for.
+
+ib_cp is now V/R. An amplifier forces vdd/2 across RV (res_high_po, W 1 um like R1) through the
+pass device MPV, and MPO4 copies the pass current 1:1 into ib_cp. The voltage is a fraction of the
+supply for two reasons:
+
+- The ratio of two equal resistors (RDT and RDB) does not move with process or temperature, so V
+  moves only with vdd. A Vgs-referred voltage such as the core's own diode (0.832 V at ff_cold,
+  0.839 V at tt, 0.849 V at ss_hot) would hold Icp R1 within about 1 %, but slightly low at
+  ff_cold and high at ss_hot, which is the wrong way for the bandwidth.
+- The supply corners move Icp R1 by +5 % at ff_cold (1.89 V) and -5 % at ss_hot (1.71 V). That is
+  the direction the loop needs, because the lowest bandwidth is at ff_cold and the highest at
+  ss_hot. Note that supply ripple moves the loop gain by the same fraction as vdd.
+
+RV sets Icp R1 at tt to 1.23 times its old value (2.96 V against 2.40 V), which places the
+bandwidth midway between the two limits. The model's greatest bandwidth is 4.19 MHz at ss_hot and its
+least 2.14 MHz at ff_cold.
+
+The pd input stops the branch in three places. MPPDV pulls the pass gate gv to vdd, MNDV opens the
+divider, and the amplifier tail MNT shares the core's gate ng, which pd pulls to ground.
+
+The table below gives schematic figures from the bias testbench (benches/tb_bias.sp), which was run
+through signoff on the schematic netlist at each corner. The supply ramps in 100 ns and every output feeds a diode-connected nfet
+(the pump's input diode for ib_cp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ib_cp (uA)
+     - 24.51
+     - 19.79
+     - 30.78
+   * - ib_cp times a copy of R1 (mV)
+     - 159.0
+     - 151.0
+     - 167.6
+   * - The same over vdd (mV/V)
+     - 88.3
+     - 88.3
+     - 88.7
+   * - The other five outputs (uA)
+     - 19.77
+     - 19.94
+     - 19.66
+   * - ib_cp within 2 % of final from t = 0 (ns)
+     - 102.6
+     - 110.5
+     - 96.1
+   * - Bias power (mW)
+     - 0.363
+     - 0.325
+     - 0.412
+   * - ib_cp 440 ns after pd rises (nA)
+     - 0.54
+     - 0.39
+     - 3.65
+
+Before the change the same deck gave 113.2, 124.9 and 104.4 ns to within 2 % and 0.288, 0.275 and
+0.301 mW.
+
+The model figures below each come from one run of ``signoff sim signoff/wiska.toml model --corner
+CORNER`` on the tree with the V/R branch. The first value of each pair is the same figure from the
+earlier model results, on the tree of that time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before, after
+     - ss_hot before, after
+     - ff_cold before, after
+   * - Bandwidth where the cold starts settle (MHz)
+     - 2.51 to 3.32, 3.18 to 4.06
+     - 3.40 to 4.17, 3.38 to 4.19
+     - 1.43 to 2.72, 2.14 to 4.13
+   * - Least phase margin (deg)
+     - 67.7, 65.8
+     - 65.3, 65.3
+     - 62.8, 65.9
+   * - Margin at 0.67 and 1.5 times the nominal gain (deg)
+     - 69.5 and 64.7, 69.4 and 61.5
+     - 69.9 and 59.2, 69.9 and 59.4
+     - 65.4 and 66.4, 67.5 and 61.7
+   * - Pump up and down at mid-rail (uA)
+     - 369 and 371, 455.0 and 457.9
+     - 372 and 371, 369.5 and 368.5
+     - 366 and 370, 566.8 and 575.0
+   * - Pump mismatch over the control window (%)
+     - 3.9, 6.4
+     - 8.8, 8.6
+     - 3.9, 7.2
+   * - CPU of the bench (s)
+     - 302, 243
+     - 219, 132
+     - 171, 177
+
+Row 6 is met at all three corners in the model on this first attempt, with about 7 % to spare at
+each end, so no second attempt was made. The larger pump
+current costs output resistance in the pump, so its mismatch over the window rose to 6.4 % at tt
+and 7.2 % at ff_cold against the plan's 5 %. The closed transistor loop has not been rerun with
+this change.
+
+V/R loop that oscillated
+------------------------
+
+The first V/R branch had a 4/2 tail on ng, a 4/1 nfet pair, a 40/2 pass device and no
+compensation. In the bias testbench ib_cp swung between 18 and 30 uA at about 4.3 MHz and never
+settled. An AC run with the loop broken at the gate of MNA gave a unity gain of 106 MHz at tt and
+no phase margin, which leaves the pole at vr (RV with the pass drain) inside the loop's bandwidth.
+
+The pair is now 1/4 (low gm), the pass device and its copy are 10/2, and 0.5 pF of MIM on gv to vdd
+makes that node dominant. The same AC run gives the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Unity gain of the V/R loop (MHz)
+     - 13.8
+     - 8.8
+     - 22.8
+   * - Phase margin of the V/R loop (deg)
+     - 67.0
+     - 70.6
+     - 62.0
+
+The AC deck is a design run on a copy of the netlist with the break inserted, and it is not kept
+in the tree.
+
+Slow start of the V/R branch
+----------------------------
+
+With the compensation in place, gv had to slew about 1.2 V down from vdd on a few microamperes
+before any current flowed, and ib_cp took 318 to 590 ns to come within 2 % in the bias testbench.
+A kick like the core's start-up was added. MPSK holds sk high while vr is low, MNK then pulls gv
+down, and MNSKD clears sk once vr passes an nfet threshold. ib_cp now comes within 2 % in 96 to
+111 ns, slightly faster than the old core-fed output, and it overshoots by under 1 % at the pump
+output after pd falls. In the steady state sk sits below 30 mV, so MNK is off.
