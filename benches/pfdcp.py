@@ -179,7 +179,7 @@ def pump_core(lines):
         "vsense vcp_out vcp 0",
         "xlf vcp vtune 0 loop_filter",
         "cwide wide_pulse 0 5f",
-        "iib 0 ib 20u",
+        "xbias vdd 0 0 bias_vco bias_mil bias_cml bias_c2c ib bias_ob bias",
         "vpreset preset 0 0",
         "ven en 0 {vdd}",
         f"rref refsrc ref {SOURCE_OHMS}",

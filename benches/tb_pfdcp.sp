@@ -5,14 +5,14 @@ xup vdd vss vdd vss vss vdd vcp_up ib_up vdd vss cp
 xdn vdd vss vss vdd vdd vss vcp_dn ib_dn vdd vss cp
 vcpup vcp_up 0 0.9
 vcpdn vcp_dn 0 0.9
-iibup 0 ib_up 20u
-iibdn 0 ib_dn 20u
+xbup vdd vss vss bup_vco bup_mil bup_cml bup_c2c ib_up bup_ob bias
+xbdn vdd vss vss bdn_vco bdn_mil bdn_cml bdn_c2c ib_dn bdn_ob bias
 
 * pfd into pump on their own supply, vcp held at mid-rail, fb late by skew
 .param period=6.6667n skew=0
 xpfd vddl vss ref fb up upb dn dnb wide_pulse pfd
 xcp vddl vss up upb dn dnb vcp ib vddl vss cp
-iib 0 ib 20u
+xbias vddl vss vss b_vco b_mil b_cml b_c2c ib b_ob bias
 vcp vcp 0 0.9
 cwide wide_pulse 0 10f
 
@@ -33,6 +33,10 @@ vss vss 0 0
 * up and dn currents over the control window
 op
 let supply = v(vdd)
+let icp_op = (i(vcpup) - i(vcpdn)) / 2
+set icp_mid = "$&icp_op"
+let icp_mid_ua = icp_op * 1e6
+echo icp_mid_ua = $&icp_mid_ua
 let vlow = 0.4
 let vhigh = supply - 0.4
 dc vcpup $&vlow $&vhigh 0.05 vcpdn $&vlow $&vhigh 0.05
@@ -76,7 +80,7 @@ echo icp_min_ua = $&icp_min_ua
 * net charge with both outputs pulsing in lock
 tran 2p 28n
 meas tran qnet integ i(vcp) from=14.667n to=28n
-let offset_ps = qnet / 2 / 380e-6 * 1e12
+let offset_ps = qnet / 2 / $icp_mid * 1e12
 echo lock_offset_ps = $&offset_ps
 meas tran idd avg i(vddl) from=14.667n to=28n
 let pump_pfd_mw = -idd * v(vddl)[0] * 1e3
