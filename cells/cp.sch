@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=ib}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=ib}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=vss}
-T {ib diode at 20 uA, L 2: matching, yet the mirror gate charges within 100 ns} 1240 40 0 0 0.2 0.2 {}
+T {ib diode at 20 to 31 uA (V/R), L 2: matching, yet the mirror gate charges within 100 ns} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MNEN L=0.15 W=8.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 320 270 0 1 {name=l37 lab=pg}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l38 lab=pg}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 320 240 0 1 {name=l40 lab=vdd}
-T {pfet diode 20 uA} 340 280 0 0 0.2 0.2 {}
+T {pfet diode, same current as the ib diode} 340 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 240 0 0 {name=MPEN L=0.15 W=40.0 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
