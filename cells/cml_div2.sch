@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 420 -430 0 1 {name=l25 lab=mp}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l26 lab=outp}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l27 lab=mtr}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MHM1 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MHM1 L=0.15 W=45 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 620 -430 0 1 {name=l29 lab=mn}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l30 lab=mp}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l31 lab=mho}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MHM2 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MHM2 L=0.15 W=45 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 1220 -430 0 1 {name=l49 lab=outp}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l50 lab=mn}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l51 lab=str}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MHS1 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MHS1 L=0.15 W=45 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 1420 -430 0 1 {name=l53 lab=outn}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l54 lab=outp}
 C {devices/lab_pin.sym} 1420 -370 0 1 {name=l55 lab=sho}
 C {devices/lab_pin.sym} 1420 -400 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MHS2 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MHS2 L=0.15 W=45 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -165,7 +165,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 800 -800 0 0 {name=RD1 L=14.31 model=res_h
 C {devices/lab_pin.sym} 800 -830 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 800 -770 0 1 {name=l84 lab=vbp}
 C {devices/lab_pin.sym} 780 -800 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -800 0 0 {name=RD2 L=0.86 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -800 0 0 {name=RD2 L=1.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -830 0 1 {name=l86 lab=vbp}
 C {devices/lab_pin.sym} 1000 -770 0 1 {name=l87 lab=vbn}
 C {devices/lab_pin.sym} 980 -800 0 0 {name=l88 lab=vss}
@@ -204,14 +204,14 @@ T {clock pair, low Vov for the offset} 260 -270 0 0 0.2 0.2 {}
 T {clock pair, as MCM1} 460 -270 0 0 0.2 0.2 {}
 T {track pair} 260 -470 0 0 0.2 0.2 {}
 T {track pair} 460 -470 0 0 0.2 0.2 {}
-T {hold pair, 3x track: no free run} 660 -470 0 0 0.2 0.2 {}
-T {hold pair, 3x track: no free run} 860 -470 0 0 0.2 0.2 {}
+T {hold pair, 4.5x track: no free run} 660 -470 0 0 0.2 0.2 {}
+T {hold pair, 4.5x track: no free run} 860 -470 0 0 0.2 0.2 {}
 T {clock pair, as MCM1} 1060 -270 0 0 0.2 0.2 {}
 T {clock pair, as MCM1} 1260 -270 0 0 0.2 0.2 {}
 T {track pair} 1060 -470 0 0 0.2 0.2 {}
 T {track pair} 1260 -470 0 0 0.2 0.2 {}
-T {hold pair, 3x track: no free run} 1460 -470 0 0 0.2 0.2 {}
-T {hold pair, 3x track: no free run} 1660 -470 0 0 0.2 0.2 {}
+T {hold pair, 4.5x track: no free run} 1460 -470 0 0 0.2 0.2 {}
+T {hold pair, 4.5x track: no free run} 1660 -470 0 0 0.2 0.2 {}
 T {load: swing 0.45 V} 230 -670 0 0 0.2 0.2 {}
 T {load: swing 0.45 V} 430 -670 0 0 0.2 0.2 {}
 T {load: swing 0.45 V} 1030 -670 0 0 0.2 0.2 {}
@@ -221,7 +221,7 @@ T {input coupling} 230 -870 0 0 0.2 0.2 {}
 T {bias, far above 1/wC} 430 -870 0 0 0.2 0.2 {}
 T {bias, far above 1/wC} 630 -870 0 0 0.2 0.2 {}
 T {clock gates near 1.1 V} 830 -870 0 0 0.2 0.2 {}
-T {tap step: 80 mV offset holds the latches} 1030 -870 0 0 0.2 0.2 {}
+T {tap step: 95 mV offset holds the latches} 1030 -870 0 0 0.2 0.2 {}
 T {bias divider} 1230 -870 0 0 0.2 0.2 {}
 T {bias decoupling} 1430 -870 0 0 0.2 0.2 {}
 T {bias decoupling} 1630 -870 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MT L=0.3 W=600 nf=200 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MT L=0.3 W=750 nf=250 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -124,16 +124,16 @@ C {devices/lab_pin.sym} 600 -570 0 1 {name=l63 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -600 0 0 {name=CDR model=cap_mim_m3_1 W=15.44 L=15.44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -630 0 1 {name=l64 lab=vbrf}
 C {devices/lab_pin.sym} 800 -570 0 1 {name=l65 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CT model=cap_mim_m3_1 W=12.97 L=12.97 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CT model=cap_mim_m3_1 W=12.59 L=12.59 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -630 0 1 {name=l66 lab=outp}
 C {devices/lab_pin.sym} 1000 -570 0 1 {name=l67 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -800 0 0 {name=CBP0 model=cap_mim_m3_1 W=6.11 L=6.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -800 0 0 {name=CBP0 model=cap_mim_m3_1 W=6.97 L=6.97 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -830 0 1 {name=l68 lab=outp}
 C {devices/lab_pin.sym} 0 -770 0 1 {name=l69 lab=sp0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -800 0 0 {name=CBN0 model=cap_mim_m3_1 W=6.11 L=6.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -800 0 0 {name=CBN0 model=cap_mim_m3_1 W=6.97 L=6.97 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -830 0 1 {name=l70 lab=outn}
 C {devices/lab_pin.sym} 200 -770 0 1 {name=l71 lab=sn0}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -800 0 0 {name=MS0 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 -800 0 0 {name=MS0 L=0.15 W=13 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -165,13 +165,13 @@ C {devices/lab_pin.sym} 1220 -830 0 1 {name=l86 lab=vdd}
 C {devices/lab_pin.sym} 1180 -800 0 0 {name=l87 lab=trim0}
 C {devices/lab_pin.sym} 1220 -770 0 1 {name=l88 lab=en0}
 C {devices/lab_pin.sym} 1220 -800 0 1 {name=l89 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -1000 0 0 {name=CBP1 model=cap_mim_m3_1 W=8.82 L=8.82 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -1000 0 0 {name=CBP1 model=cap_mim_m3_1 W=8.31 L=8.31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -1030 0 1 {name=l90 lab=outp}
 C {devices/lab_pin.sym} 0 -970 0 1 {name=l91 lab=sp1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1000 0 0 {name=CBN1 model=cap_mim_m3_1 W=8.82 L=8.82 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1000 0 0 {name=CBN1 model=cap_mim_m3_1 W=8.31 L=8.31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -1030 0 1 {name=l92 lab=outn}
 C {devices/lab_pin.sym} 200 -970 0 1 {name=l93 lab=sn1}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -1000 0 0 {name=MS1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 -1000 0 0 {name=MS1 L=0.15 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -203,13 +203,13 @@ C {devices/lab_pin.sym} 1220 -1030 0 1 {name=l108 lab=vdd}
 C {devices/lab_pin.sym} 1180 -1000 0 0 {name=l109 lab=trim1}
 C {devices/lab_pin.sym} 1220 -970 0 1 {name=l110 lab=en1}
 C {devices/lab_pin.sym} 1220 -1000 0 1 {name=l111 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -1200 0 0 {name=CBP2 model=cap_mim_m3_1 W=12.61 L=12.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -1200 0 0 {name=CBP2 model=cap_mim_m3_1 W=11.19 L=11.19 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -1230 0 1 {name=l112 lab=outp}
 C {devices/lab_pin.sym} 0 -1170 0 1 {name=l113 lab=sp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1200 0 0 {name=CBN2 model=cap_mim_m3_1 W=12.61 L=12.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1200 0 0 {name=CBN2 model=cap_mim_m3_1 W=11.19 L=11.19 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -1230 0 1 {name=l114 lab=outn}
 C {devices/lab_pin.sym} 200 -1170 0 1 {name=l115 lab=sn2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -1200 0 0 {name=MS2 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 -1200 0 0 {name=MS2 L=0.15 W=32 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -266,7 +266,7 @@ C {devices/capa.sym} 1400 200 0 0 {name=CWRN m=1 value=5f footprint=1206 device=
 C {devices/lab_pin.sym} 1400 170 0 1 {name=l148 lab=rfn}
 C {devices/lab_pin.sym} 1400 230 0 1 {name=l149 lab=vss}
 T {ib near 0.8 V at 20 uA} 60 -70 0 0 0.2 0.2 {}
-T {200x the diode, 2x Lmin for flicker} 260 -70 0 0 0.2 0.2 {}
+T {250x the diode for the ss_hot range, 2x Lmin} 260 -70 0 0 0.2 0.2 {}
 T {RF pair: gm Rp above 5} 460 -70 0 0 0.2 0.2 {}
 T {RF pair, as MR1} 660 -70 0 0 0.2 0.2 {}
 T {quad: commutes on 0.4 V of LO} 460 -270 0 0 0.2 0.2 {}
@@ -286,23 +286,23 @@ T {bias divider} 230 -670 0 0 0.2 0.2 {}
 T {RF gates at 1.0 V} 430 -670 0 0 0.2 0.2 {}
 T {bias decoupling} 630 -670 0 0 0.2 0.2 {}
 T {bias decoupling} 830 -670 0 0 0.2 0.2 {}
-T {fixed tank capacitance: code 7 at 2.74 GHz} 1030 -670 0 0 0.2 0.2 {}
-T {trim bit 0} 30 -870 0 0 0.2 0.2 {}
-T {trim bit 0} 230 -870 0 0 0.2 0.2 {}
+T {fixed tank cap: code 7 at 2.80 GHz} 1030 -670 0 0 0.2 0.2 {}
+T {trim bit 0: steps centre codes at ss_hot} 30 -870 0 0 0.2 0.2 {}
+T {trim bit 0: steps centre codes at ss_hot} 230 -870 0 0 0.2 0.2 {}
 T {Ron 22 ohm per 40 um: branch Q near 20} 460 -870 0 0 0.2 0.2 {}
 T {switch node DC path} 630 -870 0 0 0.2 0.2 {}
 T {switch node DC path} 830 -870 0 0 0.2 0.2 {}
 T {inverter: bit 1 opens the switch} 1060 -870 0 0 0.2 0.2 {}
 T {inverter pull-up} 1260 -870 0 0 0.2 0.2 {}
-T {trim bit 1} 30 -1070 0 0 0.2 0.2 {}
-T {trim bit 1} 230 -1070 0 0 0.2 0.2 {}
+T {trim bit 1: steps centre codes at ss_hot} 30 -1070 0 0 0.2 0.2 {}
+T {trim bit 1: steps centre codes at ss_hot} 230 -1070 0 0 0.2 0.2 {}
 T {Ron 22 ohm per 40 um: branch Q near 20} 460 -1070 0 0 0.2 0.2 {}
 T {switch node DC path} 630 -1070 0 0 0.2 0.2 {}
 T {switch node DC path} 830 -1070 0 0 0.2 0.2 {}
 T {inverter: bit 1 opens the switch} 1060 -1070 0 0 0.2 0.2 {}
 T {inverter pull-up} 1260 -1070 0 0 0.2 0.2 {}
-T {trim bit 2} 30 -1270 0 0 0.2 0.2 {}
-T {trim bit 2} 230 -1270 0 0 0.2 0.2 {}
+T {trim bit 2: steps centre codes at ss_hot} 30 -1270 0 0 0.2 0.2 {}
+T {trim bit 2: steps centre codes at ss_hot} 230 -1270 0 0 0.2 0.2 {}
 T {Ron 22 ohm per 40 um: branch Q near 20} 460 -1270 0 0 0.2 0.2 {}
 T {switch node DC path} 630 -1270 0 0 0.2 0.2 {}
 T {switch node DC path} 830 -1270 0 0 0.2 0.2 {}
