@@ -55,8 +55,7 @@ runs of the others.
 Results
 -------
 
-Benches run: vco, outbuf, pfdlock.
-Not run in this record: miller (no run recorded).
+Benches run: vco, outbuf, pfdlock, miller.
 Each cell gives the figure and signoff's verdict at that corner.
 
 .. list-table::
@@ -86,6 +85,18 @@ Each cell gives the figure and signoff's verdict at that corner.
      - 79.4883 % (met)
      - 78.6479 % (met)
      - 74.4485 % (met)
+   * - miller_margin
+     - at least 3
+     - not measured
+     - 4.5 % (met)
+     - 6 % (met)
+     - 9 % (met)
+   * - divider_silent
+     - at most 0
+     - not measured
+     - 0 (met)
+     - 0 (met)
+     - 0 (met)
    * - output_swing
      - at least 300
      - 523.685 mV pk-pk per side (met)
@@ -106,10 +117,10 @@ Each cell gives the figure and signoff's verdict at that corner.
      - 1 (met)
    * - lock_sample_quiet
      - at least -0.2, at most 0.2
-     - -2.92147e-05 V (met)
-     - 0.00058172 V (met)
-     - -2.64355e-05 V (met)
-     - -1.22669e-05 V (met)
+     - -2.92148e-05 V (met)
+     - 0.00058179 V (met)
+     - -2.64428e-05 V (met)
+     - -1.2267e-05 V (met)
    * - lock_sample_late
      - at least 1.5
      - 1.71 V (met)
@@ -139,15 +150,20 @@ CPU seconds of each run (``cpu_s``, the bench's process and its ngspice runs):
      - 254.8
      - 290.9
    * - outbuf
-     - 0.3
-     - 0.3
-     - 0.4
-     - 0.3
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
    * - pfdlock
-     - 81.2
-     - 65.7
-     - 73.9
-     - 184.4
+     - 146.0
+     - 146.5
+     - 124.8
+     - 343.3
+   * - miller
+     - none
+     - 185.6
+     - 209.6
+     - 94.5
 
 Failures
 --------
@@ -157,4 +173,5 @@ listed in the open items with its reason. Their causes, where they are known, ar
 design-failure notes of the block.
 
 - vco at ss_cold, not measured (range_low, range_high, band_overlap, kvco_one_sign, rail_monotonic): 1 of 1 runs gave no value: at ss_cold, the command of bench vco exited with 1: vco bench failed: only 0 cycles between vtune 0.000 and 0.025 V; see build/crossings/ss_cold/vco/spec/vco/ss_cold/command.log
+- miller at ss_cold, not measured (miller_margin, divider_silent): 1 of 1 runs gave no value: at ss_cold, the command of bench miller exited with 1: miller bench failed: only 0 cycles from 2e-08 to 2.3e-08 s; see build/crossings/ss_cold/miller/spec/miller/ss_cold/command.log
 - vco at ff_hot, missed (rail_monotonic): 0 (at least 1) at ff_hot
