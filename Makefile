@@ -14,7 +14,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/wiska_pkg.sv rtl/wiska_sync.sv rtl/wiska_gray_counter.sv rtl/wiska_lock_detect.sv \
        rtl/wiska_registers.sv rtl/wiska_controller.sv
 
-.PHONY: all venv netlist lock behav test sim plots clean rtl-lint logic crossings
+.PHONY: all venv netlist lock behav test sim plots clean rtl-lint logic crossings coldstart
 
 all: netlist
 
@@ -72,6 +72,12 @@ plots: venv netlist
 	signoff sim signoff/wiska.toml vco --corner tt,ss_hot,ff_cold -j 2 --out build/vco_plots
 	$(PYTHON) scripts/plot_vco.py build/vco_plots/spec/vco/tt build/vco_plots/spec/vco/ss_hot \
 	  build/vco_plots/spec/vco/ff_cold doc/plots/vco_tuning.png
+
+# Cold-start transient and phase noise from the model bench at tt
+coldstart: venv netlist
+	signoff sim signoff/wiska.toml model --corner tt
+	$(PYTHON) scripts/plot_coldstart.py build/signoff/wiska.sim.model/spec/model/tt/coldstart_tt.csv doc/plots/coldstart_tt.png
+	$(PYTHON) scripts/plot_noise.py build/signoff/wiska.sim.model/spec/model/tt/noise.json doc/plots/phase_noise_tt.png
 
 # Shortest benches at the crossing corners, outside CI
 crossings: venv netlist

@@ -27,16 +27,17 @@ First review
      - Varactor gates AC-coupled through MIM and biased through res_high_po, so the window stays on
        one branch of the C-V. Pump polarity follows the measured sign.
      - ``vco`` bench (now): every band over the rail at 25 mV, rows ``kvco_one_sign`` and
-       ``rail_monotonic``, and Kvco at mid-rail and +-0.3 V. Acquisition from either window edge
-       in the model (*later*).
+       ``rail_monotonic``, and Kvco at mid-rail and +-0.3 V. The model's cold starts close the loop
+       from mid-rail on the measured whole-rail curves (now). Acquisition from either window edge
+       has not been run.
    * - DR-2
      - miller_margin
      - At ss_hot the poly resistors rise 19 %, constant-gm bias lowers gm while the tank's Rp stays,
        and the Miller range shrinks below what a code serving two bands needs with 3 % margin.
      - gm R of 3.5 or more at typical, and a trim map of 3, 3, 2, 2, 2, 2, 1 and 1 bands per code
        from the bottom.
-     - ``miller`` bench (*later*). Divider range per code at typical from the Miller block
-       testbench (now, outside sign-off).
+     - ``miller`` bench (now): ``margin_pct`` at every corner, with each code's tank frequency,
+       loaded Q and (2/pi) gm Rp in its log. Crossings once outside CI (``doc/crossings.rst``).
    * - DR-3
      - phase_margin
      - The varactors load vtune with 0.5 to 1 pF that the plan's C3 left out. With 1 pF the phase
@@ -44,13 +45,14 @@ First review
      - Icp 380 uA, R1 6.5 k, C1 60 p, C2 0.5 p, R3 1 k and C3 of 1.0 p in total, the varactors
        included. Bandwidth is the open-loop unity-gain frequency.
      - ``vco`` bench (now): vtune capacitance while oscillating, per band at both window ends.
-       Model phase margin at 0.67 and 1.5 times the gain (*later*).
+       ``model`` bench (now): phase margin at 0.67 and 1.5 times the gain at every corner.
    * - DR-4
      - lock_time
      - A search that keeps a bit when the count is below M can land 3.1 % from target, beyond a
        band's reach at ss_hot.
      - Clear a bit only when the count exceeds M, which bounds the landing to +-1.56 %.
-     - ``logic`` bench (*later*), with the planted wrong-comparison fault.
+     - ``logic`` bench (now): landing across every band edge, and the planted ``search_compare``
+       fault, which it catches.
    * - DR-5
      - lock detection, lock_time
      - One count at M = 32 is 3.1 %, so frequency counting asserts lock on a loop that slips
@@ -58,27 +60,28 @@ First review
      - Lock from phase: the pfd's ``wide_pulse``. Lock after 64 clean clk_logic cycles, loss after
        4 wide in 16.
      - ``pfdlock`` bench rows ``lock_sample_quiet``, ``lock_sample_late`` and
-       ``lock_sample_early`` on transistors (now). ``logic`` bench (*later*).
+       ``lock_sample_early`` on transistors (now). ``logic`` bench cases for a railed loop and a
+       reference hop (now).
    * - DR-6
      - lock_time
      - A trim step that repeats a whole count window takes a cold start past 20 us.
      - An 8-cycle zero probe before each trial, codes tried outward from the mapped one, offset
        kept.
-     - ``logic`` bench on the ss_hot model with the map shifted (*later*).
+     - ``logic`` bench on the slow plant with the map shifted by -1 and +1 (now).
    * - DR-7
      - failed-divider flag
      - With the Miller output silent, a CML divider with gm R above 1 free-runs, so the count
        reads tens instead of zero.
      - A built-in offset of about 50 mV on cml_div2's clock pair.
      - Silent-input run in the Miller testbench (now, outside sign-off). ``divider_silent`` row of
-       the ``miller`` bench (*later*).
+       the ``miller`` bench (now), at every corner.
    * - DR-8
      - hangs the product
      - pd stops the VCO but not clk_logic, so calibration fails and parks the loop, which never
        relocks when pd falls.
      - pd enters the controller, which holds power-up while pd is high and recalibrates when it
        falls.
-     - ``logic`` bench (*later*).
+     - ``logic`` bench, pd high for 20 us and released (now).
    * - DR-9
      - CI time
      - The plan's benches add to about 225 CPU-minutes, and the ripple row on the closed
@@ -121,28 +124,29 @@ Second review
      - The vco bench sweeps vtune rail to rail and reports whether every band is monotonic. The
        model must carry the curve and pump saturation and close the loop from every initial
        phase.
-     - Row ``rail_monotonic`` of the ``vco`` bench at every corner (now). Model acquisition runs
-       (*later*).
+     - Row ``rail_monotonic`` of the ``vco`` bench at every corner (now). The model's plant
+       carries each band's whole-rail curve and the pump's limits (now).
    * - SR-3
      - static_phase_error, ref_spur
      - Mismatch judged at mid-rail can pass while the loop settles near a window edge, where one
        source has least headroom.
      - The pfdcp bench sets its VCO model's offset so the loop settles at each end of the settled
        vtune range, and runs its 30 samples at the worse end.
-     - ``pfdcp`` bench (*later*).
+     - ``pfdcp`` bench (now).
    * - SR-4
      - lock_time, wrong trim
      - A start slower than the controller's 1.0 us wait fails the first probe and keeps a trim
        offset of one code.
      - The loop bench releases pd after the supply ramp and prints the start-up time to a steady
        feedback clock on transistors. The controller's wait is set above the worst corner.
-     - ``loop.startup_ns`` (now). Controller wait and model lock time (*later*).
+     - ``loop.startup_ns`` (now). Controller wait of 40 cycles (1.04 us) and ``model.lock_time_us``
+       (now).
    * - SR-5
      - fault flag lost
      - STATUS clears on read, but the port has no read strobe, so an address resting at 3 clears
        a fault before the host sees it.
      - Sticky bits become write-one-to-clear at address 3.
-     - ``logic`` bench case with a fault while the address rests at 3 (*later*).
+     - ``logic`` bench case with a fault while the address rests at 3 (now).
 
 Review of the first loop
 ------------------------
@@ -171,7 +175,9 @@ next work was read against the specification and the plan. The table keeps what 
      - static_phase_error
      - Reset pulses of 229 to 326 ps and pump mismatch of 5.8 to 7.0 % give a lock offset of
        -19.5 ps at ss_hot before any mismatch sample.
-     - Shorter reset and better matching at the lock point before the samples are judged.
+     - The replica amplifier holds the dump node within 17 mV of vcp (80 uA tails, larger pairs)
+       and the up source is 2 % wider than the down sink. The reset path is kept, because a shorter
+       one starved the up switch.
      - ``pfdlock`` bench (offset, reset width, mismatch) and ``pfdcp`` bench, 30 samples at the
        worse end of the settled vtune range, at every corner.
    * - TR-3
@@ -218,7 +224,7 @@ next work was read against the specification and the plan. The table keeps what 
        override with the loop closed rails vtune.
      - An override pins its code and suspends what would move it. A zero count under a trim
        override only sets divider_fail. CTRL's open_loop holds preset with the pump off.
-     - ``logic`` bench cases for each. ``overrides`` bench at every corner (*later*).
+     - ``logic`` bench cases for each (now). ``overrides`` bench at every corner (*later*).
    * - TR-10
      - lock_time
      - Lock time judged at three round references can miss the worst case, where 32 x fref falls
