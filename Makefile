@@ -36,11 +36,14 @@ build/netlist/%.spice: cells/%.sch
 	  -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# Main job: the transistor loop at typical
+# Main job: the transistor loop at typical, with the bench's progress lines shown as it runs
 lock: venv netlist
-	signoff sim signoff/wiska.toml loop --corner tt | tee build/lock_tt.txt || true
+	@mkdir -p build/progress && : > build/progress/loop_tt.txt
+	@tail -n +1 -F build/progress/loop_tt.txt 2>/dev/null & follower=$$!; \
+	signoff sim signoff/wiska.toml loop --corner tt | tee build/lock_tt.txt || true; \
+	kill $$follower
 	$(PYTHON) scripts/plot_lock.py build/signoff/wiska.sim.loop/spec/loop/tt doc/plots/lock_tt.png
-	@grep -E "^(locked|settle_ns|static_error_ps|power_mw|fref_mhz|wall_s) = " build/signoff/wiska.sim.loop/spec/loop/tt/command.log
+	@grep -E "^(locked|settle_ns|static_error_ps|step_error_pct|vtune_ref_mv|spur_dbc|power_mw|fref_mhz|cpu_s) = " build/signoff/wiska.sim.loop/spec/loop/tt/command.log
 	@grep -q "^row lock_typical, met" build/lock_tt.txt || { echo "lock: the loop did not lock at tt"; exit 1; }
 
 # Fast regression: the loop with behavioural blocks

@@ -60,7 +60,7 @@ def main():
     vtune = 0.9 + (target - F_BAND0 * (1 + BAND_STEP) ** band) / KVCO
     print(f"behav: transistors {transistor or 'none'}, band {band}, vtune {vtune:.3f} V", flush=True)
 
-    result = run_closed_loop(lambda deck, folder, name: ngspice.run(deck, folder, name),
+    result, trace = run_closed_loop(lambda deck, folder, name: ngspice.run(deck, folder, name),
                              workdir, includes=includes, core="pll_core_mix", band=band,
                              trim=TRIM_MAP[band], vtune=vtune, fref=args.fref,
                              max_step=STEP,
@@ -69,6 +69,9 @@ def main():
         print(f"behav.{name} = {value:.6g}" if value == value and abs(value) != float("inf")
               else f"behav: {name} has no finite value")
     print(f"behav.wall_s = {time.time() - start:.1f}")
+    if trace["failure"]:
+        print(f"behav: {trace['failure']}")
+        return 1
     if not result["locked"]:
         print("behav: the loop did not lock")
         return 1

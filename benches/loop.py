@@ -1,25 +1,50 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole transistor loop from preset codes, with a reference phase step"""
+"""Closed transistor loop bench"""
 import os
+import re
+import resource
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
 import ngspice  # noqa: E402
-from loopdeck import MAX_STEP, ROOT, TRIM_MAP, run_closed_loop  # noqa: E402
-from measure import mean_frequency  # noqa: E402
+from loopdeck import (MAX_STEP, ROOT, TRIM_MAP, filter_deck, filter_elements, pump_deck,  # noqa: E402
+                      run_closed_loop)
+from loopmeasure import effective_current, pump_charges, ripple_spur_dbc, step_difference  # noqa: E402
+from measure import crossings, mean_frequency  # noqa: E402
 
 FREF = 150e6
 RATIO = 32
 WINDOW = (0.40, 1.40)
+RAMP_SPAN = 0.05
+PUMP_WINDOW = (600e-9, 700e-9)
+STEP_CYCLES = 30
 
 
-def vco_deck(header, cells, band, vtune, stop, raw):
-    """The oscillator with its Miller and buffer loads at a fixed vtune."""
+class Progress:
+    """Progress lines on stderr and in a file that make can follow while signoff holds stdout."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.path = ROOT / "build" / "progress" / f"loop_{corner}.txt"
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.path.write_text("")
+        self.start = time.time()
+
+    def __call__(self, text):
+        line = f"loop {self.corner} {time.time() - self.start:6.0f} s: {text}"
+        print(line, file=sys.stderr, flush=True)
+        with open(self.path, "a") as handle:
+            handle.write(line + "\n")
+
+
+def vco_deck(header, cells, band, vtune_source, stop, raw, saved="v(vp) v(vn)"):
+    """The oscillator with its Miller and buffer loads, vtune from the given source."""
     trim = TRIM_MAP[band]
     bits = "\n".join(
         [f"vband{bit} band{bit} 0 {{{'vdd' if (band >> bit) & 1 else 0}}}" for bit in range(4)]
@@ -30,7 +55,7 @@ def vco_deck(header, cells, band, vtune, stop, raw):
 .include {ROOT / 'spice' / 'ind_vco.spice'}
 .include {ROOT / 'spice' / 'ind_mil.spice'}
 vdd vdd 0 {{vdd}}
-vtune vtune 0 {vtune:.4f}
+vtune vtune 0 {vtune_source}
 {bits}
 ivco vdd ibv 20u
 imil vdd ibm 20u
@@ -46,7 +71,7 @@ con on 0 100f
 .options method=trap klu vntol=1e-5 abstol=1e-10
 .control
 tran {MAX_STEP:.3e} {stop:.3e} 0 {MAX_STEP:.3e}
-write {raw} v(vp) v(vn)
+write {raw} {saved}
 .endc
 .end
 """
@@ -55,19 +80,19 @@ write {raw} v(vp) v(vn)
 def vco_frequency(workdir, header, cells, band, vtune):
     name = f"vco_b{band:02d}_{int(round(vtune * 1000)):04d}"
     stop = 8e-9
-    ngspice.run(vco_deck(header, cells, band, vtune, stop, f"{name}.raw"), workdir, name)
+    ngspice.run(vco_deck(header, cells, band, f"{vtune:.4f}", stop, f"{name}.raw"), workdir, name)
     wave = ngspice.read_raw(Path(workdir) / f"{name}.raw")
     return mean_frequency(wave["time"], wave["v(vp)"] - wave["v(vn)"], start=stop - 3e-9)
 
 
-def pick_band(workdir, header, cells, target):
+def pick_band(workdir, header, cells, target, report):
     """Band whose mid-rail frequency lies nearest the target, by bisection over the codes."""
     cache = {}
 
     def frequency(band):
         if band not in cache:
             cache[band] = vco_frequency(workdir, header, cells, band, 0.9)
-            print(f"loop: band {band:2d} at 0.90 V: {cache[band] * 1e-9:.4f} GHz", flush=True)
+            report(f"band {band:2d} at 0.90 V: {cache[band] * 1e-9:.4f} GHz")
         return cache[band]
 
     low, high = 0, 15
@@ -80,55 +105,199 @@ def pick_band(workdir, header, cells, target):
     return min((low, high), key=lambda band: abs(frequency(band) - target)), cache
 
 
-def preset_vtune(workdir, header, cells, band, target, f_mid):
+def preset_vtune(workdir, header, cells, band, target, f_mid, report):
     """vtune that puts the band on target: Kvco from mid-rail and one side, then one correction."""
     side = 1.0 if target > f_mid else 0.8
     kvco = (vco_frequency(workdir, header, cells, band, side) - f_mid) / (side - 0.9)
     vtune = float(np.clip(0.9 + (target - f_mid) / kvco, 0.0, 1.8))
     frequency = vco_frequency(workdir, header, cells, band, vtune)
-    print(f"loop: band {band} at {vtune:.3f} V: {frequency * 1e-9:.4f} GHz", flush=True)
+    report(f"band {band} at {vtune:.3f} V: {frequency * 1e-9:.4f} GHz")
     vtune = float(np.clip(vtune + (target - frequency) / kvco, 0.0, 1.8))
     return vtune, kvco
+
+
+def vtune_capacitance(workdir, header, cells, band, vtune):
+    """Capacitance on vtune while oscillating, from the charge that a slow ramp across
+    vtune +- RAMP_SPAN draws after the tank has settled."""
+    settle, ramp = 22e-9, 16e-9
+    low, high = vtune - RAMP_SPAN, vtune + RAMP_SPAN
+    source = f"pwl(0 {low:.4f} {settle:.3e} {low:.4f} {settle + ramp:.3e} {high:.4f})"
+    name = f"cvtune_b{band:02d}"
+    ngspice.run(vco_deck(header, cells, band, source, settle + ramp, f"{name}.raw",
+                         "v(vp) v(vn) v(vtune) i(vtune)"), workdir, name)
+    wave = ngspice.read_raw(Path(workdir) / f"{name}.raw")
+    t = wave["time"]
+    edges = crossings(t, wave["v(vp)"] - wave["v(vn)"], 0.0, "rise")
+
+    # Integrate over whole oscillator cycles, because vtune carries the tank's own current
+    whole = edges[(edges >= settle) & (edges <= settle + ramp)]
+    if whole.size < 20:
+        raise RuntimeError(f"only {whole.size} oscillator edges during the ramp")
+    during = (t >= whole[0]) & (t <= whole[-1])
+    charge = -np.trapezoid(wave["i(vtune)"][during], t[during])
+    swing = np.interp(whole[-1], t, wave["v(vtune)"]) - np.interp(whole[0], t, wave["v(vtune)"])
+    capacitance = charge / swing
+    if not capacitance > 0:
+        raise RuntimeError(f"vtune capacitance {capacitance:.4g} F is not positive")
+    return float(capacitance)
+
+
+def filter_values(workdir, header, cells_text, bias):
+    """R1, C1, C2 and R3 of the loop filter at the corner, each measured on its own."""
+    roles, pins = filter_elements(cells_text)
+    text = ngspice.run(filter_deck(header, workdir / "cells.spice", roles, pins, bias), workdir, "filter")
+    values = dict(re.findall(r"^element (\w+) ([0-9.eE+-]+)\s*$", text, re.MULTILINE))
+    if set(values) != set(roles):
+        raise RuntimeError(f"filter deck gave {sorted(values)}, expected {sorted(roles)}")
+    return {role: float(value) for role, value in values.items()}
+
+
+def included_text(text, depth=0):
+    """The netlist with its .include lines replaced by the files they name."""
+    if depth > 4:
+        raise RuntimeError("includes nest too deep")
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r'^\s*\.include\s+"?([^"\s]+)"?', line, re.IGNORECASE)
+        if match:
+            lines.append(included_text(Path(match.group(1)).read_text(), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def pump_currents(workdir, header, cells, vtune):
+    ngspice.run(pump_deck(header, cells, vtune), workdir, "pump")
+    wave = ngspice.read_raw(Path(workdir) / "pump.raw")
+    t = wave["time"]
+    inside = (t >= PUMP_WINDOW[0]) & (t <= PUMP_WINDOW[1])
+    up = float(np.mean(wave["i(vcpup)"][inside]))
+    down = float(-np.mean(wave["i(vcpdn)"][inside]))
+    if not (up > 0 and down > 0):
+        raise RuntimeError(f"pump currents up {up:.4g} A, down {down:.4g} A have the wrong sign")
+    return up, down
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
     start = time.time()
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    corner = os.environ.get("SIGNOFF_CORNER", "local")
+    report = Progress(corner)
     header = workdir / "header.spice"
     cells = workdir / "cells.spice"
     header.write_text(ngspice.header())
-    cells.write_text(ngspice.netlist())
+
+    # Copy the cells' netlists into the run, so that every deck of it reads the same version
+    cells_text = included_text(ngspice.netlist())
+    cells.write_text(cells_text)
     target = RATIO * FREF
-    print(f"loop: corner {corner}, target {target * 1e-9:.3f} GHz", flush=True)
+    report(f"target {target * 1e-9:.3f} GHz")
 
-    # Band, trim and vtune from a short oscillator sweep
-    band, table = pick_band(workdir, header, cells, target)
-    vtune, kvco = preset_vtune(workdir, header, cells, band, target, table[band])
-    print(f"loop: band {band}, trim {TRIM_MAP[band]}, vtune {vtune:.3f} V, "
-          f"Kvco {kvco * 1e-6:.0f} MHz/V", flush=True)
+    # Import the model first, so that a missing one stops the bench before the long run
+    import model.loop  # noqa: F401
+
+    # Pick band, trim and vtune
+    band, table = pick_band(workdir, header, cells, target, report)
+    vtune, kvco_preset = preset_vtune(workdir, header, cells, band, target, table[band], report)
+    report(f"band {band}, trim {TRIM_MAP[band]}, vtune {vtune:.3f} V, Kvco {kvco_preset * 1e-6:.0f} MHz/V")
     if not WINDOW[0] <= vtune <= WINDOW[1]:
-        print(f"loop: vtune {vtune:.3f} V lies outside the control window")
+        report(f"vtune {vtune:.3f} V lies outside the control window")
 
-    # Closed loop on transistors
-    result = run_closed_loop(
+    # Run the closed loop on transistors
+    figures, trace = run_closed_loop(
         lambda deck, folder, name: ngspice.run(deck, folder, name), workdir,
         includes=[header, cells, ROOT / "spice" / "ind_vco.spice", ROOT / "spice" / "ind_mil.spice",
                   ROOT / "spice" / "pll_core.spice"],
-        core="pll_core", band=band, trim=TRIM_MAP[band], vtune=vtune, fref=FREF,
-        report=lambda text: print(text, flush=True))
+        core="pll_core", band=band, trim=TRIM_MAP[band], vtune=vtune, fref=FREF, report=report)
+    report(f"locked {figures['locked']}, settled {figures['settle_ns']:.0f} ns after the step, "
+           f"static error {figures['static_error_ps']:.1f} ps")
+    np.savez(workdir / "phase_error.npz", ref=trace["ref"], error=trace["error"],
+             step_time=trace["step_time"], window=trace["window"], baseline=trace["baseline"])
 
+    try:
+        if trace["failure"]:
+            raise RuntimeError(trace["failure"])
+        figures.update(compare_with_model(workdir, header, cells, cells_text, band, trace, report))
+    except (RuntimeError, ValueError, ngspice.SimulationError) as failure:
+        report(f"stopped: {failure}")
+        print_figures(band, vtune, figures, start, report)
+        return 1
+    print_figures(band, vtune, figures, start, report)
+    return 0
+
+
+def compare_with_model(workdir, header, cells, cells_text, band, trace, report):
+    """The model's step response from elements measured at the lock point, against the
+    transistors' own, both taken from their level before the step."""
+    from model.loop import LoopParameters, step_response
+
+    # Measure the other elements at the lock point
+    vtune_lock = trace["vtune_lock"]
+    kvco = trace["kvco"]
+    c3 = vtune_capacitance(workdir, header, cells, band, vtune_lock)
+    icp_up, icp_down = pump_currents(workdir, header, cells, vtune_lock)
+    elements = filter_values(workdir, header, cells_text, vtune_lock)
+    report(f"at {vtune_lock:.3f} V: Kvco {kvco * 1e-6:.1f} MHz/V, C3 {c3 * 1e15:.0f} fF, "
+           f"pump {icp_up * 1e6:.1f} uA up, {icp_down * 1e6:.1f} uA down, "
+           f"R1 {elements['r1']:.0f}, C1 {elements['c1'] * 1e12:.2f} pF, C2 {elements['c2'] * 1e15:.0f} fF, "
+           f"R3 {elements['r3']:.0f}")
+
+    # Take the pump current that the loop sees from the step's own cycles. The PFD's lagging
+    # output narrows as the error grows, so the loop gets more charge per picosecond than the
+    # static pump currents give.
+    period = 1.0 / trace["fref"]
+    ref = trace["ref"]
+    cycles = np.nonzero((ref >= trace["step_time"] - 3.25 * period)
+                        & (ref <= trace["step_time"] + STEP_CYCLES * period))[0]
+    boundaries = np.append(ref[cycles], ref[cycles[-1]] + period) - 1e-9
+    charges = pump_charges(trace["time"], trace["vcp"], trace["zero"], trace["vtune"], elements["r1"],
+                           elements["c2"], elements["r3"], boundaries)
+    icp_loop = effective_current(trace["error"][cycles], charges)
+    report(f"pump current seen by the loop {icp_loop * 1e6:.1f} uA")
+
+    # Run the model on the same step
+    parameters = LoopParameters(
+        fref_hz=trace["fref"], ratio=RATIO, icp_up_a=icp_loop * icp_up / icp_down, icp_dn_a=icp_loop,
+        kvco_hz_per_v=kvco, r1_ohm=elements["r1"], c1_f=elements["c1"], c2_f=elements["c2"],
+        r3_ohm=elements["r3"], c3_f=c3, reset_s=trace["reset"])
+    after = ref >= trace["step_time"] - period / 4
+    measured = trace["error"][after] - trace["baseline"]
+    modelled = np.asarray(step_response(parameters, trace["step"], int(after.sum())), dtype=float)
+    modelled -= step_response(parameters, 0.0, 1)[0]
+    error_pct = step_difference(measured, modelled, trace["step"])
+    worst = int(np.argmax(np.abs(measured - modelled)))
+    report(f"step: largest difference {error_pct:.1f} % of the step, {worst} cycles after it")
+    np.savez(workdir / "phase_error.npz", ref=ref, error=trace["error"], step_time=trace["step_time"],
+             window=trace["window"], baseline=trace["baseline"], model_ref=ref[after],
+             model_error=modelled + trace["baseline"])
+    return {
+        "step_error_pct": error_pct,
+        "spur_dbc": ripple_spur_dbc(trace["vtune_ref"], kvco, trace["fref"]),
+        "cvtune_ff": c3 * 1e15,
+        "icp_up_ua": icp_up * 1e6,
+        "icp_dn_ua": icp_down * 1e6,
+        "icp_loop_ua": icp_loop * 1e6,
+    }
+
+
+def print_figures(band, vtune, figures, start, report):
     print(f"band = {band}")
     print(f"trim = {TRIM_MAP[band]}")
     print(f"vtune_preset_v = {vtune:.4f}")
-    print(f"kvco_mhz_per_v = {kvco * 1e-6:.1f}")
-    for name, value in result.items():
+    for name, value in figures.items():
         if np.isfinite(value):
             print(f"{name} = {value:.6g}")
         else:
-            print(f"loop: {name} has no finite value")
+            report(f"{name} has no finite value")
     print(f"wall_s = {time.time() - start:.1f}")
-    return 0
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    report(f"done, {cpu_seconds():.0f} CPU seconds")
 
 
 if __name__ == "__main__":

@@ -10,9 +10,9 @@ CELLS = ["bias", "vco", "miller_core", "cml_div2", "cml2cmos", "tspc_div8", "tsp
 RATIO = 32
 TRIM_MAP = [0, 0, 0, 1, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 7]
 PD_RELEASE = 60e-9
-# 35 points a 4.8 GHz cycle: the loop's CPU time scales with it, and trap's frequency warping of
-# 0.3 % at this step is common to the band pick and the loop, which use the same step.
-MAX_STEP = 6e-12
+# 30 points a 4.8 GHz cycle: the loop's CPU time scales with it, and trap's frequency warping of
+# 0.4 % at this step is common to the band pick and the loop, which use the same step.
+MAX_STEP = 7e-12
 REFERENCE_RANGE = (146.9e6, 153.1e6)
 COIL_OF = {"ind_vco": "vco", "ind_mil": "miller_core"}
 
@@ -37,11 +37,13 @@ def core_variant(behavioural, name="pll_core_mix"):
     return "\n".join(lines) + "\n"
 
 
-def reference_source(fref, first_edge, step_time, step, sharpness=20):
+def reference_source(fref, first_edge, step_time, step, start=0.0, sharpness=20):
     """A square reference with smooth edges (about 120 ps from 10 to 90 %) whose edges from
-    step_time on come step later. step_time must fall in a flat part of the wave. A behavioural
-    source sets no breakpoints, and PWL corners had stalled the time step at reference edges."""
-    return (f"bref refsrc 0 v = {{vdd}} * 0.5 * (1 + tanh({sharpness} * sin(2 * pi * "
+    step_time on come step later, held at exactly 0 V until about 0.4 ns before start. step_time
+    and start must fall in low or flat parts of the wave. A behavioural source sets no
+    breakpoints, and PWL corners had stalled the time step at reference edges."""
+    return (f"bref refsrc 0 v = {{vdd}} * 0.25 * (1 + tanh((time - {start:.9e}) / 20e-12)) * "
+            f"(1 + tanh({sharpness} * sin(2 * pi * "
             f"({fref:.9e} * (time - {first_edge:.9e}) - (time > {step_time:.9e} ? {step * fref:.9e} : 0)))))")
 
 
@@ -58,8 +60,8 @@ def code_sources(band, trim, ramp):
 
 
 def loop_deck(*, title, includes, core, band, trim, vtune, fref, first_edge, enable_time,
-              step_time, step, stop, ramp=50e-9, pd_release=PD_RELEASE, max_step=MAX_STEP, raw="loop.raw",
-              filter_node="zero"):
+              step_time, step, stop, start=0.0, ramp=50e-9, pd_release=PD_RELEASE, max_step=MAX_STEP,
+              raw="loop.raw", filter_node="zero"):
     """A closed-loop deck: supply ramp, preset codes and vtune, reference with a phase step."""
     include_lines = "\n".join(f".include {path}" for path in includes)
     return f"""{title}
@@ -73,7 +75,7 @@ vpreset preset 0 0
 vcpen cp_en 0 pwl(0 0 {enable_time:.9e} 0 {enable_time + 50e-12:.9e} {{vdd}})
 
 * reference through its source impedance
-{reference_source(fref, first_edge, step_time, step)}
+{reference_source(fref, first_edge, step_time, step, start)}
 rref refsrc ref 50
 
 xcore vdd 0 ref pd band3 band2 band1 band0 trim2 trim1 trim0 cp_en preset outp outn
@@ -89,55 +91,64 @@ ccnt clk_cnt 0 5f
 
 .control
 tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}
-write {raw} v(ref) v(xcore.fb) v(xcore.vtune) v(outp) v(outn) v(vdd) i(vdd) v(wide_pulse)
+write {raw} v(ref) v(xcore.fb) v(xcore.vtune) v(outp) v(outn) v(vdd) i(vdd) v(wide_pulse) v(xcore.up)\
+v(xcore.dn) v(xcore.vcp) v(xcore.xlf.{filter_node})
 .endc
 .end
 """
 
 
 def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, step=100e-12,
-                    enable_time=250e-9, step_delay=0.0, settle_budget=0.4e-6, judged=1.0e-6,
+                    enable_time=300e-9, lead=200e-9, settle_budget=0.25e-6, judged=1.0e-6,
                     tolerance=10e-12, filter_node="zero", max_step=MAX_STEP, report=print):
-    """Align the reference to the free-running feedback, close the loop, step the reference and
-    judge the last microsecond. run(deck, workdir, name) runs ngspice."""
+    """Align the reference to the free-running feedback, close the loop, let it settle for lead,
+    step the reference and judge the last microsecond. run(deck, workdir, name) runs ngspice.
+    Returns the figures and the trace that the step comparison needs."""
     from ngspice import read_raw
     from measure import crossings
-    from loopmeasure import (lock_verdict, mean_power, phase_error, reference_edges, settle_time,
-                             startup_time)
+    from loopmeasure import (lock_verdict, mean_power, phase_error, pulse_widths, reference_edges,
+                             settle_time, startup_time, tone_amplitude, tuning_gain)
 
     common = dict(title="* WISKA closed loop", includes=includes, core=core, band=band,
                   trim=trim, vtune=vtune, filter_node=filter_node, max_step=max_step)
     period = 1.0 / fref
 
-    # Find the feedback phase with the pump off
-    report(f"loop: free run to {enable_time * 1e9:.0f} ns, band {band}, trim {trim}, vtune {vtune:.3f} V")
+    # Find the feedback phase with the pump off. The reference stays at 0 V until the loop
+    # closes, in this run and the next, so that both runs are the same up to that point: a
+    # reference running from the start changes how the dividers come up, and the feedback phase
+    # then differs between the runs by several oscillator cycles.
+    report(f"free run to {enable_time * 1e9:.0f} ns, band {band}, trim {trim}, vtune {vtune:.3f} V")
     deck = loop_deck(**common, fref=fref, first_edge=period, enable_time=1.0, step_time=1.0, step=0.0,
-                     stop=enable_time, raw="align.raw")
+                     stop=enable_time, start=1.0, raw="align.raw")
     run(deck, workdir, "align")
     wave = read_raw(Path(workdir) / "align.raw")
     fb = crossings(wave["time"], wave["v(xcore.fb)"], 0.9, "rise")
     startup = startup_time(fb, PD_RELEASE)
-    report(f"loop: steady feedback {startup * 1e9:.1f} ns after pd falls")
+    report(f"steady feedback {startup * 1e9:.1f} ns after pd falls")
     fb = fb[fb >= enable_time - 100e-9]
     if fb.size < 7:
         raise RuntimeError(f"only {fb.size} feedback edges before the pump starts")
     fb_period = (fb[-1] - fb[-7]) / 6
-    report(f"loop: free-running feedback {1e-6 / fb_period:.3f} MHz against {fref * 1e-6:.3f} MHz")
+    report(f"free-running feedback {1e-6 / fb_period:.3f} MHz against {fref * 1e-6:.3f} MHz")
 
     # Take the reference at the free-running frequency where the range allows, so that the
-    # preset vtune is the lock value and the loop starts from a pure phase error
+    # preset vtune is near the lock value and the loop closes on a small phase error
     fref = float(np.clip(1.0 / fb_period, *REFERENCE_RANGE))
     period = 1.0 / fref
     align = fb[-1]
     first_edge = align - np.floor((align - 20e-9) / period) * period
-    report(f"loop: reference {fref * 1e-6:.3f} MHz")
+    report(f"reference {fref * 1e-6:.3f} MHz")
 
-    # Close the loop, step the reference, settle, judge
-    step_time = align + step_delay
+    # Start the reference with its first edge on the last feedback edge, enable the pump once
+    # that edge has reset the PFD, let the loop settle, step the reference, settle again and
+    # judge. The bias cell and the pump's leakage still move the free-running frequency when
+    # the pump starts, so the step must come after the loop has taken them up.
+    step_time = align + lead
     stop = step_time + settle_budget + judged + period
-    report(f"loop: closed from {align * 1e9:.1f} ns, step at {step_time * 1e9:.1f} ns, stop {stop * 1e9:.0f} ns")
-    deck = loop_deck(**common, fref=fref, first_edge=first_edge, enable_time=align - period / 4,
-                     step_time=step_time - period / 4, step=step, stop=stop, raw="loop.raw")
+    report(f"closed from {align * 1e9:.1f} ns, step at {step_time * 1e9:.1f} ns, stop {stop * 1e9:.0f} ns")
+    deck = loop_deck(**common, fref=fref, first_edge=first_edge, enable_time=align + period / 4,
+                     step_time=step_time - period / 4, step=step, stop=stop, start=align - period / 4,
+                     raw="loop.raw")
     run(deck, workdir, "loop")
     wave = read_raw(Path(workdir) / "loop.raw")
     time = wave["time"]
@@ -148,22 +159,168 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
     errors = phase_error(ref, fb)
     window = (stop - period - judged, stop - period)
     final = np.mean(errors[ref >= window[0]]) if np.any(ref >= window[0]) else np.nan
-    after = ref >= step_time - period / 2
+
+    # Settling after the step, from the error just before it
+    after = ref >= step_time - period / 4
+    before = (ref < step_time - period / 4) & (ref >= step_time - period / 4 - 6 * period)
+    if before.sum() < 6 or after.sum() < 2:
+        raise RuntimeError("too few reference edges around the step")
+    baseline = float(np.mean(errors[before]))
     settled_at = settle_time(ref[after], errors[after], final, tolerance)
     locked, worst, ppm = lock_verdict(ref_all, fb, time, wave["v(outp)"] - wave["v(outn)"], fref,
                                       RATIO, window)
     locked = locked and settled_at <= window[0]
     power = mean_power(time, wave["v(vdd)"], wave["i(vdd)"], window)
-    np.savez(Path(workdir) / "phase_error.npz", ref=ref, error=errors, step_time=step_time,
-             window=np.array(window))
-    return {
+
+    figures = {
         "locked": int(locked),
         "fref_mhz": fref * 1e-6,
         "startup_ns": startup * 1e9,
         "settle_ns": (settled_at - step_time) * 1e9,
         "static_error_ps": final * 1e12,
+        "pre_step_error_ps": baseline * 1e12,
         "worst_edge_ps": worst * 1e12,
         "freq_error_ppm": ppm,
         "power_mw": power * 1e3,
         "stop_us": stop * 1e6,
     }
+    trace = dict(ref=ref, error=errors, step_time=step_time, baseline=baseline,
+                 window=np.array(window), fref=fref, step=step, time=time, vcp=wave["v(xcore.vcp)"],
+                 zero=wave[f"v(xcore.xlf.{filter_node})"], vtune=wave["v(xcore.vtune)"], failure=None)
+
+    # Keep the lock figures when a lock-point measurement fails, so that the caller can still
+    # print them before it stops
+    try:
+        # Kvco from the step's own vtune excursion
+        kvco = tuning_gain(time, wave["v(xcore.vtune)"], wave["v(outp)"] - wave["v(outn)"],
+                           (step_time - 100e-9, step_time + 300e-9))
+
+        # Ripple at the reference rate, lock voltage and PFD overlap in the judged window
+        inside = (time >= window[0]) & (time <= window[1])
+        ripple = tone_amplitude(time, wave["v(xcore.vtune)"], fref, window)
+        vtune_lock = np.trapezoid(wave["v(xcore.vtune)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        widths = []
+        for name in ("v(xcore.up)", "v(xcore.dn)"):
+            pulses = pulse_widths(time[inside], wave[name][inside], 0.9)
+            if pulses.size < 10:
+                raise RuntimeError(f"only {pulses.size} {name} pulses in the judged window")
+            widths.append(float(np.median(pulses)))
+    except (RuntimeError, ValueError) as failure:
+        trace["failure"] = str(failure)
+        return figures, trace
+
+    trace.update(vtune_lock=float(vtune_lock), reset=min(widths), kvco=kvco, vtune_ref=ripple)
+    figures.update(vtune_lock_v=vtune_lock, kvco_mhz_per_v=kvco * 1e-6, vtune_ref_mv=ripple * 1e3,
+                   reset_ps=min(widths) * 1e12)
+    return figures, trace
+
+
+def filter_elements(netlist, cell="loop_filter"):
+    """The filter's kit devices by role (r1, c1, c2, r3), each a list of (line, nodes), read from
+    the subcircuit's topology: R3 from vcp to vtune, C2 from vcp to vss, R1 from vcp to the zero
+    node and C1 from there to vss."""
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", netlist,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError(f"no {cell} subcircuit in the netlist")
+    pins = match.group(1).split()
+    if len(pins) != 3:
+        raise ValueError(f"{cell} has pins {pins}, expected vcp vtune vss")
+    vcp, vtune, vss = pins
+    body = re.sub(r"\n\+", " ", match.group(2))
+    roles = {"r1": [], "c1": [], "c2": [], "r3": []}
+    zero = None
+    devices = []
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0].startswith("."):
+            continue
+        model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
+        if not fields[0].lower().startswith("x") or model is None:
+            raise ValueError(f"{cell}: not a kit device: {line.strip()}")
+        nodes = fields[1:fields.index(model)]
+        if "__res" in model:
+            devices.append(("r", set(nodes[:2]), line.strip(), nodes))
+        elif "__cap" in model:
+            devices.append(("c", set(nodes[:2]), line.strip(), nodes))
+        else:
+            raise ValueError(f"{cell}: unexpected device {model}")
+    for kind, ends, line, nodes in devices:
+        if kind == "r" and ends == {vcp, vtune}:
+            roles["r3"].append((line, nodes))
+        elif kind == "r" and vcp in ends:
+            other = (ends - {vcp}).pop()
+            if zero not in (None, other):
+                raise ValueError(f"{cell}: two zero nodes, {zero} and {other}")
+            zero = other
+            roles["r1"].append((line, nodes))
+        elif kind == "c" and ends == {vcp, vss}:
+            roles["c2"].append((line, nodes))
+    for kind, ends, line, nodes in devices:
+        if kind == "c" and ends == {zero, vss}:
+            roles["c1"].append((line, nodes))
+    placed = sum(len(items) for items in roles.values())
+    if placed != len(devices) or not all(roles.values()):
+        raise ValueError(f"{cell}: topology not understood ({placed} of {len(devices)} devices placed)")
+    return roles, dict(vcp=vcp, vtune=vtune, vss=vss, zero=zero)
+
+
+def filter_deck(header, cells, roles, pins, bias, frequency=1e3):
+    """An AC deck that places each filter role alone between two sources at the lock voltage
+    (vss side at 0) and echoes its resistance or capacitance."""
+    lines = ["* WISKA loop filter elements", f".include {header}", f".include {cells}"]
+    control = []
+    for role, items in roles.items():
+        far = "0" if role.startswith("c") else f"{role}_b"
+        lines.append(f"v{role}a {role}_a 0 dc {bias:.4f} ac 1")
+        if far != "0":
+            lines.append(f"v{role}b {role}_b 0 dc {bias:.4f}")
+        for index, (line, nodes) in enumerate(items):
+            fields = line.split()
+            first = {pins["vcp"]: f"{role}_a"}
+            if role == "c1":
+                first = {pins["zero"]: f"{role}_a"}
+            mapped = [first.get(node, "0" if node == pins["vss"] else far) for node in nodes]
+            fields = [f"{fields[0]}_{role}{index}"] + mapped + fields[1 + len(nodes):]
+            lines.append(" ".join(fields))
+        current = f"v{role}a#branch"
+        if role.startswith("r"):
+            control.append(f"let {role}_value = 1 / abs(real({current}))")
+        else:
+            control.append(f"let {role}_value = abs(imag({current})) / (2 * pi * {frequency:g})")
+        control.append(f'echo "element {role} $&{role}_value"')
+    return "\n".join(lines + [".control", f"ac lin 1 {frequency:g} {frequency:g}"] + control
+                     + [".endc", ".end"]) + "\n"
+
+
+def pump_deck(header, cells, vtune, stop=700e-9, ramp=50e-9, raw="pump.raw"):
+    """Two pumps, one held up and one held down, into vcp at vtune, each fed by its own bias cell."""
+    return f"""* WISKA pump current at the lock voltage
+.include {header}
+.include {cells}
+vdd vdd 0 pwl(0 0 {ramp:.3e} {{vdd}})
+vpd pd 0 pwl(0 0 {ramp:.3e} {{vdd}} {PD_RELEASE:.4e} {{vdd}} {PD_RELEASE + 100e-12:.6e} 0)
+vhigh high 0 pwl(0 0 {ramp:.3e} {{vdd}})
+xbiasup vdd 0 pd up_vco up_mil up_cml up_c2c ib_up up_ob bias
+xbiasdn vdd 0 pd dn_vco dn_mil dn_cml dn_c2c ib_dn dn_ob bias
+vsinkup0 up_vco 0 0.65
+vsinkup1 up_mil 0 0.65
+vsinkup2 up_cml 0 0.65
+vsinkup3 up_c2c 0 0.65
+vsinkup4 up_ob 0 0.65
+vsinkdn0 dn_vco 0 0.65
+vsinkdn1 dn_mil 0 0.65
+vsinkdn2 dn_cml 0 0.65
+vsinkdn3 dn_c2c 0 0.65
+vsinkdn4 dn_ob 0 0.65
+xup vdd 0 high 0 0 high vcpup ib_up high 0 cp
+xdn vdd 0 0 high high 0 vcpdn ib_dn high 0 cp
+vcpup vcpup 0 {vtune:.4f}
+vcpdn vcpdn 0 {vtune:.4f}
+.options method=trap
+.control
+tran 1n {stop:.3e} 0 1n
+write {raw} i(vcpup) i(vcpdn)
+.endc
+.end
+"""

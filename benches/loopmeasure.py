@@ -84,3 +84,102 @@ def startup_time(edges, release, tolerance=0.01, steady=6):
     bad = np.nonzero(np.abs(periods / typical - 1.0) > tolerance)[0]
     first = 0 if bad.size == 0 else bad[-1] + 1
     return edges[first] - release
+
+
+def tone_amplitude(time, signal, frequency, window):
+    """Peak amplitude of the component of signal at frequency, over the whole periods that fit
+    in the window."""
+    start, stop = window
+    periods = int(np.floor((stop - start) * frequency))
+    if periods < 1:
+        raise ValueError("the window holds less than one period")
+    stop = start + periods / frequency
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 8 * periods:
+        raise ValueError("too few samples in the window for the tone")
+    t, v = time[mask], signal[mask]
+    phase = 2 * np.pi * frequency * t
+    span = t[-1] - t[0]
+    in_phase = np.trapezoid(v * np.cos(phase), t) * 2 / span
+    quadrature = np.trapezoid(v * np.sin(phase), t) * 2 / span
+    return float(np.hypot(in_phase, quadrature))
+
+
+def ripple_spur_dbc(amplitude_v, kvco_hz_per_v, fref):
+    """Sideband of narrowband FM at fref from a vtune tone of the given peak amplitude."""
+    if amplitude_v <= 0 or kvco_hz_per_v <= 0 or fref <= 0:
+        raise ValueError("amplitude, Kvco and fref must be positive")
+    return 20 * np.log10(kvco_hz_per_v * amplitude_v / (2 * fref))
+
+
+def pulse_widths(time, signal, level):
+    """Widths of the high pulses of signal that start and end inside the record."""
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    if rises.size == 0 or falls.size == 0:
+        raise ValueError("no complete pulse")
+    index = np.searchsorted(falls, rises)
+    keep = index < falls.size
+    return falls[index[keep]] - rises[keep]
+
+
+def step_difference(measured, modelled, step):
+    """Largest difference between two step responses sampled at the same reference edges, as a
+    percentage of the step."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.size == 0 or measured.shape != modelled.shape:
+        raise ValueError("the responses must be equal, non-empty arrays")
+    if not np.all(np.isfinite(measured)) or not np.all(np.isfinite(modelled)):
+        raise ValueError("a response holds a value that is not finite")
+    return float(np.max(np.abs(measured - modelled)) / abs(step) * 100)
+
+
+def tuning_gain(time, vtune, output, window, periods=16):
+    """Kvco from a closed-loop transient: the output frequency over blocks of whole periods,
+    fitted against the mean vtune of each block. The window must hold a vtune excursion."""
+    time = np.asarray(time, dtype=float)
+    vtune = np.asarray(vtune, dtype=float)
+    edges = crossings(time, output, 0.0, "rise")
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    if edges.size < 4 * periods + 1:
+        raise ValueError(f"only {edges.size} output edges in the window")
+    frequencies, voltages = [], []
+    for first in range(0, edges.size - periods, periods):
+        start, stop = edges[first], edges[first + periods]
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 2:
+            raise ValueError("too few samples in a block")
+        frequencies.append(periods / (stop - start))
+        voltages.append(np.trapezoid(vtune[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    voltages = np.array(voltages)
+    if np.ptp(voltages) < 5e-3:
+        raise ValueError(f"vtune moved only {np.ptp(voltages) * 1e3:.2f} mV in the window")
+    return float(np.polyfit(voltages, frequencies, 1)[0])
+
+
+def pump_charges(time, vcp, zero, vtune, r1, c2, r3, boundaries):
+    """Net pump charge into the filter between consecutive boundaries, from the filter's node
+    voltages: the current that leaves vcp through C2, R1 and R3 is the pump's output current."""
+    time = np.asarray(time, dtype=float)
+    vcp = np.asarray(vcp, dtype=float)
+    current = (vcp - np.asarray(zero)) / r1 + (vcp - np.asarray(vtune)) / r3
+    resistive = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    boundaries = np.asarray(boundaries, dtype=float)
+    if boundaries.size < 2 or boundaries[0] < time[0] or boundaries[-1] > time[-1]:
+        raise ValueError("the boundaries must lie inside the record")
+    charge = np.interp(boundaries, time, resistive) + c2 * np.interp(boundaries, time, vcp)
+    return np.diff(charge)
+
+
+def effective_current(errors, charges):
+    """Pump current that the loop sees: the slope of charge per cycle against phase error."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size < 4 or errors.shape != charges.shape:
+        raise ValueError("need four or more cycles with a charge each")
+    if np.ptp(errors) < 20e-12:
+        raise ValueError("the phase error spans too little for a slope")
+    return float(np.polyfit(errors, charges, 1)[0])

@@ -40,3 +40,140 @@ Simulator bypass and charge
 ngspice's ``bypass`` option cut the loop's CPU time by about 4 %, but the vco bench read three
 times the vtune capacitance with it, because bypassed devices skip the small charge changes that
 the measurement integrates. No bench uses it.
+
+Step compared while the loop was still moving
+---------------------------------------------
+
+The first comparison with a linear model closed the loop and stepped the reference at the same
+time, 250 ns after the supply ramp began. After the step the error stopped about 13 ps short of
+its final value and crept up through the judged microsecond, 23 % of the step away from the model.
+
+A 600 ns free run of the loop deck at tt with the pump off shows why. The feedback frequency rose
+from 149.10 MHz at 143 ns to 149.60 MHz at 250 ns and 149.64 MHz at 360 ns, with the bias cell's
+output (pg from 0.594 V to 0.612 V) and the oscillator's tail node, which settle with a time
+constant of about 40 ns after pd falls. The reference had been taken from the feedback just before
+250 ns, so the loop closed about 600 ppm slow and then had to follow the rest of the drift. A
+type-II loop takes up such an offset through C1, and the zero's slow tail (R1 C1 is 390 ns) showed
+up as the creep. With the pump off, vtune also sagged by 9 mV/us.
+
+The bench now runs free to 300 ns before it measures the feedback frequency, closes the loop there
+and steps the reference 200 ns later. Both responses are taken from their own level before the
+step: the transistors' from the mean error of the six cycles before it, the model's from its value
+with no step. The largest difference fell to 25.5 % at tt, almost all of it in the first 15
+cycles, where the transistors corrected faster than the model (next section).
+
+The loop still creeps a little during the lead. In the final tt run the error stood at 2.8 ps
+before the step and settled at 9.6 ps after it, so about 7 % of the step stays between the two
+responses through the judged microsecond. A longer lead would cost about 50 CPU-seconds per 100 ns.
+
+Feedback phase not repeated in the loop run
+-------------------------------------------
+
+With the loop closed at 300 ns, the loop at ss_hot did not lock: the first phase error was
+-823 ps, and the loop slipped cycles before it settled. The alignment run and the loop run had
+driven the reference from the start at different frequencies (150 MHz and the free-running
+feedback frequency). The reference reaches the PFD and the clk_logic divider, and that was enough
+to change how the feedback dividers came up: the first feedback edge after pd fell came at
+142.40 ns in one run and at 141.57 ns in the other, four oscillator cycles apart, and the
+alignment no longer held.
+
+The reference now stays at exactly 0 V in both runs until the loop closes, so the two runs are the
+same up to that point. Its first edge falls on the last feedback edge of the alignment run, and the
+pump is enabled a quarter period later, once that edge has reset the PFD.
+
+Model slower than the transistors
+---------------------------------
+
+With the static pump currents (369 and 371 uA at tt) and a Kvco of 219 MHz/V from a separate
+oscillator deck at the lock voltage, the model reached 10 ps after the step about six cycles later
+than the transistors. Two things made the loop faster than those figures:
+
+- Kvco in the loop is 261 MHz/V at tt, fitted from the output frequency against vtune over the
+  step's own vtune excursion. The oscillator deck runs the core from ideal 20 uA sources and
+  without the loop's vtune ripple.
+- The PFD's lagging output narrows as the error grows: at a 100 ps error the up pulse (the reset
+  pulse) is 184 ps instead of 218 ps, while the dn pulse grows by 86 ps. The net pulse width moves
+  by 1.22 ps for each picosecond of error, and the pump's own switching adds to the charge.
+
+The bench now takes Kvco from the closed loop, and takes the pump current that the loop sees from
+the charge per reference cycle over the step's cycles. That charge is the current that leaves vcp
+through C2, R1 and R3, computed from the filter's node voltages and the element values that the
+bench measures at the corner. The static pump currents are still measured, and set the ratio of
+up to dn current in the model.
+
+The table gives the comparison and the lock-point figures from the schematic netlists, one run of
+``signoff sim signoff/wiska.toml loop --corner CORNER`` at each corner on the same cell versions.
+The step difference is the largest over the settling and the judged microsecond.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step difference (%)
+     - Kvco in the loop (MHz/V)
+     - Static pump current, dn (uA)
+     - Pump current seen by the loop (uA)
+     - Settling (ns)
+     - Static error (ps)
+     - CPU (s)
+   * - tt
+     - 10.2
+     - 260
+     - 458
+     - 670
+     - 54
+     - 9.5
+     - 964
+   * - ss_hot
+     - 12.4
+     - 268
+     - 368
+     - 602
+     - 87
+     - 11.4
+     - 975
+   * - ff_cold
+     - 8.7
+     - 243
+     - 574
+     - 792
+     - 47
+     - 4.2
+     - 885
+
+Oscillator fundamental on vtune
+-------------------------------
+
+vtune carries 50 to 70 mV of ripple in lock, at twice the oscillator frequency and at the
+fundamental. The fundamental should cancel between the two varactor halves, and within the VCO
+cell it does. In an oscillator deck at tt (band 8, vtune 0.892 V through 1 kohm) the tank's common
+mode at the fundamental is 6.35 mV and vtune's fundamental 4.9 mV with the Miller core as load, and
+6.74 mV with the output buffer removed. With the Miller core replaced by 60 fF on each side, the
+common mode at the fundamental falls to 0.34 mV and vtune's to 0.4 mV. The imbalance therefore
+comes from the Miller core's load on the tank, whose switching quad follows the divided output,
+and not from the varactors or the band bank.
+
+No change was made. The ripple modulates the oscillator at its own frequency and at twice it, so
+its products fall on DC, the carrier and the carrier's harmonics, far from the reference offset.
+Filtering it inside the VCO would add capacitance on vtune and cost phase margin. The lock plot
+shows vtune as a running mean over four oscillator periods, which places the filter's nulls on
+the fundamental and its harmonics.
+
+The reference-rate part, which sets the spur, is printed as ``loop.vtune_ref_mv``, and
+``loop.spur_dbc`` is the sideband that it gives with the loop's own Kvco, 20 log10(Kvco A / 2 fref)
+for a peak amplitude A. In the runs of the table it is 1.23 mV and -59.4 dBc at tt, 1.00 mV
+and -61.0 dBc at ss_hot, and 1.29 mV and -59.6 dBc at ff_cold.
+
+Bench over its CPU budget
+-------------------------
+
+The bench took 34 to 36 minutes a corner at one thread against a budget of 16 CPU-minutes. It now
+runs the band pick and the loop at 7 ps steps (30 points a cycle, with 0.4 % of trap's frequency
+warping that both share), settles 250 ns after the step instead of 400 ns, and measures the
+model's other elements with three short decks (the oscillator's vtune capacitance, the pump, the
+filter) that take about 5 CPU-seconds together. The bench prints its CPU time as ``loop.cpu_s``, its own
+process and its ngspice runs.
+
+``signoff sim`` shows a command bench's output only when it ends, so the bench also appends its
+progress lines to ``build/progress/loop_CORNER.txt``, which ``make lock`` follows while the bench
+runs.

@@ -6,58 +6,96 @@ delivers a differential CML clock of 4.70 to 4.90 GHz into 100 fF per side. Its 
 is a regenerative (Miller) divider, a Gilbert-cell mixer with a resonant tank load whose output is
 fed back to its RF port, and the tank is trimmed by a 3-bit MIM bank that follows the VCO band.
 Every analog block is designed at transistor level as an xschem leaf cell and simulated in
-ngspice 45.
+ngspice 45. A SystemVerilog controller searches the band, trims the Miller tank, closes the loop
+and reports lock.
 
 ```
 ref ──┬──────────────► pfd ──up/dn──► cp ──► loop_filter ──vtune──► vco ══╦══► outbuf ══► outp/outn
-      │                 ▲   └── wide_pulse                  band[3:0]     ║      (100 fF per side)
-      └─► tspc_div4 ──► clk_logic                                         ▼
-                        │                               miller_core + ind_mil (trim[2:0])
+      │                 ▲   └── wide_pulse ─┐               band[3:0]     ║      (100 fF per side)
+      └─► tspc_div4 ──► clk_logic ──► controller (rtl/)                   ▼
+                        │           band, trim, cp_en, preset   miller_core + ind_mil (trim[2:0])
           clk_cnt ◄── tspc_div4 ◄──┬── fb (150 MHz)                      ║ 2.4 GHz
                                    └── tspc_div8 ◄── cml2cmos ◄── cml_div2 ◄╝ 1.2 GHz
-bias (beta multiplier) ──► every analog block
+bias (beta multiplier and a V/R pump reference) ──► every analog block
 ```
 
 ## Results
 
-The figures below come from the schematic netlists of the cells in `cells/` (kit devices with
-junction areas and estimated wire loads, no layout yet), run one bench at one corner with
-`signoff sim signoff/wiska.toml BENCH --corner CORNER`. None comes from an extracted layout or
-from the model, which are not built yet. CI repeats every one of them in `signoff run`.
+Each figure names the bench that made it and whether it comes from the schematic netlists of the
+cells in `cells/` (kit devices with junction areas and estimated wire loads) or from the model
+(`model/`, fitted at each corner to those netlists by the `model` bench). No figure comes from an
+extracted layout yet. The runs were `signoff sim signoff/wiska.toml BENCH --corner tt,ss_hot,ff_cold`
+on the committed cells, with 30 mismatch samples a corner for `pfdcp`, and CI repeats every one of
+them in `signoff run`.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench |
+| Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
-| 1. Lowest band at vtune 0.40 V | at most 4.70 GHz | 4.320 | 4.144 | 4.513 | vco |
-| 1. Highest band at vtune vdd - 0.40 V | at least 4.90 GHz | 5.379 | 5.213 | 5.560 | vco |
-| 1. Least overlap of adjacent bands | at least 20 % | 77.9 | 75.5 | 78.1 | vco |
-| 8. Power in the closed loop, output buffer included | at most 36 mW at tt | 20.2 | 19.0 | 21.0 | loop |
-| Lock on transistors at typical | 1 | 1 | | | loop |
-| Lock on transistors at every corner | 1 | 1 | 1 | 1 | loop |
-| Output swing per side into 100 fF at 4.9 GHz | at least 300 mV | 484.6 | 508.7 | 452.8 | outbuf |
-| Kvco of one sign over the window, every band (own row) | +1 | +1 | +1 | +1 | vco |
-| Every band monotonic from 0 to vdd (own row) | 1 | 1 | 1 | 1 | vco |
-| wide_pulse in lock, fb 300 ps late, fb 300 ps early (own rows) | below 0.2 V, above 1.5 V | 0.00, 1.80, 1.80 | 0.00, 1.71, 1.71 | 0.00, 1.89, 1.89 | pfdlock |
+| 1. Lowest band at vtune 0.40 V (GHz) | at most 4.70 | 4.318 | 4.142 | 4.512 | schematic, vco |
+| 1. Highest band at vtune vdd - 0.40 V (GHz) | at least 4.90 | 5.376 | 5.210 | 5.556 | schematic, vco |
+| 1. Least overlap of adjacent bands (%) | at least 20 | 77.9 | 75.4 | 78.0 | schematic, vco |
+| 2. Least Miller margin beyond a band's edge at its trim code (%) | at least 3 | 9 or more | 5.44 | 9 or more | schematic, miller |
+| 2. Feedback edges in 500 ns where the Miller divider cannot divide, and with its input quiet | 0 | 0 | 0 | 0 | schematic, miller |
+| 3. Static phase error, worst of 30 mismatch samples (ps) | at most 30 | 13.5 | 20.1 | 14.3 | schematic, pfdcp |
+| 4. Reference spur, worst of the same samples (dBc) | at most -42 | -57.6 | -56.5 | -63.3 | schematic, pfdcp |
+| 5. Integrated jitter, 10 kHz to 40 MHz (ps rms, estimate) | at most 1.5 (stretch 1.1) | 0.343 | | | model, model |
+| 6. Least bandwidth where the loop settles (MHz) | at least 2.0 | 3.18 | 3.38 | 2.14 | model, model |
+| 6. Greatest bandwidth where the loop settles (MHz) | at most 4.5 | 4.06 | 4.14 | 4.13 | model, model |
+| 6. Least phase margin where the loop settles (deg) | at least 55 | 65.8 | 65.4 | 65.9 | model, model |
+| 7. Lock from cold start, worst over the reference sweep (us) | at most 20 | 14.45 | 14.31 | 14.88 | model, model |
+| 8. Power in the closed loop, output buffer included (mW) | at most 36 at tt | 22.2 | | | schematic, loop |
+| Lock on transistors (1 = locked) | 1 | 1 | 1 | 1 | schematic, loop |
+| Model against transistors on a 100 ps step (% of the step) | at most 20 | 10.2 | 12.4 | 8.7 | schematic and model, loop |
+| Logic bench failing cases, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL around the model plant, logic (no corners) |
+| Output swing per side into 100 fF at 4.9 GHz (mV) | at least 300 | 484.6 | 508.7 | 452.8 | schematic, outbuf |
+| Kvco of one sign over the window, every band (own row) | +1 | +1 | +1 | +1 | schematic, vco |
+| Every band monotonic from 0 to vdd (own row) | 1 | 1 | 1 | 1 | schematic, vco |
+| wide_pulse in lock, fb 300 ps late, fb 300 ps early (V, own rows) | below 0.2, above 1.5 | 0.00, 1.80, 1.80 | 0.00, 1.71, 1.71 | 0.00, 1.89, 1.89 | schematic, pfdlock |
 
-Rows 2 to 7, the model's step agreement, the logic, the flow and the overrides are not built yet.
-They stand in `signoff/pending` with their reasons.
+Rows 2 to 7 are met at every corner that they name. The bandwidth and phase margin are judged
+over every band and vtune where the controller's cold starts over the reference sweep leave the
+loop. Over the whole control window the least bandwidth is 1.39, 2.36 and 0.84 MHz (tt, ss_hot,
+ff_cold), because Kvco falls towards vtune 0.40 V, and the model bench prints those figures as
+`bw_window_min_mhz` beside the rows. The nominal bandwidth at tt is 3.75 MHz, above the specification's 3 MHz
+nominal, because the pump's V/R current was set 1.23 times higher to hold 2.0 MHz at ff_cold,
+where Kvco falls to about 140 MHz/V at the low end of the settled range. Random jitter is an estimate from `.noise` at the cycle's
+bias points and the oscillator's impulse sensitivity function from 20 charge kicks in one
+transient, because ngspice has no periodic noise analysis and its devices are silent in
+transient. The layout, the flow, the overrides and the supply ripple are later milestones, and
+they stand in `signoff/pending` with their reasons.
 
 Other figures from the same runs:
 
 | Figure | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
-| Band 8 frequency at mid-rail (GHz) | 4.793 | 4.637 | 4.965 | vco |
-| Band 8 Kvco at mid-rail -0.3 V, mid-rail, +0.3 V (MHz/V) | 211, 270, 295 | 244, 258, 274 | 175, 273, 282 | vco |
-| Largest vtune capacitance while oscillating (fF) | 1044 | 1003 | 1068 | vco |
-| Smallest differential swing of any band (mV peak) | 901 | 702 | 1016 | vco |
-| Loop: band, trim code and reference (MHz) | 8, 3, 149.545 | 11, 4, 149.651 | 5, 1, 149.598 | loop |
-| Loop: settling to 10 ps after the 100 ps step (ns) | 261 | 214 | 87 | loop |
-| Loop: static phase error in the judged microsecond (ps) | 10.0 | 11.7 | 8.1 | loop |
-| Loop: start-up from pd release to a steady feedback clock (ns) | 61 | 80 | 56 | loop |
-| Loop bench wall time, one thread (min) | 34 | 35 | 36 | loop |
+| Band 8 frequency at mid-rail (GHz) | 4.789 | 4.633 | 4.961 | vco |
+| Band 8 Kvco at mid-rail -0.3 V, mid-rail, +0.3 V (MHz/V) | 208, 270, 298 | 246, 260, 276 | 164, 274, 283 | vco |
+| Largest vtune capacitance while oscillating (fF) | 1037 | 994 | 1064 | vco |
+| Miller core and coil power, ideal 20 uA bias (mW) | 8.03 | 7.26 | 8.28 | miller |
+| Pump up and down current at mid-rail (uA) | 455, 458 | 369, 369 | 567, 575 | model |
+| Nominal bandwidth, closed-loop -3 dB, phase margin (MHz, MHz, deg) | 3.75, 5.86, 67.0 | 3.76, 6.04, 66.1 | 3.88, 6.04, 66.2 | model |
+| Phase margin at 0.67 and 1.5 times the loop gain (deg) | 69.4, 61.5 | 69.9, 59.4 | 67.5, 61.7 | model |
+| Pump reset pulse in lock (ps) | 270 | 326 | 217 | pfdlock |
+| Loop: band, trim code and reference (MHz) | 8, 3, 149.628 | 11, 4, 149.741 | 5, 1, 149.641 | loop |
+| Loop: settling to 10 ps after the 100 ps step (ns) | 54 | 87 | 47 | loop |
+| Loop: static phase error in the judged microsecond (ps) | 9.5 | 11.4 | 4.2 | loop |
+| Loop: reference-rate ripple on vtune and its spur (mV, dBc) | 1.23, -59.4 | 1.00, -61.0 | 1.29, -59.6 | loop |
 
-`doc/plots/vco_tuning_tt.png` shows every band's tuning curve from the vco bench at tt, and
-`doc/plots/lock_tt.png` shows vtune and the phase error of the loop bench at tt, as `make lock`
-writes it.
+The phase-noise estimate at tt puts 241 fs of the total on the feedback dividers, 158 fs on the
+pump, 76 fs on the reference (-140 dBc/Hz at 10 kHz falling onto a -155 dBc/Hz floor), 71 fs on
+the PFD, 67 fs on R1 and 58 fs on the oscillator, whose free-running noise is -116 dBc/Hz at
+1 MHz.
+
+Plots, each written by a committed script from the runs above:
+
+| Plot | What it shows | Written by |
+|---|---|---|
+| `doc/plots/vco_tuning.png` | every band's tuning curve at tt, ss_hot and ff_cold | `make plots` |
+| `doc/plots/lock_tt.png` | vtune (filtered, as its legend says) and the phase error of the transistor loop at tt | `make lock` |
+| `doc/plots/phase_noise_tt.png` | the phase-noise estimate by source at tt | `make coldstart` |
+| `doc/plots/coldstart_tt.png` | the model's worst cold start at tt: oscillator frequency, band and trim code against time | `make coldstart` |
+
+`doc/crossings.rst` records the shortest benches at the corner crossings that the ranges allow
+(`make crossings`), with the failures found there.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending` with its reason, and the list is printed by every test
@@ -66,21 +104,62 @@ run.
 ## Getting started
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command, which
-judges every row of the specification), ngspice 45, xschem, GNU make, Python 3.11 with venv, and
-the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). The two commands below do all other set-up,
-including the Python environment in `.venv`.
+judges every row of the specification), ngspice 45, xschem, Icarus Verilog, Verilator, GNU make,
+Python 3.11 with venv, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). The two
+commands below do all other set-up, including the Python environment in `.venv` (numpy, scipy,
+control, matplotlib, pytest and cocotb).
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job. It netlists every cell, runs the closed transistor loop at typical, prints the verdict and its figures, and writes `doc/plots/lock_tt.png`. |
-| `make test` | The tests. It netlists every cell, runs the measurement tests and the behavioural loop, prints `signoff/pending` and runs `signoff run signoff/wiska.toml` whole. CI runs this through `.ci/run`. |
+| `make lock` | The main job. It netlists every cell, runs the closed transistor loop at typical with its progress lines as they come, prints the verdict and its figures, and writes `doc/plots/lock_tt.png`. |
+| `make test` | The tests. It netlists every cell, lints the RTL, runs the measurement tests and the behavioural loop, prints `signoff/pending` and runs `signoff run signoff/wiska.toml` whole. CI runs this through `.ci/run`. |
 
-Other targets are `make netlist`, `make behav` (the loop with behavioural blocks, about 95 s),
-`make sim BENCH=vco CORNER=ss_hot` (one bench at one corner) and `make plots`.
+Other targets are `make netlist`, `make rtl-lint`, `make logic` (the controller's cocotb bench
+and reset test), `make behav` (the loop with behavioural blocks, about 95 s),
+`make sim BENCH=vco CORNER=ss_hot` (one bench at one corner), `make plots`, `make coldstart` and
+`make crossings`.
+
+## Benches
+
+| Bench | Kind | What it runs | CPU a corner (budget) |
+|---|---|---|---|
+| `vco` | command | every band over the whole rail at 25 mV with the Miller core and output buffer as load: range, overlap, Kvco sign and values, vtune capacitance | 215 to 233 s (5 min) |
+| `miller` | command | band edges of the loaded oscillator in one transient, each trim code's division edges by bisection with the CML divider as load, the least margin (not resolved beyond 9 %), and CML edges in 500 ns wherever the Miller divider cannot divide or its input is quiet | 96 to 156 s (4 min) |
+| `pfdcp` | command | Kvco and the vtune load at the end of the settled vtune range where the pump is worse, then the PFD, pump (biased by the bias cell) and filter on transistors closed through a phase integrator of that gain, once for each of 30 mismatch samples | 11 to 17 s a sample, 7 min for 30 (6 min) |
+| `model` | command | every band at mid-rail, the bands in use over the rail, pump, PFD overlap, filter, start-up and the Miller codes in use, then the loop fit where the cold starts settle, the jitter estimate at tt and the controller's cold starts around the plant | 169 to 282 s (6 min) |
+| `loop` | command | the pump current and Kvco that the comparison needs, then the whole transistor loop from a supply ramp and pd release, free-running to 300 ns, closed, a 100 ps reference step 200 ns later, settling and a judged microsecond, compared with the model's step response | 885 to 975 s (16 min) |
+| `logic` | command, no corners | the controller's 24 cocotb cases around the model plant and the Icarus reset test | about 30 s (2 min) |
+| `outbuf` | deck | output swing into 100 fF per side at 4.9 GHz | under 1 s (1 min) |
+| `pfdlock` | deck | the PFD driving the pump at fixed skews: pump mismatch, offset in lock, reset width, and wide_pulse in lock and at 300 ps either way | about 150 s |
+| `bias` | deck | the bias outputs, the pump's V/R current against a copy of R1, start-up and pd | about 1 s |
+
+Each bench prints its own CPU time as `cpu_s` (its process and its ngspice children; the decks
+read the kernel's count for ngspice). The CPU figures above were taken with every core busy.
+
+Three planted faults come with their parts, each a patch in `tests/faults/` that signoff applies
+to a copy: the pump's output mirror at half width (caught by `bandwidth_low`, 1.18 to 1.79 MHz),
+two trim bits swapped in the Miller bank (caught by `miller_margin`, 0.19 % at ss_hot) and a band
+search that clears a bit on a count equal to M (caught by `logic_bench`, 4 failing cases).
+
+The loop bench locks when every reference and feedback edge of its last microsecond lies within
+100 ps and the mean output frequency is within 100 ppm of 32 times the reference. It presets the
+band, trim code and vtune for a 150 MHz reference. With the pump off and the reference held low,
+the loop runs free to 300 ns, so the bias cell's settling tail has passed. The reference then
+starts at the free-running feedback frequency (inside 146.9 to 153.1 MHz), aligned to the
+feedback, and the pump is enabled. After 200 ns of settling the reference steps 100 ps late. Kvco
+and the pump current that the loop sees are measured from the step itself, and the model's step
+response with those values and the filter elements measured at the corner is compared with the
+transistors', each from its own level before the step. The loop sees 1.5 to 1.6 times the static
+pump current, because the PFD's lagging pulse narrows as the error grows. The bench also prints
+the reference-rate component of vtune in the judged microsecond and the spur that it gives with
+the measured Kvco, beside the `pfdcp` bench's figure. The start-up from pd release to a steady
+feedback clock is 58, 79 and 55 ns (tt, ss_hot, ff_cold).
 
 ## Interface
 
-`spice/pll_core.spice` connects the leaf cells, the two coils and the nets.
+`spice/pll_core.spice` connects the leaf cells, the two coils and the nets. The controller in
+`rtl/` drives band, trim, cp_en and preset, and `rtl/README.rst` gives its ports, registers and
+calibration sequence.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -104,25 +183,10 @@ The band-to-trim map gives codes 0 to 7 to 3, 3, 2, 2, 2, 2, 1 and 1 bands from 
 |---|---|
 | `cells/` | xschem leaf cells, one block a file, with the reason for each size beside the device |
 | `spice/` | the core netlist, the coil models and the behavioural views in `spice/behav/` |
+| `rtl/` | the controller in SystemVerilog, one module a file |
+| `model/` | the sampled loop model, the noise estimate, and the cycle plant that the RTL runs around |
 | `benches/` | ngspice decks and Python command benches |
-| `tests/` | pytest tests of the benches' measurement code |
+| `tests/` | pytest tests of the benches' and the model's code, the cocotb cases and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `scripts/` | plot scripts |
-| `doc/` | review table, design-failure notes and plots |
-
-## Benches
-
-| Bench | Kind | What it runs |
-|---|---|---|
-| `vco` | command | every band over the whole rail at 25 mV with the Miller core and output buffer as load: range, overlap, Kvco sign and values, vtune capacitance |
-| `loop` | command | a short oscillator sweep that picks band, trim and vtune, then the whole transistor loop from a supply ramp and pd release, a 100 ps reference step, settling and a judged microsecond |
-| `outbuf` | deck | output swing into 100 fF per side at 4.9 GHz |
-| `pfdlock` | deck | the PFD driving the pump at fixed skews: pump mismatch, offset in lock, and wide_pulse in lock and at 300 ps either way |
-
-The loop bench locks when every reference and feedback edge of its last microsecond lies within
-100 ps and the mean output frequency is within 100 ppm of 32 times the reference. It presets the
-band, trim code and vtune for a 150 MHz reference, lets the loop run free with the pump off, and
-then takes the reference at the free-running feedback frequency, inside the specification's
-146.9 to 153.1 MHz, aligned to the feedback and 100 ps late. The loop therefore starts from a pure
-phase error. At one thread a corner, the vco bench takes 11 to 15 minutes and the loop bench 34 to 36,
-and a whole `signoff run` on eight cores took 31 minutes, over the 30 minutes aimed at.
+| `scripts/` | plot and crossings scripts |
+| `doc/` | review table, design-failure notes, the model's guide, crossings and plots |
