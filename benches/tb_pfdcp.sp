@@ -110,6 +110,21 @@ reset
 tran 2p 28n
 meas tran wide_early find v(wide_pulse) at=27.5n
 echo wide_early_v = $&wide_early
+
+* charge per cycle against phase error near lock
+alterparam skew=20p
+reset
+tran 2p 28n
+meas tran qlate integ i(vcp) from=14.667n to=28n
+set q_late = "$&qlate"
+alterparam skew=-20p
+reset
+tran 2p 28n
+meas tran qearly integ i(vcp) from=14.667n to=28n
+let gain_ua = ($q_late - qearly) / 2 / 40e-12 * 1e6
+echo pump_gain_ua = $&gain_ua
+let gain_ratio = ($q_late - qearly) / 2 / 40e-12 / $icp_mid
+echo pump_gain_ratio = $&gain_ratio
 shell echo ngspice_cpu_ticks `cut -d" " -f14-15 /proc/$$/stat` `getconf CLK_TCK`
 .endc
 

@@ -88,3 +88,20 @@ crosses mid-rail in lock, which opens a dead zone, and wide_pulse stays low with
 300 ps late at ss_hot. You must give the up output stage more drive before the reset can be
 shortened. The offset is held down in the pump instead, as the charge pump design failures
 describe.
+
+Charge gain near lock above the pump current
+--------------------------------------------
+
+The pfdlock bench runs the PFD and pump at 20 ps either side of lock and prints the net charge per
+cycle for each picosecond of phase error (``pump_gain_ua``). It reads 942, 686 and 1037 uA at
+tt, ss_hot and ff_cold, 2.06, 1.86 and 1.82 times the pump's static current. With the feedback
+20 ps late at tt, up widens by 21 ps but dn narrows by 10 ps, because the reset reaches the dn
+side sooner when dn has only just risen. The closed transistor loop shows the same effect at a
+100 ps step: the loop bench's fit of the charge per cycle gives 1.47, 1.63 and 1.38 times the
+static current (``loop.icp_loop_ua``).
+
+The model bench takes its loop gain from the static currents, so rows 6 as printed understate the
+transistors' loop gain by that factor. This is not mended yet. The mend is a PFD whose reset
+reaches both flops at the same time whatever their order, or a model gain taken from this charge
+slope with the pump current lowered to match, and the static phase error must then be judged
+again, because a lower current turns the same charge errors into a larger offset.

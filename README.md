@@ -51,17 +51,26 @@ them in `signoff run`.
 | Every band monotonic from 0 to vdd (own row) | 1 | 1 | 1 | 1 | schematic, vco |
 | wide_pulse in lock, fb 300 ps late, fb 300 ps early (V, own rows) | below 0.2, above 1.5 | 0.00, 1.80, 1.80 | 0.00, 1.71, 1.71 | 0.00, 1.89, 1.89 | schematic, pfdlock |
 
-Rows 2 to 7 are met at every corner that they name. The bandwidth and phase margin are judged
-over every band and vtune where the controller's cold starts over the reference sweep leave the
-loop. Over the whole control window the least bandwidth is 1.39, 2.36 and 0.84 MHz (tt, ss_hot,
-ff_cold), because Kvco falls towards vtune 0.40 V, and the model bench prints those figures as
-`bw_window_min_mhz` beside the rows. The nominal bandwidth at tt is 3.75 MHz, above the specification's 3 MHz
-nominal, because the pump's V/R current was set 1.23 times higher to hold 2.0 MHz at ff_cold,
-where Kvco falls to about 140 MHz/V at the low end of the settled range. Random jitter is an estimate from `.noise` at the cycle's
-bias points and the oscillator's impulse sensitivity function from 20 charge kicks in one
-transient, because ngspice has no periodic noise analysis and its devices are silent in
-transient. The layout, the flow, the overrides and the supply ripple are later milestones, and
-they stand in `signoff/pending` with their reasons.
+Rows 2 to 7 are met at every corner that they name, as the benches and the model judge them.
+The bandwidth and phase margin are judged over every band and vtune where the controller's cold
+starts over the reference sweep leave the loop. Over the whole control window the least bandwidth
+is 1.39, 2.36 and 0.84 MHz (tt, ss_hot, ff_cold), because Kvco falls towards vtune 0.40 V, and
+the model bench prints those figures as `bw_window_min_mhz` beside the rows. The nominal
+bandwidth at tt is 3.75 MHz, above the specification's 3 MHz nominal, because the pump's V/R
+current was set 1.23 times higher to hold 2.0 MHz at ff_cold, where Kvco falls to about
+140 MHz/V at the low end of the settled range.
+
+The model's loop gain takes the pump's static current. The PFD and pump on transistors deliver
+1.8 to 2.1 times that charge per unit phase error near lock (`pfdlock.pump_gain_ratio`), and the
+loop bench's step fit sees 1.4 to 1.6 times, so the transistors' bandwidth is higher than rows 6
+show. This stands open in `signoff/pending` (`model_pfd_gain`), and `doc/failures/pfd.rst` gives
+the cause.
+
+Random jitter is an estimate from `.noise` at the cycle's bias points and the oscillator's
+impulse sensitivity function from 20 charge kicks in one transient, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The layout, the flow, the
+overrides and the supply ripple are later milestones, and they stand in `signoff/pending` with
+their reasons.
 
 Other figures from the same runs:
 
@@ -75,6 +84,7 @@ Other figures from the same runs:
 | Nominal bandwidth, closed-loop -3 dB, phase margin (MHz, MHz, deg) | 3.75, 5.86, 67.0 | 3.76, 6.04, 66.1 | 3.88, 6.04, 66.2 | model |
 | Phase margin at 0.67 and 1.5 times the loop gain (deg) | 69.4, 61.5 | 69.9, 59.4 | 67.5, 61.7 | model |
 | Pump reset pulse in lock (ps) | 270 | 326 | 217 | pfdlock |
+| PFD and pump charge per cycle for each ps of phase error near lock (uA, times the static current) | 942, 2.06 | 686, 1.86 | 1037, 1.82 | pfdlock |
 | Loop: band, trim code and reference (MHz) | 8, 3, 149.628 | 11, 4, 149.741 | 5, 1, 149.641 | loop |
 | Loop: settling to 10 ps after the 100 ps step (ns) | 54 | 87 | 47 | loop |
 | Loop: static phase error in the judged microsecond (ps) | 9.5 | 11.4 | 4.2 | loop |
@@ -130,7 +140,7 @@ and reset test), `make behav` (the loop with behavioural blocks, about 95 s),
 | `loop` | command | the pump current and Kvco that the comparison needs, then the whole transistor loop from a supply ramp and pd release, free-running to 300 ns, closed, a 100 ps reference step 200 ns later, settling and a judged microsecond, compared with the model's step response | 885 to 975 s (16 min) |
 | `logic` | command, no corners | the controller's 24 cocotb cases around the model plant and the Icarus reset test | about 30 s (2 min) |
 | `outbuf` | deck | output swing into 100 fF per side at 4.9 GHz | under 1 s (1 min) |
-| `pfdlock` | deck | the PFD driving the pump at fixed skews: pump mismatch, offset in lock, reset width, and wide_pulse in lock and at 300 ps either way | about 150 s |
+| `pfdlock` | deck | the PFD driving the pump at fixed skews: pump mismatch, offset in lock, reset width, charge per cycle at 20 ps either side of lock, and wide_pulse in lock and at 300 ps either way | 240 to 390 s |
 | `bias` | deck | the bias outputs, the pump's V/R current against a copy of R1, start-up and pd | about 1 s |
 
 Each bench prints its own CPU time as `cpu_s` (its process and its ngspice children; the decks
