@@ -62,9 +62,9 @@ step: the transistors' from the mean error of the six cycles before it, the mode
 with no step. The largest difference fell to 25.5 % at tt, almost all of it in the first 15
 cycles, where the transistors corrected faster than the model (next section).
 
-The loop still creeps a little during the lead. In the final tt run the error stood at 2.8 ps
+The loop still creeps a little in the 200 ns before the step. In the final tt run the error stood at 2.8 ps
 before the step and settled at 9.6 ps after it, so about 7 % of the step stays between the two
-responses through the judged microsecond. A longer lead would cost about 50 CPU-seconds per 100 ns.
+responses through the judged microsecond. A longer wait before the step would cost about 50 CPU-seconds per 100 ns.
 
 Feedback phase not repeated in the loop run
 -------------------------------------------
