@@ -146,9 +146,9 @@ CPU seconds of each run (``cpu_s``, the bench's process and its ngspice runs):
      - ff_rc_high
    * - vco
      - none
-     - 273.3
-     - 254.8
-     - 290.9
+     - 214.3
+     - 214.1
+     - 323.1
    * - outbuf
      - 0.2
      - 0.2

@@ -133,18 +133,21 @@ and reset test), `make behav` (the loop with behavioural blocks, about 95 s),
 
 | Bench | Kind | What it runs | CPU a corner (budget) |
 |---|---|---|---|
-| `vco` | command | every band over the whole rail at 25 mV with the Miller core and output buffer as load: range, overlap, Kvco sign and values, vtune capacitance | 215 to 233 s (5 min) |
-| `miller` | command | band edges of the loaded oscillator in one transient, each trim code's division edges by bisection with the CML divider as load, the least margin (not resolved beyond 9 %), and CML edges in 500 ns wherever the Miller divider cannot divide or its input is quiet | 96 to 156 s (4 min) |
-| `pfdcp` | command | Kvco and the vtune load at the end of the settled vtune range where the pump is worse, then the PFD, pump (biased by the bias cell) and filter on transistors closed through a phase integrator of that gain, once for each of 30 mismatch samples | 11 to 17 s a sample, 7 min for 30 (6 min) |
-| `model` | command | every band at mid-rail, the bands in use over the rail, pump, PFD overlap, filter, start-up and the Miller codes in use, then the loop fit where the cold starts settle, the jitter estimate at tt and the controller's cold starts around the plant | 169 to 282 s (6 min) |
-| `loop` | command | the pump current and Kvco that the comparison needs, then the whole transistor loop from a supply ramp and pd release, free-running to 300 ns, closed, a 100 ps reference step 200 ns later, settling and a judged microsecond, compared with the model's step response | 885 to 975 s (16 min) |
-| `logic` | command, no corners | the controller's 24 cocotb cases around the model plant and the Icarus reset test | about 30 s (2 min) |
+| `vco` | command | every band over the whole rail at 25 mV with the Miller core and output buffer as load: range, overlap, Kvco sign and values, vtune capacitance | 225 to 262 s (5 min) |
+| `miller` | command | band edges of the loaded oscillator in one transient, each trim code's division edges by bisection with the CML divider as load, the least margin (not resolved beyond 9 %), and CML edges in 500 ns wherever the Miller divider cannot divide or its input is quiet | 111 to 174 s (4 min) |
+| `pfdcp` | command | Kvco and the vtune load at the end of the settled vtune range where the pump is worse, then the PFD, pump (biased by the bias cell) and filter on transistors closed through a phase integrator of that gain, once for each of 30 mismatch samples | 12 to 22 s a sample, 7 to 9 min for 30 (6 min) |
+| `model` | command | every band at mid-rail, the bands in use over the rail, pump, PFD overlap, filter, start-up and the Miller codes in use, then the loop fit where the cold starts settle, the jitter estimate at tt and the controller's cold starts around the plant | 174 to 271 s (6 min) |
+| `loop` | command | the pump current and Kvco that the comparison needs, then the whole transistor loop from a supply ramp and pd release, free-running to 300 ns, closed, a 100 ps reference step 200 ns later, settling and a judged microsecond, compared with the model's step response | 985 to 1051 s (16 min) |
+| `logic` | command, no corners | the controller's 24 cocotb cases around the model plant and the Icarus reset test | 23 s (2 min) |
 | `outbuf` | deck | output swing into 100 fF per side at 4.9 GHz | under 1 s (1 min) |
-| `pfdlock` | deck | the PFD driving the pump at fixed skews: pump mismatch, offset in lock, reset width, charge per cycle at 20 ps either side of lock, and wide_pulse in lock and at 300 ps either way | 240 to 390 s |
+| `pfdlock` | deck | the PFD driving the pump at fixed skews: pump mismatch, offset in lock, reset width, charge per cycle at 20 ps either side of lock, and wide_pulse in lock and at 300 ps either way | 180 to 330 s before the charge-slope runs were added, about 250 to 390 s with them |
 | `bias` | deck | the bias outputs, the pump's V/R current against a copy of R1, start-up and pd | about 1 s |
 
 Each bench prints its own CPU time as `cpu_s` (its process and its ngspice children; the decks
-read the kernel's count for ngspice). The CPU figures above were taken with every core busy.
+read the kernel's count for ngspice). The CPU figures above come from a whole `bash .ci/run` in a
+fresh clone on eight cores, which took 34 minutes of wall time and about 136 CPU-minutes for
+`signoff run`, faults included, against the 200 allowed. The pfdcp and loop benches run over
+their budgets a corner (by up to 3 and 1.5 minutes), which the whole run's total absorbs.
 
 Three planted faults come with their parts, each a patch in `tests/faults/` that signoff applies
 to a copy: the pump's output mirror at half width (caught by `bandwidth_low`, 1.18 to 1.79 MHz),
