@@ -146,7 +146,10 @@ and reset test), `make behav` (the loop with behavioural blocks, about 95 s),
 Each bench prints its own CPU time as `cpu_s` (its process and its ngspice children; the decks
 read the kernel's count for ngspice). The CPU figures above come from a whole `bash .ci/run` in a
 fresh clone on eight cores, which took 34 minutes of wall time and about 136 CPU-minutes for
-`signoff run`, faults included, against the 200 allowed. The pfdcp and loop benches run over
+`signoff run`, faults included, against the 200 allowed. A second whole run, after the pfdlock
+bench gained its charge-slope runs, took 37 minutes and 166 CPU-minutes. The same loop bench
+read 3047 and 3815 CPU-seconds over its three corners in the two runs, so the figures move by
+about a quarter with the machine's load. The pfdcp and loop benches run over
 their budgets a corner (by up to 3 and 1.5 minutes), which the whole run's total absorbs.
 
 Three planted faults come with their parts, each a patch in `tests/faults/` that signoff applies
