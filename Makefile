@@ -14,7 +14,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/wiska_pkg.sv rtl/wiska_sync.sv rtl/wiska_gray_counter.sv rtl/wiska_lock_detect.sv \
        rtl/wiska_registers.sv rtl/wiska_controller.sv
 
-.PHONY: all venv netlist lock behav test sim plots clean rtl-lint logic crossings coldstart
+.PHONY: all venv netlist layout extracted layout-plot lock behav test sim plots clean rtl-lint logic crossings coldstart
 
 all: netlist
 
@@ -36,8 +36,26 @@ build/netlist/%.spice: cells/%.sch
 	  -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# Miller core layout from its Magic script
+layout: build/gds/miller_core.gds
+
+build/gds/miller_core.gds: layout/miller_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/miller_core.tcl
+	@test -s $@ || { echo "magic wrote no layout for miller_core"; exit 1; }
+
+# Miller core extraction with its parallel fingers merged, the netlist that the benches simulate
+extracted: build/extracted/miller_core.merged.spice
+
+build/extracted/miller_core.merged.spice: build/gds/miller_core.gds build/netlist/miller_core.spice layout/extract.toml scripts/merge_fingers.py
+	signoff extract layout/extract.toml miller_core
+	python3 scripts/merge_fingers.py build/extracted/miller_core.spice $@
+
+# Layout plot from the GDS, with the kit's layer colours
+layout-plot: layout
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/gds/miller_core.gds doc/plots/miller_layout.png
+
 # Main job: the transistor loop at typical, with the bench's progress lines shown as it runs
-lock: venv netlist
+lock: venv netlist extracted
 	@mkdir -p build/progress && : > build/progress/loop_tt.txt
 	@tail -n +1 -F build/progress/loop_tt.txt 2>/dev/null & follower=$$!; \
 	signoff sim signoff/wiska.toml loop --corner tt | tee build/lock_tt.txt || true; \
@@ -51,7 +69,7 @@ behav: venv
 	$(PYTHON) benches/behav_loop.py build/behav
 
 # One bench at one corner while designing
-sim: venv netlist
+sim: venv netlist extracted
 	signoff sim signoff/wiska.toml $(BENCH) --corner $(CORNER)
 
 # Lint the controller RTL
@@ -63,27 +81,30 @@ logic: venv
 	$(PYTHON) benches/logic.py
 
 # What CI runs
-test: venv netlist rtl-lint
+test: venv netlist extracted rtl-lint
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) benches/behav_loop.py build/behav
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
-	signoff run signoff/wiska.toml
+	status=0; \
+	signoff run signoff/miller_core.toml || status=1; \
+	signoff run signoff/wiska.toml || status=1; \
+	exit $$status
 
 # Tuning curves at the three corners
-plots: venv netlist
+plots: venv netlist extracted
 	signoff sim signoff/wiska.toml vco --corner tt,ss_hot,ff_cold -j 2 --out build/vco_plots
 	$(PYTHON) scripts/plot_vco.py build/vco_plots/spec/vco/tt build/vco_plots/spec/vco/ss_hot \
 	  build/vco_plots/spec/vco/ff_cold doc/plots/vco_tuning.png
 
 # Cold-start transient and phase noise from the model bench at tt
-coldstart: venv netlist
+coldstart: venv netlist extracted
 	signoff sim signoff/wiska.toml model --corner tt
 	$(PYTHON) scripts/plot_coldstart.py build/signoff/wiska.sim.model/spec/model/tt/coldstart_tt.csv doc/plots/coldstart_tt.png
 	$(PYTHON) scripts/plot_noise.py build/signoff/wiska.sim.model/spec/model/tt/noise.json doc/plots/phase_noise_tt.png
 
 # Shortest benches at the crossing corners, outside CI
-crossings: venv netlist
+crossings: venv netlist extracted
 	$(PYTHON) scripts/crossings.py vco outbuf pfdlock miller
 
 clean:

@@ -315,7 +315,29 @@ write {raw} v(outp) v(outn) v(dp) v(dn) v(lop) v(lon) i(vmil)
 """
 
 
-def tank_deck(header, netlist, code, table):
+def rf_devices(netlist):
+    """Names of the transistors in the core whose gate is rfp: MR1 in the schematic, its finger
+    pieces in an extraction, which numbers devices afresh."""
+    names, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "miller_core"
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "xX" and len(words) > 5 and words[2] == "rfp" \
+                and words[5].startswith("sky130_fd_pr__nfet"):
+            names.append(words[0].lower())
+    if not names:
+        raise MeasureError("no transistor of the Miller core has its gate on rfp")
+    return names
+
+
+def tank_deck(header, netlist, code, table, gm=True):
+    gm_line = "\n".join(f"print @m.xmiller.{name}.msky130_fd_pr__nfet_01v8[gm]"
+                        for name in rf_devices(netlist)) if gm else ""
     return f"""* Miller bench: loaded tank of code {code}
 {header}
 {netlist}
@@ -334,7 +356,7 @@ iacp 0 outp dc 0 ac 0.5
 iacn 0 outn dc 0 ac -0.5
 .control
 op
-print @m.xmiller.xmr1.msky130_fd_pr__nfet_01v8[gm]
+{gm_line}
 ac lin {TANK_POINTS} {TANK_START_HZ:g} {TANK_STOP_HZ:g}
 let impedance = abs(v(outp) - v(outn))
 wrdata {table} impedance
@@ -360,16 +382,20 @@ def tank_figures(frequency, impedance):
     return float(frequency[peak]), float(impedance[peak]), float(frequency[peak] / (upper - lower))
 
 
-def tank(header, netlist, workdir, code):
-    """Loaded tank of a code at the balanced bias point, with the RF device's gm."""
+def tank(header, netlist, workdir, code, gm=True):
+    """Loaded tank of a code at the balanced bias point, with the gm of one side of the RF pair,
+    summed over its pieces (None when gm is false)."""
     name = f"tank_{code}"
-    log = ngspice.run(tank_deck(header, netlist, code, f"{name}.txt"), workdir, name)
-    match = re.search(r"\[gm\]\s*=\s*([0-9.eE+-]+)", log)
-    if not match:
-        raise MeasureError(f"no gm in the operating point of code {code}")
+    log = ngspice.run(tank_deck(header, netlist, code, f"{name}.txt", gm), workdir, name)
     frequency, impedance = np.loadtxt(Path(workdir) / f"{name}.txt", usecols=(0, 1), unpack=True)
     peak, rp, q = tank_figures(frequency, impedance)
-    return peak, rp, q, float(match.group(1))
+    if not gm:
+        return peak, rp, q, None
+    values = re.findall(r"\[gm\]\s*=\s*([0-9.eE+-]+)", log)
+    if len(values) != len(rf_devices(netlist)):
+        raise MeasureError(f"{len(values)} gm values in the operating point of code {code}, "
+                           f"for {len(rf_devices(netlist))} RF devices")
+    return peak, rp, q, sum(float(value) for value in values)
 
 
 class Prober:
@@ -425,14 +451,16 @@ class Prober:
 
 
 def code_edges(header_text, netlist_text, workdir, code, guess_low_hz, guess_high_hz, resolution,
-               lo_swing_v=0.9):
+               lo_swing_v=0.9, prober=None):
     """Lowest and highest input frequency at which trim code divides, by bisection on a log scale
     to within resolution (a fraction), with the CML divider as load and the LO (lo_swing_v,
     differential peak at the pins) through the oscillator's source impedance. The search starts
-    from the two guesses and steps outward or inward by 3 % until it brackets each edge."""
+    from the two guesses and steps outward or inward by 3 % until it brackets each edge. A prober
+    passed in is used instead of a new one, so that its runs are counted over several codes."""
     if not 0 < guess_low_hz < guess_high_hz or not 0 < resolution < 0.1:
         raise MeasureError("guesses or resolution out of range")
-    prober = Prober(header_text, netlist_text, workdir)
+    if prober is None:
+        prober = Prober(header_text, netlist_text, workdir)
     prober.set_swing(code, lo_swing_v)
     edges = []
     for guess, outward in ((guess_low_hz, 1 / 1.03), (guess_high_hz, 1.03)):

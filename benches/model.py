@@ -130,6 +130,43 @@ def measure_pump(workdir, header, cells, vdd):
     return fit.Pump(table[:, 0], table[:, 1], -table[:, 3])
 
 
+def preset_deck(header, cells):
+    outputs = "\n".join(f"vload{index} b{index} 0 {PUMP_BIAS_V}" for index in range(5))
+    return f"""* pump output held by preset, pump off, loop filter as load
+.include {header}
+.include {cells}
+vdd vdd 0 {{vdd}}
+vpd pd 0 0
+vpreset preset 0 {{vdd}}
+xbias vdd 0 pd b0 b1 b2 b3 ib b4 bias
+{outputs}
+xcp vdd 0 0 vdd 0 vdd vcp ib 0 preset cp
+xlf vcp vtune 0 loop_filter
+.control
+op
+write preset.raw v(vcp)
+.endc
+.end
+"""
+
+
+def preset_voltage(wave, vdd):
+    """vcp at the preset operating point, which must lie inside the control window."""
+    values = np.asarray(wave.get("v(vcp)", []), dtype=float)
+    if values.size != 1 or not np.isfinite(values[0]):
+        raise BenchError("the preset run gave no single vcp value")
+    value = float(values[0])
+    low, high = fit.window(vdd)
+    if not low <= value <= high:
+        raise BenchError(f"preset holds vcp at {value:.3f} V, outside the control window")
+    return value
+
+
+def measure_preset(workdir, header, cells, vdd):
+    ngspice.run(preset_deck(header, cells), workdir, "preset")
+    return preset_voltage(ngspice.read_raw(Path(workdir) / "preset.raw"), vdd)
+
+
 def pfd_deck(header, cells, period, stop):
     return f"""* PFD reset overlap with aligned edges
 .include {header}
@@ -369,7 +406,7 @@ def main():
             raise BenchError(f"band {band} does not rise monotonically over the rail")
     progress(f"bands in use: {sorted(in_use)}")
 
-    # Measure the pump, the PFD's reset overlap and the filter
+    # Measure the pump, the PFD's reset overlap, the filter and the preset voltage
     pump = measure_pump(workdir, header, cells, vdd)
     middle = pump.at(vdd / 2)
     progress(f"pump at mid-rail: up {middle[0] * 1e6:.1f} uA, dn {middle[1] * 1e6:.1f} uA, "
@@ -379,6 +416,8 @@ def main():
     elements = measure_filter(workdir, header, cells, vdd)
     progress(f"filter: R1 {elements['r1_ohm'] / 1e3:.3f} k, C1 {elements['c1_f'] * 1e12:.2f} p, "
              f"C2 {elements['c2_f'] * 1e12:.3f} p, R3 {elements['r3_ohm'] / 1e3:.3f} k, {cpu_seconds():.0f} s")
+    preset_v = measure_preset(workdir, header, cells, vdd)
+    progress(f"preset holds vcp at {preset_v:.4f} V ({preset_v / vdd:.3f} of vdd)")
 
     # Measure start-up on the band nearest the nominal output
     start_band = int(np.argmin(np.abs(np.array(band_mid) - RATIO * FREF_NOMINAL)))
@@ -397,7 +436,7 @@ def main():
                      f"bandwidth {min(r.bandwidth_hz for r in rows) / 1e6:.2f} to "
                      f"{max(r.bandwidth_hz for r in rows) / 1e6:.2f} MHz, "
                      f"margin {min(r.margin_deg for r in rows):.1f} deg or more")
-    nominal = fit.nominal_point(in_use, pump, elements, reset_s, vdd)
+    nominal = fit.nominal_point(in_use, pump, elements, reset_s, vdd, preset_v)
     progress(f"nominal point {describe(nominal)}")
 
     # Write the fitted parameters for the plots and the controller runs
@@ -409,7 +448,7 @@ def main():
         miller_ranges={str(code): [float(low), float(high)] for code, (low, high) in ranges.items()},
         trim_map=list(TRIM_MAP), icp_up_a=middle[0], icp_dn_a=middle[1], reset_s=reset_s,
         r1_ohm=elements["r1_ohm"], c1_f=elements["c1_f"], c2_f=elements["c2_f"], r3_ohm=elements["r3_ohm"],
-        c3_f=nominal.params.c3_f, startup_s=startup_s)
+        c3_f=nominal.params.c3_f, startup_s=startup_s, preset_v=preset_v)
 
     def listed(chosen):
         return [dict(band=p.band, vtune=p.vtune, fout_hz=p.fout_hz, bandwidth_hz=p.bandwidth_hz,
@@ -486,6 +525,7 @@ def main():
     report("c1_pf", elements["c1_f"] * 1e12)
     report("c2_pf", elements["c2_f"] * 1e12)
     report("r3_kohm", elements["r3_ohm"] / 1e3)
+    report("preset_v", preset_v)
     report("c3_max_pf", max(p.params.c3_f for p in points) * 1e12)
     report("startup_ns", startup_s * 1e9)
     if jitter is not None:

@@ -245,15 +245,16 @@ C {devices/lab_pin.sym} 880 720 0 0 {name=l108 lab=presetb}
 C {devices/lab_pin.sym} 920 690 0 1 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 920 720 0 1 {name=l110 lab=vdd}
 T {divider off outside search} 940 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 720 0 0 {name=RPRE1 W=1 L=14.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 720 0 0 {name=RPRE1 W=1 L=10.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 690 0 1 {name=l111 lab=div_top}
 C {devices/lab_pin.sym} 1200 750 0 1 {name=l112 lab=mid}
 C {devices/lab_pin.sym} 1180 720 0 0 {name=l113 lab=vss}
-T {5 k: vcp to mid-rail within 1 us through C1} 1240 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 720 0 0 {name=RPRE2 W=1 L=14.0 model=res_high_po spiceprefix=X mult=1}
+T {28 squares with RPRE2, as the equal divider had, so C1 settles no slower} 1240 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 720 0 0 {name=RPRE2 W=1 L=17.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 690 0 1 {name=l114 lab=mid}
 C {devices/lab_pin.sym} 1500 750 0 1 {name=l115 lab=div_bot}
 C {devices/lab_pin.sym} 1480 720 0 0 {name=l116 lab=vss}
+T {17.7 of 28 squares: 0.58 vdd with the switches, clear of the varactor knee} 1540 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 720 0 0 {name=MNPRE L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -4,315 +4,344 @@ K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p150 lab=vdd}
-C {devices/iopin.sym} -400 -360 0 0 {name=p151 lab=vss}
-C {devices/ipin.sym} -400 -320 0 0 {name=p152 lab=lop}
-C {devices/ipin.sym} -400 -280 0 0 {name=p153 lab=lon}
-C {devices/iopin.sym} -400 -240 0 0 {name=p154 lab=outp}
-C {devices/iopin.sym} -400 -200 0 0 {name=p155 lab=outn}
-C {devices/ipin.sym} -400 -160 0 0 {name=p156 lab=trim2}
-C {devices/ipin.sym} -400 -120 0 0 {name=p157 lab=trim1}
-C {devices/ipin.sym} -400 -80 0 0 {name=p158 lab=trim0}
-C {devices/ipin.sym} -400 -40 0 0 {name=p159 lab=ib}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB L=0.3 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/iopin.sym} -1380 -940 0 1 {name=p150 lab=vdd}
+C {devices/iopin.sym} -1380 -40 0 1 {name=p151 lab=vss}
+C {devices/ipin.sym} -1240 -520 0 0 {name=p152 lab=lop}
+C {devices/ipin.sym} -1240 -420 0 0 {name=p153 lab=lon}
+C {devices/iopin.sym} -720 -860 0 1 {name=p154 lab=outp}
+C {devices/iopin.sym} 820 -800 0 0 {name=p155 lab=outn}
+C {devices/ipin.sym} 850 -620 0 0 {name=p156 lab=trim2}
+C {devices/ipin.sym} 850 -260 0 0 {name=p157 lab=trim1}
+C {devices/ipin.sym} 850 100 0 0 {name=p158 lab=trim0}
+C {devices/ipin.sym} -400 -170 0 0 {name=p159 lab=ib}
+N -460 -430 -460 -400 {}
+N -460 -400 -300 -400 {}
+N -300 -400 -140 -400 {}
+N -140 -400 -140 -430 {}
+N -300 -400 -300 -290 {}
+N 140 -430 140 -400 {}
+N 140 -400 300 -400 {}
+N 300 -400 460 -400 {}
+N 460 -400 460 -430 {}
+N 300 -400 300 -290 {}
+N -300 -230 -300 -200 {}
+N -300 -200 0 -200 {}
+N 0 -200 300 -200 {}
+N 300 -200 300 -230 {}
+N 0 -200 0 -150 {}
+N -220 -150 -220 -170 {}
+N -220 -170 -120 -170 {}
+N -120 -170 -120 -120 {}
+N -180 -120 -120 -120 {}
+N -120 -120 -40 -120 {}
+N -400 -170 -220 -170 {}
+N -220 -90 -220 -40 {}
+N 0 -90 0 -40 {}
+N -460 -490 -460 -860 {}
+N -140 -490 -140 -800 {}
+N 140 -490 140 -860 {}
+N 460 -490 460 -800 {}
+N -100 -460 0 -460 {}
+N 0 -460 100 -460 {}
+N 0 -460 0 -360 {}
+N -640 -800 -640 -260 {}
+N -640 -260 -340 -260 {}
+N -640 -260 -640 -260 {}
+N -640 -200 -640 -140 {}
+N 640 -800 640 -420 {}
+N 640 -360 640 -260 {}
+N 640 -260 340 -260 {}
+N 640 -260 640 -260 {}
+N 640 -200 640 -160 {}
+N -1240 -520 -1120 -520 {}
+N -1240 -420 -1040 -420 {}
+N -1120 -460 -920 -460 {}
+N -920 -460 -500 -460 {}
+N -1040 -360 -840 -360 {}
+N -840 -360 0 -360 {}
+N -920 -400 -920 -250 {}
+N -840 -300 -840 -250 {}
+N -1120 -280 -1120 -250 {}
+N -1120 -250 -1120 -220 {}
+N -1120 -160 -1120 -140 {}
+N -1120 -140 -1120 -120 {}
+N -1120 -60 -1120 -40 {}
+N -1300 -250 -1120 -250 {}
+N -1120 -250 -920 -250 {}
+N -920 -250 -840 -250 {}
+N -1120 -140 -860 -140 {}
+N -860 -140 -640 -140 {}
+N -1300 -190 -1300 -40 {}
+N -860 -80 -860 -40 {}
+N -1380 -40 -1300 -40 {}
+N -1300 -40 -1120 -40 {}
+N -1120 -40 -860 -40 {}
+N -860 -40 -220 -40 {}
+N -220 -40 0 -40 {}
+N -720 -860 -640 -860 {}
+N -640 -860 -460 -860 {}
+N -460 -860 140 -860 {}
+N 140 -860 560 -860 {}
+N 560 -860 1630 -860 {}
+N -140 -800 460 -800 {}
+N 460 -800 560 -800 {}
+N 560 -800 640 -800 {}
+N 640 -800 760 -800 {}
+N 760 -800 820 -800 {}
+N 760 -800 760 -460 {}
+N 760 -460 760 -100 {}
+N 760 -100 760 260 {}
+N 1630 -860 1630 -780 {}
+N 1630 -780 1630 -420 {}
+N 1630 -420 1630 -60 {}
+N 1630 -780 1350 -780 {}
+N 760 -460 1350 -460 {}
+N 1350 -720 1350 -650 {}
+N 1350 -720 950 -720 {}
+N 950 -720 950 -700 {}
+N 1350 -520 1350 -590 {}
+N 1350 -520 950 -520 {}
+N 950 -520 950 -540 {}
+N 850 -620 950 -620 {}
+N 950 -620 1090 -620 {}
+N 950 -640 950 -620 {}
+N 950 -620 950 -600 {}
+N 1090 -665 1090 -620 {}
+N 1090 -620 1090 -575 {}
+N 1130 -635 1130 -620 {}
+N 1130 -620 1130 -605 {}
+N 1130 -620 1310 -620 {}
+N 1630 -420 1350 -420 {}
+N 760 -100 1350 -100 {}
+N 1350 -360 1350 -290 {}
+N 1350 -360 950 -360 {}
+N 950 -360 950 -340 {}
+N 1350 -160 1350 -230 {}
+N 1350 -160 950 -160 {}
+N 950 -160 950 -180 {}
+N 850 -260 950 -260 {}
+N 950 -260 1090 -260 {}
+N 950 -280 950 -260 {}
+N 950 -260 950 -240 {}
+N 1090 -305 1090 -260 {}
+N 1090 -260 1090 -215 {}
+N 1130 -275 1130 -260 {}
+N 1130 -260 1130 -245 {}
+N 1130 -260 1310 -260 {}
+N 1630 -60 1350 -60 {}
+N 760 260 1350 260 {}
+N 1350 0 1350 70 {}
+N 1350 0 950 0 {}
+N 950 0 950 20 {}
+N 1350 200 1350 130 {}
+N 1350 200 950 200 {}
+N 950 200 950 180 {}
+N 850 100 950 100 {}
+N 950 100 1090 100 {}
+N 950 80 950 100 {}
+N 950 100 950 120 {}
+N 1090 55 1090 100 {}
+N 1090 100 1090 145 {}
+N 1130 85 1130 100 {}
+N 1130 100 1130 115 {}
+N 1130 100 1310 100 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -120 0 1 {name=MB L=0.3 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MT L=0.3 W=750 nf=250 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 -120 0 0 {name=MT L=0.3 W=750 nf=15 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=tail}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=ib}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MR1 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -320 -260 0 0 {name=MR1 L=0.15 W=100 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=xa}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=rfp}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MR2 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 320 -260 0 1 {name=MR2 L=0.15 W=100 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=xb}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=rfn}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=tail}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MQ1 L=0.15 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -480 -460 0 0 {name=MQ1 L=0.15 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 -230 0 1 {name=l17 lab=outp}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l18 lab=lgp}
-C {devices/lab_pin.sym} 420 -170 0 1 {name=l19 lab=xa}
-C {devices/lab_pin.sym} 420 -200 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MQ2 L=0.15 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -120 -460 0 1 {name=MQ2 L=0.15 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 -230 0 1 {name=l21 lab=outn}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=l22 lab=lgn}
-C {devices/lab_pin.sym} 620 -170 0 1 {name=l23 lab=xa}
-C {devices/lab_pin.sym} 620 -200 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MQ3 L=0.15 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 480 -460 0 1 {name=MQ3 L=0.15 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 -230 0 1 {name=l25 lab=outn}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l26 lab=lgp}
-C {devices/lab_pin.sym} 820 -170 0 1 {name=l27 lab=xb}
-C {devices/lab_pin.sym} 820 -200 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MQ4 L=0.15 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 120 -460 0 0 {name=MQ4 L=0.15 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 -230 0 1 {name=l29 lab=outp}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l30 lab=lgn}
-C {devices/lab_pin.sym} 1020 -170 0 1 {name=l31 lab=xb}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=CLP model=cap_mim_m3_1 W=13.77 L=13.77 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -430 0 1 {name=l33 lab=lop}
-C {devices/lab_pin.sym} 0 -370 0 1 {name=l34 lab=lgp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -400 0 0 {name=CLN model=cap_mim_m3_1 W=13.77 L=13.77 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -430 0 1 {name=l35 lab=lon}
-C {devices/lab_pin.sym} 200 -370 0 1 {name=l36 lab=lgn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -400 0 0 {name=CFP model=cap_mim_m3_1 W=11.87 L=11.87 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -430 0 1 {name=l37 lab=outp}
-C {devices/lab_pin.sym} 400 -370 0 1 {name=l38 lab=rfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=CFN model=cap_mim_m3_1 W=11.87 L=11.87 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -430 0 1 {name=l39 lab=outn}
-C {devices/lab_pin.sym} 600 -370 0 1 {name=l40 lab=rfn}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -400 0 0 {name=RLP L=19.07 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 -430 0 1 {name=l41 lab=lgp}
-C {devices/lab_pin.sym} 800 -370 0 1 {name=l42 lab=vblo}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -400 0 0 {name=RLN L=19.07 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 -430 0 1 {name=l44 lab=lgn}
-C {devices/lab_pin.sym} 1000 -370 0 1 {name=l45 lab=vblo}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -400 0 0 {name=RFP L=19.07 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 -430 0 1 {name=l47 lab=rfp}
-C {devices/lab_pin.sym} 1200 -370 0 1 {name=l48 lab=vbrf}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -400 0 0 {name=RFN L=19.07 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 -430 0 1 {name=l50 lab=rfn}
-C {devices/lab_pin.sym} 1400 -370 0 1 {name=l51 lab=vbrf}
-C {devices/lab_pin.sym} 1380 -400 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -600 0 0 {name=RD1 L=10.01 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -630 0 1 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 0 -570 0 1 {name=l54 lab=vblo}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 -600 0 0 {name=RD2 L=11.92 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 -630 0 1 {name=l56 lab=vblo}
-C {devices/lab_pin.sym} 200 -570 0 1 {name=l57 lab=vbrf}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -600 0 0 {name=RD3 L=29.56 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -630 0 1 {name=l59 lab=vbrf}
-C {devices/lab_pin.sym} 400 -570 0 1 {name=l60 lab=vss}
-C {devices/lab_pin.sym} 380 -600 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=CDL model=cap_mim_m3_1 W=15.44 L=15.44 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -630 0 1 {name=l62 lab=vblo}
-C {devices/lab_pin.sym} 600 -570 0 1 {name=l63 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -600 0 0 {name=CDR model=cap_mim_m3_1 W=15.44 L=15.44 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -630 0 1 {name=l64 lab=vbrf}
-C {devices/lab_pin.sym} 800 -570 0 1 {name=l65 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CT model=cap_mim_m3_1 W=12.59 L=12.59 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -630 0 1 {name=l66 lab=outp}
-C {devices/lab_pin.sym} 1000 -570 0 1 {name=l67 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -800 0 0 {name=CBP0 model=cap_mim_m3_1 W=6.97 L=6.97 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -830 0 1 {name=l68 lab=outp}
-C {devices/lab_pin.sym} 0 -770 0 1 {name=l69 lab=sp0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -800 0 0 {name=CBN0 model=cap_mim_m3_1 W=6.97 L=6.97 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -830 0 1 {name=l70 lab=outn}
-C {devices/lab_pin.sym} 200 -770 0 1 {name=l71 lab=sn0}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -800 0 0 {name=MS0 L=0.15 W=13 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1120 -490 0 0 {name=CLP model=cap_mim_m3_1 W=13.77 L=13.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1040 -390 0 0 {name=CLN model=cap_mim_m3_1 W=13.77 L=13.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -640 -830 0 0 {name=CFP model=cap_mim_m3_1 W=11.87 L=11.87 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -390 0 0 {name=CFN model=cap_mim_m3_1 W=11.87 L=11.87 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} -920 -430 0 0 {name=RLP L=19.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -840 -330 0 0 {name=RLN L=19.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -640 -230 0 0 {name=RFP L=19.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 -230 0 0 {name=RFN L=19.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1120 -310 0 0 {name=RD1 L=10.01 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1120 -190 0 0 {name=RD2 L=11.92 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1120 -90 0 0 {name=RD3 L=29.56 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1300 -220 0 0 {name=CDL model=cap_mim_m3_1 W=15.44 L=15.44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -860 -110 0 0 {name=CDR model=cap_mim_m3_1 W=15.44 L=15.44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -830 0 0 {name=CT model=cap_mim_m3_1 W=12.04 L=12.04 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -30 0 0 {name=CBP0 model=cap_mim_m3_1 W=6.97 L=6.97 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 230 2 1 {name=CBN0 model=cap_mim_m3_1 W=6.97 L=6.97 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1330 100 0 0 {name=MS0 L=0.15 W=13 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 -830 0 1 {name=l72 lab=sp0}
-C {devices/lab_pin.sym} 380 -800 0 0 {name=l73 lab=en0}
-C {devices/lab_pin.sym} 420 -770 0 1 {name=l74 lab=sn0}
-C {devices/lab_pin.sym} 420 -800 0 1 {name=l75 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -800 0 0 {name=RSP0 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -830 0 1 {name=l76 lab=sp0}
-C {devices/lab_pin.sym} 600 -770 0 1 {name=l77 lab=trim0}
-C {devices/lab_pin.sym} 580 -800 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -800 0 0 {name=RSN0 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 -830 0 1 {name=l79 lab=sn0}
-C {devices/lab_pin.sym} 800 -770 0 1 {name=l80 lab=trim0}
-C {devices/lab_pin.sym} 780 -800 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -800 0 0 {name=MIN0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/res_high_po_0p35.sym} 950 50 0 0 {name=RSP0 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 950 150 2 1 {name=RSN0 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1110 145 0 0 {name=MIN0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 -830 0 1 {name=l82 lab=en0}
-C {devices/lab_pin.sym} 980 -800 0 0 {name=l83 lab=trim0}
-C {devices/lab_pin.sym} 1020 -770 0 1 {name=l84 lab=vss}
-C {devices/lab_pin.sym} 1020 -800 0 1 {name=l85 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=MIP0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1110 55 0 0 {name=MIP0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 -830 0 1 {name=l86 lab=vdd}
-C {devices/lab_pin.sym} 1180 -800 0 0 {name=l87 lab=trim0}
-C {devices/lab_pin.sym} 1220 -770 0 1 {name=l88 lab=en0}
-C {devices/lab_pin.sym} 1220 -800 0 1 {name=l89 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -1000 0 0 {name=CBP1 model=cap_mim_m3_1 W=8.31 L=8.31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -1030 0 1 {name=l90 lab=outp}
-C {devices/lab_pin.sym} 0 -970 0 1 {name=l91 lab=sp1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1000 0 0 {name=CBN1 model=cap_mim_m3_1 W=8.31 L=8.31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -1030 0 1 {name=l92 lab=outn}
-C {devices/lab_pin.sym} 200 -970 0 1 {name=l93 lab=sn1}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -1000 0 0 {name=MS1 L=0.15 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -390 0 0 {name=CBP1 model=cap_mim_m3_1 W=8.31 L=8.31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -130 2 1 {name=CBN1 model=cap_mim_m3_1 W=8.31 L=8.31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1330 -260 0 0 {name=MS1 L=0.15 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 -1030 0 1 {name=l94 lab=sp1}
-C {devices/lab_pin.sym} 380 -1000 0 0 {name=l95 lab=en1}
-C {devices/lab_pin.sym} 420 -970 0 1 {name=l96 lab=sn1}
-C {devices/lab_pin.sym} 420 -1000 0 1 {name=l97 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -1000 0 0 {name=RSP1 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -1030 0 1 {name=l98 lab=sp1}
-C {devices/lab_pin.sym} 600 -970 0 1 {name=l99 lab=trim1}
-C {devices/lab_pin.sym} 580 -1000 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -1000 0 0 {name=RSN1 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 -1030 0 1 {name=l101 lab=sn1}
-C {devices/lab_pin.sym} 800 -970 0 1 {name=l102 lab=trim1}
-C {devices/lab_pin.sym} 780 -1000 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -1000 0 0 {name=MIN1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/res_high_po_0p35.sym} 950 -310 0 0 {name=RSP1 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 950 -210 2 1 {name=RSN1 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1110 -215 0 0 {name=MIN1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 -1030 0 1 {name=l104 lab=en1}
-C {devices/lab_pin.sym} 980 -1000 0 0 {name=l105 lab=trim1}
-C {devices/lab_pin.sym} 1020 -970 0 1 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 1020 -1000 0 1 {name=l107 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -1000 0 0 {name=MIP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1110 -305 0 0 {name=MIP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 -1030 0 1 {name=l108 lab=vdd}
-C {devices/lab_pin.sym} 1180 -1000 0 0 {name=l109 lab=trim1}
-C {devices/lab_pin.sym} 1220 -970 0 1 {name=l110 lab=en1}
-C {devices/lab_pin.sym} 1220 -1000 0 1 {name=l111 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -1200 0 0 {name=CBP2 model=cap_mim_m3_1 W=11.19 L=11.19 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -1230 0 1 {name=l112 lab=outp}
-C {devices/lab_pin.sym} 0 -1170 0 1 {name=l113 lab=sp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1200 0 0 {name=CBN2 model=cap_mim_m3_1 W=11.19 L=11.19 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -1230 0 1 {name=l114 lab=outn}
-C {devices/lab_pin.sym} 200 -1170 0 1 {name=l115 lab=sn2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -1200 0 0 {name=MS2 L=0.15 W=32 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -750 0 0 {name=CBP2 model=cap_mim_m3_1 W=11.19 L=11.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -490 2 1 {name=CBN2 model=cap_mim_m3_1 W=11.19 L=11.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1330 -620 0 0 {name=MS2 L=0.15 W=32 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 -1230 0 1 {name=l116 lab=sp2}
-C {devices/lab_pin.sym} 380 -1200 0 0 {name=l117 lab=en2}
-C {devices/lab_pin.sym} 420 -1170 0 1 {name=l118 lab=sn2}
-C {devices/lab_pin.sym} 420 -1200 0 1 {name=l119 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -1200 0 0 {name=RSP2 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -1230 0 1 {name=l120 lab=sp2}
-C {devices/lab_pin.sym} 600 -1170 0 1 {name=l121 lab=trim2}
-C {devices/lab_pin.sym} 580 -1200 0 0 {name=l122 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -1200 0 0 {name=RSN2 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 -1230 0 1 {name=l123 lab=sn2}
-C {devices/lab_pin.sym} 800 -1170 0 1 {name=l124 lab=trim2}
-C {devices/lab_pin.sym} 780 -1200 0 0 {name=l125 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -1200 0 0 {name=MIN2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/res_high_po_0p35.sym} 950 -670 0 0 {name=RSP2 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 950 -570 2 1 {name=RSN2 L=28.61 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1110 -575 0 0 {name=MIN2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 -1230 0 1 {name=l126 lab=en2}
-C {devices/lab_pin.sym} 980 -1200 0 0 {name=l127 lab=trim2}
-C {devices/lab_pin.sym} 1020 -1170 0 1 {name=l128 lab=vss}
-C {devices/lab_pin.sym} 1020 -1200 0 1 {name=l129 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -1200 0 0 {name=MIP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1110 -665 0 0 {name=MIP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 -1230 0 1 {name=l130 lab=vdd}
-C {devices/lab_pin.sym} 1180 -1200 0 0 {name=l131 lab=trim2}
-C {devices/lab_pin.sym} 1220 -1170 0 1 {name=l132 lab=en2}
-C {devices/lab_pin.sym} 1220 -1200 0 1 {name=l133 lab=vdd}
-C {devices/capa.sym} 0 200 0 0 {name=CWP m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 170 0 1 {name=l134 lab=outp}
-C {devices/lab_pin.sym} 0 230 0 1 {name=l135 lab=vss}
-C {devices/capa.sym} 200 200 0 0 {name=CWN m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 170 0 1 {name=l136 lab=outn}
-C {devices/lab_pin.sym} 200 230 0 1 {name=l137 lab=vss}
-C {devices/capa.sym} 400 200 0 0 {name=CWA m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 170 0 1 {name=l138 lab=xa}
-C {devices/lab_pin.sym} 400 230 0 1 {name=l139 lab=vss}
-C {devices/capa.sym} 600 200 0 0 {name=CWB m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 170 0 1 {name=l140 lab=xb}
-C {devices/lab_pin.sym} 600 230 0 1 {name=l141 lab=vss}
-C {devices/capa.sym} 800 200 0 0 {name=CWLP m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 170 0 1 {name=l142 lab=lgp}
-C {devices/lab_pin.sym} 800 230 0 1 {name=l143 lab=vss}
-C {devices/capa.sym} 1000 200 0 0 {name=CWLN m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 170 0 1 {name=l144 lab=lgn}
-C {devices/lab_pin.sym} 1000 230 0 1 {name=l145 lab=vss}
-C {devices/capa.sym} 1200 200 0 0 {name=CWRP m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 170 0 1 {name=l146 lab=rfp}
-C {devices/lab_pin.sym} 1200 230 0 1 {name=l147 lab=vss}
-C {devices/capa.sym} 1400 200 0 0 {name=CWRN m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 170 0 1 {name=l148 lab=rfn}
-C {devices/lab_pin.sym} 1400 230 0 1 {name=l149 lab=vss}
-T {ib near 0.8 V at 20 uA} 60 -70 0 0 0.2 0.2 {}
-T {250x the diode for the ss_hot range, 2x Lmin} 260 -70 0 0 0.2 0.2 {}
-T {RF pair: gm Rp above 5} 460 -70 0 0 0.2 0.2 {}
-T {RF pair, as MR1} 660 -70 0 0 0.2 0.2 {}
-T {quad: commutes on 0.4 V of LO} 460 -270 0 0 0.2 0.2 {}
-T {quad, as MQ1} 660 -270 0 0 0.2 0.2 {}
-T {quad, as MQ1} 860 -270 0 0 0.2 0.2 {}
-T {quad, as MQ1} 1060 -270 0 0 0.2 0.2 {}
-T {LO coupling} 30 -470 0 0 0.2 0.2 {}
-T {LO coupling} 230 -470 0 0 0.2 0.2 {}
-T {feedback coupling} 430 -470 0 0 0.2 0.2 {}
-T {feedback coupling} 630 -470 0 0 0.2 0.2 {}
-T {bias, far above 1/wC} 830 -470 0 0 0.2 0.2 {}
-T {bias, far above 1/wC} 1030 -470 0 0 0.2 0.2 {}
-T {bias, far above 1/wC} 1230 -470 0 0 0.2 0.2 {}
-T {bias, far above 1/wC} 1430 -470 0 0 0.2 0.2 {}
-T {quad gates at 1.45 V} 30 -670 0 0 0.2 0.2 {}
-T {bias divider} 230 -670 0 0 0.2 0.2 {}
-T {RF gates at 1.0 V} 430 -670 0 0 0.2 0.2 {}
-T {bias decoupling} 630 -670 0 0 0.2 0.2 {}
-T {bias decoupling} 830 -670 0 0 0.2 0.2 {}
-T {fixed tank cap: code 7 at 2.80 GHz} 1030 -670 0 0 0.2 0.2 {}
-T {trim bit 0: steps centre codes at ss_hot} 30 -870 0 0 0.2 0.2 {}
-T {trim bit 0: steps centre codes at ss_hot} 230 -870 0 0 0.2 0.2 {}
-T {Ron 22 ohm per 40 um: branch Q near 20} 460 -870 0 0 0.2 0.2 {}
-T {switch node DC path} 630 -870 0 0 0.2 0.2 {}
-T {switch node DC path} 830 -870 0 0 0.2 0.2 {}
-T {inverter: bit 1 opens the switch} 1060 -870 0 0 0.2 0.2 {}
-T {inverter pull-up} 1260 -870 0 0 0.2 0.2 {}
-T {trim bit 1: steps centre codes at ss_hot} 30 -1070 0 0 0.2 0.2 {}
-T {trim bit 1: steps centre codes at ss_hot} 230 -1070 0 0 0.2 0.2 {}
-T {Ron 22 ohm per 40 um: branch Q near 20} 460 -1070 0 0 0.2 0.2 {}
-T {switch node DC path} 630 -1070 0 0 0.2 0.2 {}
-T {switch node DC path} 830 -1070 0 0 0.2 0.2 {}
-T {inverter: bit 1 opens the switch} 1060 -1070 0 0 0.2 0.2 {}
-T {inverter pull-up} 1260 -1070 0 0 0.2 0.2 {}
-T {trim bit 2: steps centre codes at ss_hot} 30 -1270 0 0 0.2 0.2 {}
-T {trim bit 2: steps centre codes at ss_hot} 230 -1270 0 0 0.2 0.2 {}
-T {Ron 22 ohm per 40 um: branch Q near 20} 460 -1270 0 0 0.2 0.2 {}
-T {switch node DC path} 630 -1270 0 0 0.2 0.2 {}
-T {switch node DC path} 830 -1270 0 0 0.2 0.2 {}
-T {inverter: bit 1 opens the switch} 1060 -1270 0 0 0.2 0.2 {}
-T {inverter pull-up} 1260 -1270 0 0 0.2 0.2 {}
-T {wire load estimate} 30 130 0 0 0.2 0.2 {}
-T {wire load estimate} 230 130 0 0 0.2 0.2 {}
-T {wire load estimate} 430 130 0 0 0.2 0.2 {}
-T {wire load estimate} 630 130 0 0 0.2 0.2 {}
-T {wire load estimate} 830 130 0 0 0.2 0.2 {}
-T {wire load estimate} 1030 130 0 0 0.2 0.2 {}
-T {wire load estimate} 1230 130 0 0 0.2 0.2 {}
-T {wire load estimate} 1430 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 -460 0 1 {name=l1 lab=lgp}
+C {devices/lab_pin.sym} 640 -160 0 1 {name=l2 lab=vbrf}
+C {devices/lab_pin.sym} -1120 -340 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 1130 -695 0 1 {name=l4 lab=vdd}
+C {devices/lab_pin.sym} 1130 -545 0 0 {name=l5 lab=vss}
+C {devices/lab_pin.sym} 1130 -665 0 1 {name=l6 lab=vdd}
+C {devices/lab_pin.sym} 1130 -575 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 1350 -620 0 1 {name=l8 lab=vss}
+C {devices/lab_pin.sym} 930 -670 0 0 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 930 -570 0 0 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 1130 -335 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 1130 -185 0 0 {name=l12 lab=vss}
+C {devices/lab_pin.sym} 1130 -305 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 1130 -215 0 1 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 1350 -260 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 930 -310 0 0 {name=l16 lab=vss}
+C {devices/lab_pin.sym} 930 -210 0 0 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 1130 25 0 1 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 1130 175 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 1130 55 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 1130 145 0 1 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 1350 100 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 930 50 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 930 150 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} -460 -460 0 1 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 140 -460 0 1 {name=l26 lab=vss}
+C {devices/lab_pin.sym} -300 -260 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 0 -120 0 1 {name=l28 lab=vss}
+C {devices/lab_pin.sym} -140 -460 0 0 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 460 -460 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 300 -260 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} -220 -120 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} -940 -430 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} -860 -330 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} -660 -230 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l36 lab=vss}
+C {devices/lab_pin.sym} -1140 -310 0 0 {name=l37 lab=vss}
+C {devices/lab_pin.sym} -1140 -190 0 0 {name=l38 lab=vss}
+C {devices/lab_pin.sym} -1140 -90 0 0 {name=l39 lab=vss}
+C {devices/lab_wire.sym} -220 -400 0 0 {name=l40 lab=xa}
+C {devices/lab_wire.sym} 400 -400 0 0 {name=l41 lab=xb}
+C {devices/lab_wire.sym} -100 -200 0 0 {name=l42 lab=tail}
+C {devices/lab_wire.sym} -540 -460 0 0 {name=l43 lab=lgp}
+C {devices/lab_wire.sym} -100 -360 0 0 {name=l44 lab=lgn}
+C {devices/lab_wire.sym} -380 -260 0 0 {name=l45 lab=rfp}
+C {devices/lab_wire.sym} 600 -260 0 0 {name=l46 lab=rfn}
+C {devices/lab_wire.sym} -960 -250 0 0 {name=l47 lab=vblo}
+C {devices/lab_wire.sym} -700 -140 0 0 {name=l48 lab=vbrf}
+C {devices/lab_wire.sym} 1110 0 0 0 {name=l49 lab=sp0}
+C {devices/lab_wire.sym} 1110 200 0 0 {name=l50 lab=sn0}
+C {devices/lab_wire.sym} 1300 100 0 0 {name=l51 lab=en0}
+C {devices/lab_wire.sym} 1110 -360 0 0 {name=l52 lab=sp1}
+C {devices/lab_wire.sym} 1110 -160 0 0 {name=l53 lab=sn1}
+C {devices/lab_wire.sym} 1300 -260 0 0 {name=l54 lab=en1}
+C {devices/lab_wire.sym} 1110 -720 0 0 {name=l55 lab=sp2}
+C {devices/lab_wire.sym} 1110 -520 0 0 {name=l56 lab=sn2}
+C {devices/lab_wire.sym} 1300 -620 0 0 {name=l57 lab=en2}
+T {quad: commutes on 0.4 V of LO
+2 fingers of 12 um: gate RC near 12 ps} -450 -521 0 0 0.2 0.2 {}
+T {quad, as MQ1} -150 -508 0 1 0.2 0.2 {}
+T {quad, as MQ1} 150 -508 0 0 0.2 0.2 {}
+T {quad, as MQ1} 450 -508 0 1 0.2 0.2 {}
+T {RF pair: gm Rp above 5
+8 fingers of 12.5 um: gate RC near 13 ps} -290 -321 0 0 0.2 0.2 {}
+T {RF pair, as MR1} 290 -308 0 1 0.2 0.2 {}
+T {250x the diode for the ss_hot range, 2x Lmin
+15 fingers of 50 um: DC device, the finger count sets every bench's simulation cost} 10 -92 0 0 0.2 0.2 {}
+T {ib near 0.8 V at 20 uA} -230 -92 0 1 0.2 0.2 {}
+T {feedback coupling} -625 -798 0 0 0.2 0.2 {}
+T {bias, far above 1/wC} -625 -198 0 0 0.2 0.2 {}
+T {feedback coupling} 655 -358 0 0 0.2 0.2 {}
+T {bias, far above 1/wC} 655 -198 0 0 0.2 0.2 {}
+T {LO coupling} -1132 -468 0 1 0.2 0.2 {}
+T {LO coupling} -1052 -368 0 1 0.2 0.2 {}
+T {bias, far above 1/wC} -905 -398 0 0 0.2 0.2 {}
+T {bias, far above 1/wC} -825 -298 0 0 0.2 0.2 {}
+T {quad gates at 1.45 V} -1105 -278 0 0 0.2 0.2 {}
+T {bias divider} -1105 -158 0 0 0.2 0.2 {}
+T {RF gates at 1.0 V} -1105 -58 0 0 0.2 0.2 {}
+T {bias decoupling} -1285 -188 0 0 0.2 0.2 {}
+T {bias decoupling} -845 -78 0 0 0.2 0.2 {}
+T {fixed tank cap: centres code 0 on its bands at ss_hot, extracted} 575 -885 0 0 0.2 0.2 {}
+T {trim bit 2: steps centre codes at ss_hot} 1365 -718 0 0 0.2 0.2 {}
+T {trim bit 2: steps centre codes at ss_hot} 1365 -540 0 0 0.2 0.2 {}
+T {Ron 22 ohm per 40 um: branch Q near 20
+2 fingers of 16 um: fewer devices extracted} 1360 -681 0 0 0.2 0.2 {}
+T {switch node DC path} 965 -710 0 0 0.2 0.2 {}
+T {switch node DC path} 965 -540 0 0 0.2 0.2 {}
+T {inverter pull-up} 1180 -704 0 0 0.2 0.2 {}
+T {inverter: bit 1 opens the switch} 1140 -538 0 0 0.2 0.2 {}
+T {trim bit 1: steps centre codes at ss_hot} 1365 -358 0 0 0.2 0.2 {}
+T {trim bit 1: steps centre codes at ss_hot} 1365 -180 0 0 0.2 0.2 {}
+T {Ron 22 ohm per 40 um: branch Q near 20
+one 18 um finger: fewer devices extracted} 1360 -321 0 0 0.2 0.2 {}
+T {switch node DC path} 965 -350 0 0 0.2 0.2 {}
+T {switch node DC path} 965 -180 0 0 0.2 0.2 {}
+T {inverter pull-up} 1180 -344 0 0 0.2 0.2 {}
+T {inverter: bit 1 opens the switch} 1140 -178 0 0 0.2 0.2 {}
+T {trim bit 0: steps centre codes at ss_hot} 1365 2 0 0 0.2 0.2 {}
+T {trim bit 0: steps centre codes at ss_hot} 1365 180 0 0 0.2 0.2 {}
+T {Ron 22 ohm per 40 um: branch Q near 20
+one 13 um finger: fewer devices extracted} 1360 39 0 0 0.2 0.2 {}
+T {switch node DC path} 965 10 0 0 0.2 0.2 {}
+T {switch node DC path} 965 180 0 0 0.2 0.2 {}
+T {inverter pull-up} 1180 16 0 0 0.2 0.2 {}
+T {inverter: bit 1 opens the switch} 1140 182 0 0 0.2 0.2 {}

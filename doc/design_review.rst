@@ -210,14 +210,16 @@ next work was read against the specification and the plan. The table keeps what 
      - readability
      - Every schematic is a grid of devices with a label on each terminal and no wire.
      - Redraw each cell as a drawing and compare its new netlist with the old one by netgen.
-     - Miller core with its layout, the other ten cells in the last milestone (*later*).
+     - Miller core redrawn, and its netlist matched by netgen (``doc/schematics.rst``). The other
+       ten cells in the last milestone (*later*).
    * - TR-8
      - fault coverage
      - Once the Miller core is drawn, the benches simulate its extraction, so a trim swap planted
        in the schematic alone no longer reaches ``miller_margin``.
      - Plant the swap in the layout script and the schematic alike, and remake the layout in the
        fault's build.
-     - Trim-swap fault after the layout (*later*).
+     - ``trim_swap`` fault, whose patch swaps the bits in ``cells/miller_core.sch`` and
+       ``layout/miller_core.tcl`` and whose build remakes both, judged on the extracted core.
    * - TR-9
      - overrides
      - A written trim code that cannot divide starts the trim step or sets cal_fail, and a band

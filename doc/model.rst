@@ -71,6 +71,9 @@ in one run and on the corner's own netlists:
        whose window range meets 4.7008 to 4.8992 GHz (32 times the reference range)
    * - Up and down currents over the control window
      - DC sweep of two ``cp`` cells, each fed by its own ``bias`` cell
+   * - Preset voltage (``preset_v``)
+     - vcp held by preset, from an operating point of the ``cp`` cell with the pump off and the
+       filter as load
    * - PFD reset overlap
      - aligned reference and feedback through 200 ohm, the time both up and dn are high
    * - R1, C1, C2 and R3
@@ -94,7 +97,7 @@ and C3 from the ramp's charge. A cold start that settles outside the control win
 that was not swept, stops the bench.
 
 Note that the cold starts leave the target between about 1.4 % below and 1.2 % above the band's
-mid-rail frequency, inside the 1.6 % of one count at M = 64. The same figures over every vtune of the control window at which a band meets the output range
+frequency at the preset voltage, inside the 1.6 % of one count at M = 64. The same figures over every vtune of the control window at which a band meets the output range
 are printed as ``bw_window_*`` and ``pm_window_min_deg``, and gate nothing.
 
 The lock time comes from ``python -m model.lock_time`` on the fitted plant, over the reference
@@ -121,7 +124,7 @@ Figures
    * - ``bw3db_min_mhz``, ``bw3db_max_mhz``
      - closed-loop -3 dB frequency over the same points
    * - ``bw_nominal_mhz``, ``bw3db_nominal_mhz``, ``pm_nominal_deg``
-     - at 4.8 GHz on the band whose vtune for it lies nearest mid-rail
+     - at 4.8 GHz on the band whose vtune for it lies nearest the preset voltage (``preset_v``)
    * - ``bw_gain_067_mhz``, ``pm_gain_067_deg``, ``bw_gain_150_mhz``, ``pm_gain_150_deg``
      - the nominal point with 0.67 and 1.5 times its loop gain
    * - ``bw_window_min_mhz``, ``bw_window_max_mhz``, ``pm_window_min_deg``

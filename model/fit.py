@@ -219,15 +219,15 @@ def extremes(points):
             min(points, key=lambda point: point.margin_deg))
 
 
-def nominal_point(curves, pump, elements, reset_s, vdd, target_hz=150e6 * RATIO, ratio=RATIO):
-    """The band whose vtune for target_hz lies nearest mid-rail, at that vtune."""
+def nominal_point(curves, pump, elements, reset_s, vdd, preset_v, target_hz=150e6 * RATIO, ratio=RATIO):
+    """The band whose vtune for target_hz lies nearest the preset voltage, at that vtune."""
     low_v, high_v = window(vdd)
     best = None
     for band, curve in curves.items():
         if not curve.freq_hz[0] <= target_hz <= curve.freq_hz[-1]:
             continue
         v = float(np.interp(target_hz, curve.freq_hz, curve.vtune))
-        if low_v <= v <= high_v and (best is None or abs(v - vdd / 2) < abs(best[1] - vdd / 2)):
+        if low_v <= v <= high_v and (best is None or abs(v - preset_v) < abs(best[1] - preset_v)):
             best = (band, v)
     if best is None:
         raise FitError(f"no band reaches {target_hz / 1e9:.3f} GHz inside the control window")

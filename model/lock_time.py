@@ -228,9 +228,10 @@ def sweep_cases(plant, phases=COUNT_PHASES):
         references.append(("grid", round(FREF_LOW_HZ + k * FREF_STEP_HZ, 3)))
 
     # Add where a trial count crosses M at 64 and at 128 cycles
-    for band, f_mid in enumerate(model.band_mid):
+    for band in range(len(model.band_mid)):
+        f_preset = model.oscillator_hz(band, model.vpreset)
         for counts in (0, 1, 2):
-            edge = f_mid * (1 + counts / 128) / RATIO
+            edge = f_preset * (1 + counts / 128) / RATIO
             for side in (-1, 1):
                 references.append((f"band {band} +{counts}/128", edge * (1 + side * EDGE_OFFSET)))
 

@@ -153,9 +153,11 @@ class Plant:
         self.trim_map = self._trim_map(plant)
         self.ranges = self._ranges(plant)
 
-        self.vmid = self.vdd / 2
-        self.modes_mid = self.filter.modes([self.vmid] * 3)
-        self.modes = self.modes_mid if vtune is None else self.filter.modes([float(vtune)] * 3)
+        self.vpreset = _positive(plant, "preset_v")
+        if self.vpreset >= self.vdd:
+            raise PlantError("plant preset_v must lie below vdd")
+        self.modes_preset = self.filter.modes([self.vpreset] * 3)
+        self.modes = self.modes_preset if vtune is None else self.filter.modes([float(vtune)] * 3)
         self.phi = float(count_phase) % 1.0
         self.time_s = 0.0
         self.powered_s = 0.0
@@ -358,17 +360,17 @@ class Plant:
         return None
 
     def _hold_vcp(self, period):
-        """Preset holds vcp at mid-rail, and C1 and C3 relax towards it through R1 and R3."""
-        # Once settled the modes are the shared mid-rail list, which skips two matrix products a period
-        if self.modes is self.modes_mid:
+        """Preset holds vcp at preset_v, and C1 and C3 relax towards it through R1 and R3."""
+        # Once settled the modes are the shared preset list, which skips two matrix products a period
+        if self.modes is self.modes_preset:
             return
         v1, _, v3 = self.filter.voltages(self.modes)
-        v1 = self.vmid + (v1 - self.vmid) * self.filter.c1_decay(period)
-        v3 = self.vmid + (v3 - self.vmid) * self.filter.c3_decay(period)
-        if abs(v1 - self.vmid) < SETTLED_V and abs(v3 - self.vmid) < SETTLED_V:
-            self.modes = self.modes_mid
+        v1 = self.vpreset + (v1 - self.vpreset) * self.filter.c1_decay(period)
+        v3 = self.vpreset + (v3 - self.vpreset) * self.filter.c3_decay(period)
+        if abs(v1 - self.vpreset) < SETTLED_V and abs(v3 - self.vpreset) < SETTLED_V:
+            self.modes = self.modes_preset
         else:
-            self.modes = self.filter.modes([v1, self.vmid, v3])
+            self.modes = self.filter.modes([v1, self.vpreset, v3])
 
     def _pump_current(self, enabled):
         if not enabled or not (self.up or self.dn):

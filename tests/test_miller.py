@@ -229,3 +229,34 @@ def test_tank_figures_reject_a_peak_at_the_sweep_edge():
         miller.tank_figures(frequency, 1 / frequency)
     with pytest.raises(miller.MeasureError):
         miller.tank_figures(frequency[:-1], np.ones(201))
+
+
+# ---------------------------------------------------------------- RF devices
+
+SCHEMATIC_CORE = """.subckt miller_core vdd vss lop lon outp outn trim2 trim1 trim0 ib
+XMR1 xa rfp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=8
+XMR2 xb rfn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=8
+.ends
+"""
+
+EXTRACTED_CORE = """* other cell first
+.subckt other a rfp
+X9 a rfp a a sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt miller_core vdd vss lop lon outp outn trim2 trim1 trim0 ib
+X1 xa rfp tail vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 mult=4 m=4
+X0 outp rfp sky130_fd_pr__cap_mim_m3_1 l=11.87 w=11.87
+X7 tail rfp xa vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 mult=4 m=4
+X8 tail rfn xb vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 mult=8 m=8
+.ends miller_core
+"""
+
+
+def test_rf_devices_finds_the_rfp_gates_of_the_core_only():
+    assert miller.rf_devices(SCHEMATIC_CORE) == ["xmr1"]
+    assert miller.rf_devices(EXTRACTED_CORE) == ["x1", "x7"]
+
+
+def test_rf_devices_fails_without_an_rfp_gate():
+    with pytest.raises(miller.MeasureError):
+        miller.rf_devices(SCHEMATIC_CORE.replace(" rfp ", " rfq "))

@@ -71,3 +71,16 @@ def test_code_side_bisects_a_failing_edge():
 def test_code_side_fails_when_nothing_divides():
     with pytest.raises(bench.BenchError):
         bench.code_side(FakeProber(6e9, 7e9), 3, [4.5e9, 4.6e9, 4.8e9])
+
+
+def test_preset_voltage_is_read_from_the_operating_point():
+    assert bench.preset_voltage({"v(vcp)": np.array([1.0465])}, 1.8) == pytest.approx(1.0465)
+    assert bench.preset_voltage({"v(vcp)": np.array([0.8563])}, 1.8) == pytest.approx(0.8563)
+
+
+@pytest.mark.parametrize("wave", [{}, {"v(vcp)": np.array([])}, {"v(vcp)": np.array([1.0, 1.1])},
+                                  {"v(vcp)": np.array([np.nan])}, {"v(vcp)": np.array([0.2])},
+                                  {"v(vcp)": np.array([1.75])}])
+def test_missing_or_stray_preset_voltage_fails(wave):
+    with pytest.raises(bench.BenchError):
+        bench.preset_voltage(wave, 1.8)

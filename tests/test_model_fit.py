@@ -131,3 +131,16 @@ def test_landing_outside_the_window_or_on_an_unswept_band_fails():
         fit.landed_spans(curves, [(7, 150e6)], VDD)
     with pytest.raises(fit.FitError):
         fit.landed_spans(curves, [], VDD)
+
+
+def test_nominal_point_is_the_band_nearest_the_preset():
+    # 4.80 GHz lies at 0.90 V on band 8 and at 1.10 V on band 7
+    curves = {7: line_curve(4.75e9, 250e6), 8: line_curve(4.8e9, 250e6)}
+    for order in ([7, 8], [8, 7]):
+        ordered = {band: curves[band] for band in order}
+        near_mid = fit.nominal_point(ordered, flat_pump(), ELEMENTS, 0.0, VDD, 0.9)
+        near_high = fit.nominal_point(ordered, flat_pump(), ELEMENTS, 0.0, VDD, 1.044)
+        assert (near_mid.band, near_high.band) == (8, 7)
+        assert near_high.vtune == pytest.approx(1.1, abs=1e-4)
+    with pytest.raises(fit.FitError):
+        fit.nominal_point({9: line_curve(5.3e9, 250e6)}, flat_pump(), ELEMENTS, 0.0, VDD, 1.044)

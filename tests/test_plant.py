@@ -18,6 +18,7 @@ def plant_params(**changes):
         "trim_map": [0, 0, 0, 1, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 7],
         "icp_up_a": 380e-6, "icp_dn_a": 380e-6, "reset_s": 250e-12,
         "r1_ohm": 6.5e3, "c1_f": 60e-12, "c2_f": 0.5e-12, "r3_ohm": 1e3, "c3_f": 1e-12, "startup_s": 0.0,
+        "preset_v": 0.9,
     }
     params.update(changes)
     return params
@@ -127,16 +128,29 @@ def test_feedback_waits_for_start_up():
     assert later.fb_hz == pytest.approx(model.band_mid[8] / RATIO, rel=1e-9)
 
 
-def test_preset_parks_vtune():
-    model = Plant(plant_params(), vtune=1.5)
-    for _ in range(200):
-        model.step(8, 3, False, True, False)
-    assert model.vtune == pytest.approx(0.9, abs=1e-3)
+def test_preset_parks_vtune_from_either_side():
+    for start in (1.5, 0.4):
+        print(f"preset at 1.044 V from {start} V")
+        model = Plant(plant_params(preset_v=1.044), vtune=start)
+        for _ in range(200):
+            model.step(8, 3, False, True, False)
+        assert model.vtune == pytest.approx(1.044, abs=1e-3)
+
+
+def test_search_sees_the_band_at_the_preset_voltage():
+    params = plant_params(preset_v=1.044, miller_ranges={str(code): [1e9, 9e9] for code in range(8)})
+    model = Plant(params)
+    assert model.vtune == pytest.approx(1.044, abs=1e-9)
+    for _ in range(3):
+        cycle = model.step(8, 3, False, True, False)
+    # 0.144 V above mid-rail at 250 MHz/V
+    assert cycle.fb_hz == pytest.approx((model.band_mid[8] + 36e6) / RATIO, rel=1e-9)
 
 
 @pytest.mark.parametrize("change", [
     {"vdd": None}, {"band_mid_hz": [4e9] * 15}, {"trim_map": [0] * 16 + [1]}, {"icp_up_a": "fast"},
     {"c1_f": -1.0}, {"miller_ranges": {"9": [1e9, 2e9]}}, {"band_curves": {"2": {"vtune": [1, 0], "freq_hz": [1, 2]}}},
+    {"preset_v": None}, {"preset_v": "high"}, {"preset_v": -0.1}, {"preset_v": 1.8},
 ])
 def test_garbled_plant_fails(change):
     params = plant_params(**change)

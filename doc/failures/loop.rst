@@ -177,3 +177,70 @@ process and its ngspice runs.
 ``signoff sim`` shows a command bench's output only when it ends, so the bench also appends its
 progress lines to ``build/progress/loop_CORNER.txt``, which ``make lock`` follows while the bench
 runs.
+
+Cold starts settling in the varactor knee
+-----------------------------------------
+
+With the extracted Miller core in the model bench, ``bandwidth_low`` fell to 1.80 MHz at ff_cold
+against the specification's 2.0 MHz (2.14 MHz with the schematic core). The cold starts settled on
+band 6 as low as vtune 0.601 V, where Kvco is 116 MHz/V, below the varactor's knee, against about
+240 MHz/V near mid-rail.
+
+The band search clears a bit only when the count exceeds M, so it keeps a band whose frequency at
+the preset voltage lies up to one count above the target (1.56 % in a 64-cycle window, 0.78 % in
+the last one). The loop therefore settles below the preset voltage, by up to about 0.34 V at
+ff_cold. The search rule itself stays, because the logic bench and the planted search_compare
+fault define it. The preset divider in the pump (RPRE1 and RPRE2, 14 squares each) was meant to
+hold vcp at mid-rail, and the settle range reached down into the knee. The model also assumed
+mid-rail, while the divider with its pfet and nfet switches held vcp at about 0.48 of vdd (0.856,
+0.822 and 0.891 V at tt, ss_hot and ff_cold, from the bench's preset deck run on the old divider).
+
+The divider now has RPRE1 of 10.3 squares and RPRE2 of 17.7 squares. The total of 28 squares is
+kept, so the divider's source resistance does not rise. In a transient of the pump under preset
+into the loop filter from vtune 0.40 V at tt, vtune comes within 5 mV of the preset voltage after
+2.7 us, against 2.3 us with the old divider, whose step was 0.19 V smaller. The model bench
+measures the preset voltage at each corner from an operating point of the pump cell under
+preset, with the pump disabled and the loop filter as load, and passes it to the plant as
+``preset_v``. The plant holds vcp at that voltage during the search and fails when it is missing.
+The nominal loop point is now the band whose vtune for 4.8 GHz lies nearest the preset voltage.
+
+The table gives both runs of ``signoff sim signoff/wiska.toml model --corner tt,ss_hot,ff_cold -j 3``
+with the extracted Miller core and the other blocks as schematics. The figures come from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Preset voltage, measured (V)
+     - 1.047
+     - 1.002
+     - 1.091
+   * - Least bandwidth where cold starts settle, before and after (MHz)
+     - 3.15, 3.57
+     - 3.35, 3.51
+     - 1.80, 3.26
+   * - Greatest bandwidth, before and after (MHz)
+     - 4.08, 4.12
+     - 4.19, 4.19
+     - 4.13, 4.13
+   * - Least phase margin, before and after (deg)
+     - 65.5, 65.7
+     - 65.4, 65.3
+     - 65.2, 65.9
+   * - Worst lock from cold start, before and after (us)
+     - 14.49, 14.26
+     - 14.33, 14.28
+     - 14.59, 14.34
+   * - Lowest settled vtune, before and after (V)
+     - 0.642, 0.812
+     - 0.618, 0.773
+     - 0.601, 0.834
+
+At ff_cold the least bandwidth now lies on band 4 at 0.867 V, where Kvco is 216 MHz/V.
+
+The pump outside preset does not see the change, because the divider is switched off there. The
+pfdcp bench at tt without mismatch samples gives a lock offset of 0.247 ps and a spur of
+-58.05 dBc with the old divider, and 0.241 ps and -58.05 dBc with the new one.

@@ -152,3 +152,20 @@ and MIM corner. The figures below come from the final core and divider.
 At ss, -40 C and 1.71 V the oscillator does not start in the bench, with or without the Miller
 core as its load, so the bench stops with an error there. That case belongs to the VCO and stays
 open until the VCO starts at that crossing.
+
+Wired nets lost their names in the redraw
+-----------------------------------------
+
+The first drawing of the Miller core joined lgp and vbrf by wires and put a label only at their
+far ends (the gate of MQ3 and the bottom of RFN). xschem then gave the wired part a generated name,
+so each net split in two. It reported "undriven node: lgp" and "open net: vbrf" and exited with
+code 10. Naming the wired part of every net that the benches or the layout refer to with a
+lab_wire tag fixed it.
+
+Margin lost on the extracted tank
+---------------------------------
+
+On the first extraction of the layout the tank ran 1 to 2 % lower than on the schematic, and code 0
+divided only 1.31 % above its highest band at ss_hot against the 3 % that row 2 needs. CT was cut
+from 12.59 um to 12.04 um in both views, which gave 3.75 %. The layout's own failures (DRC, the
+simulation cost of the extracted fingers) are kept in Miller core layout, section Design failures.

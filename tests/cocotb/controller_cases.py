@@ -40,12 +40,13 @@ def miller_ranges(band_mid_hz, kvco_hz_per_v, trim_map, margin, vdd=1.8):
 
 
 def condition(low_hz, high_hz, kvco_hz_per_v, icp_up_a, icp_dn_a, startup_s, margin=0.03, trim_map=TRIM_MAP):
+    # Preset at mid-rail, so that band_mid_hz is also each band's frequency during the search
     mids = ladder(low_hz, high_hz)
     plant = {
         "vdd": 1.8, "fref_hz": 150e6, "band_mid_hz": mids, "kvco_hz_per_v": kvco_hz_per_v,
         "trim_map": list(trim_map), "icp_up_a": icp_up_a, "icp_dn_a": icp_dn_a, "reset_s": 250e-12,
         "r1_ohm": 6.5e3, "c1_f": 60e-12, "c2_f": 0.5e-12, "r3_ohm": 1e3, "c3_f": 1.0e-12,
-        "startup_s": startup_s,
+        "startup_s": startup_s, "preset_v": 0.9,
     }
     if margin is not None:
         plant["miller_ranges"] = miller_ranges(mids, kvco_hz_per_v, trim_map, margin)

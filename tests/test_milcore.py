@@ -1,0 +1,83 @@
+"""Miller core range bench arithmetic"""
+import math
+
+import pytest
+
+import milcore
+
+CORE = """.subckt miller_core vdd vss lop lon outp outn trim2 trim1 trim0 ib
+.ends
+"""
+
+
+# ---------------------------------------------------------------- range figure
+
+def test_range_has_a_known_answer():
+    assert milcore.range_pct(4.0e9, 5.0e9) == pytest.approx(200 / 9, rel=1e-9)
+    assert milcore.range_pct(4.5e9, 5.1e9) == pytest.approx(12.5, rel=1e-9)
+
+
+def test_range_rejects_swapped_or_garbled_edges():
+    with pytest.raises(milcore.MeasureError):
+        milcore.range_pct(5.0e9, 4.0e9)
+    with pytest.raises(milcore.MeasureError):
+        milcore.range_pct(4.0e9, 4.0e9)
+    with pytest.raises(milcore.MeasureError):
+        milcore.range_pct(math.nan, 5.0e9)
+    with pytest.raises(milcore.MeasureError):
+        milcore.range_pct(-4.0e9, 5.0e9)
+
+
+def test_guesses_straddle_twice_the_tank_peak():
+    low, high = milcore.edge_guesses(2.4e9)
+    assert low == pytest.approx(4.32e9)
+    assert high == pytest.approx(5.184e9)
+    with pytest.raises(milcore.MeasureError):
+        milcore.edge_guesses(math.nan)
+
+
+def test_later_guesses_scale_the_previous_edges_inward():
+    low, high = milcore.edge_guesses(2.5e9, (2.4e9, 4.0e9, 5.2e9))
+    assert low == pytest.approx(4.0e9 * 2.5 / 2.4 * 1.015)
+    assert high == pytest.approx(5.2e9 * 2.5 / 2.4 * 0.985)
+    with pytest.raises(milcore.MeasureError):
+        milcore.edge_guesses(2.5e9, (2.4e9, 5.2e9, 4.0e9))
+
+
+# ---------------------------------------------------------------- worst code
+
+def test_narrowest_picks_the_least_range_in_either_order():
+    assert milcore.narrowest({0: 14.0, 1: 12.5, 2: 16.0}) == (1, 12.5)
+    assert milcore.narrowest({2: 16.0, 1: 12.5, 0: 14.0}) == (1, 12.5)
+    assert milcore.narrowest({0: 11.0, 7: 30.0}) == (0, 11.0)
+    assert milcore.narrowest({7: 30.0, 0: 11.0}) == (0, 11.0)
+
+
+def test_narrowest_rejects_missing_or_garbled_ranges():
+    with pytest.raises(milcore.MeasureError):
+        milcore.narrowest({})
+    with pytest.raises(milcore.MeasureError):
+        milcore.narrowest({0: 14.0, 1: math.nan})
+    with pytest.raises(milcore.MeasureError):
+        milcore.narrowest({0: 14.0, 1: None})
+
+
+# ---------------------------------------------------------------- netlist
+
+def test_netlist_gets_the_cml_divider(tmp_path):
+    cml = tmp_path / "cml_div2.spice"
+    cml.write_text(".subckt cml_div2 vdd vss ckp ckn outp outn ib\n.ends\n")
+    text = milcore.load_netlist(CORE, cml)
+    assert text.index("miller_core") < text.index(f".include {cml}")
+    assert milcore.load_netlist(CORE + cml.read_text(), cml).count("cml_div2") == 1
+
+
+def test_netlist_fails_without_the_core_or_the_cml_divider(tmp_path):
+    with pytest.raises(milcore.MeasureError, match="make netlist"):
+        milcore.load_netlist(CORE, tmp_path / "cml_div2.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("* no subcircuit\n")
+    with pytest.raises(milcore.MeasureError):
+        milcore.load_netlist(CORE, garbled)
+    with pytest.raises(milcore.MeasureError):
+        milcore.load_netlist(".subckt vco a b\n.ends\n", garbled)

@@ -103,6 +103,7 @@ Plots, each written by a committed script from the runs above:
 | `doc/plots/lock_tt.png` | vtune (filtered, as its legend says) and the phase error of the transistor loop at tt | `make lock` |
 | `doc/plots/phase_noise_tt.png` | the phase-noise estimate by source at tt | `make coldstart` |
 | `doc/plots/coldstart_tt.png` | the model's worst cold start at tt: oscillator frequency, band and trim code against time | `make coldstart` |
+| `doc/plots/miller_layout.png` | the Miller core's layout, drawn from the GDS with the kit's layer colours | `make layout-plot` |
 
 `doc/crossings.rst` records the shortest benches at the corner crossings that the ranges allow
 (`make crossings`), with the failures found there.
@@ -114,17 +115,22 @@ run.
 ## Getting started
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command, which
-judges every row of the specification), ngspice 45, xschem, Icarus Verilog, Verilator, GNU make,
-Python 3.11 with venv, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). The two
+judges every row of the specification), ngspice 45, xschem, Magic, netgen, Icarus Verilog,
+Verilator, GNU make, Python 3.11 with venv, the sky130A kit under `$PDK_ROOT` (default
+`/opt/pdk`), and for the layout plot only, KLayout's Python module in `$PYTHON_EXE`. The two
 commands below do all other set-up, including the Python environment in `.venv` (numpy, scipy,
 control, matplotlib, pytest and cocotb).
 
 | Command | What it does |
 |---|---|
 | `make lock` | The main job. It netlists every cell, runs the closed transistor loop at typical with its progress lines as they come, prints the verdict and its figures, and writes `doc/plots/lock_tt.png`. |
-| `make test` | The tests. It netlists every cell, lints the RTL, runs the measurement tests and the behavioural loop, prints `signoff/pending` and runs `signoff run signoff/wiska.toml` whole. CI runs this through `.ci/run`. |
+| `make test` | The tests. It netlists every cell, builds and extracts the Miller core's layout, lints the RTL, runs the measurement tests and the behavioural loop, prints `signoff/pending`, and runs `signoff run` whole on `signoff/miller_core.toml` and then `signoff/wiska.toml`. It fails if either fails. CI runs this through `.ci/run`. |
 
-Other targets are `make netlist`, `make rtl-lint`, `make logic` (the controller's cocotb bench
+The Miller core's layout is built from its Magic script by `make layout`, which writes
+`build/gds/miller_core.gds` (no GDS is committed). `make extracted` then runs `signoff extract`
+and merges the parallel fingers of that extraction into `build/extracted/miller_core.merged.spice`,
+the netlist that every bench holding the core simulates, and `make layout-plot` redraws
+`doc/plots/miller_layout.png`. Other targets are `make netlist`, `make rtl-lint`, `make logic` (the controller's cocotb bench
 and reset test), `make behav` (the loop with behavioural blocks, about 95 s),
 `make sim BENCH=vco CORNER=ss_hot` (one bench at one corner), `make plots`, `make coldstart` and
 `make crossings`.
@@ -138,6 +144,7 @@ and reset test), `make behav` (the loop with behavioural blocks, about 95 s),
 | `pfdcp` | command | Kvco and the vtune load at the end of the settled vtune range where the pump is worse, then the PFD, pump (biased by the bias cell) and filter on transistors closed through a phase integrator of that gain, once for each of 30 mismatch samples | 12 to 22 s a sample, 7 to 9 min for 30 (6 min) |
 | `model` | command | every band at mid-rail, the bands in use over the rail, pump, PFD overlap, filter, start-up and the Miller codes in use, then the loop fit where the cold starts settle, the jitter estimate at tt and the controller's cold starts around the plant | 174 to 271 s (6 min) |
 | `loop` | command | the pump current and Kvco that the comparison needs, then the whole transistor loop from a supply ramp and pd release, free-running to 300 ns, closed, a 100 ps reference step 200 ns later, settling and a judged microsecond, compared with the model's step response | 985 to 1051 s (16 min) |
+| `milcore` | command, in `signoff/miller_core.toml` | each trim code's division edges at 1 % resolution on the extracted core, from its loaded tank's peak and the previous code's edges, with the coil's pi model, a 612 mV LO through the oscillator's source impedance and the CML divider as load | 210 to 250 s at 0.5 % resolution (3 min) |
 | `logic` | command, no corners | the controller's 24 cocotb cases around the model plant and the Icarus reset test | 23 s (2 min) |
 | `outbuf` | deck | output swing into 100 fF per side at 4.9 GHz | under 1 s (1 min) |
 | `pfdlock` | deck | the PFD driving the pump at fixed skews: pump mismatch, offset in lock, reset width, charge per cycle at 20 ps either side of lock, and wide_pulse in lock and at 300 ps either way | 180 to 330 s before the charge-slope runs were added, about 250 to 390 s with them |
@@ -185,7 +192,7 @@ calibration sequence.
 | band3..band0 | in | VCO band, band 15 highest |
 | trim2..trim0 | in | Miller tank trim, code 7 highest |
 | cp_en | in | pump enable |
-| preset | in | holds vcp at mid-rail during search |
+| preset | in | holds vcp at about 0.58 of vdd during search (measured by the model bench as `preset_v`) |
 | outp, outn | out | CML clock into 100 fF per side |
 | clk_logic | out | ref / 4, clocks the controller |
 | clk_cnt | out | fb / 4, feeds the controller's counter |
@@ -202,7 +209,8 @@ The band-to-trim map gives codes 0 to 7 to 3, 3, 2, 2, 2, 2, 1 and 1 bands from 
 | `rtl/` | the controller in SystemVerilog, one module a file |
 | `model/` | the sampled loop model, the noise estimate, and the cycle plant that the RTL runs around |
 | `benches/` | ngspice decks and Python command benches |
+| `layout/` | the Miller core's layout, one Magic Tcl script |
 | `tests/` | pytest tests of the benches' and the model's code, the cocotb cases and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `scripts/` | plot and crossings scripts |
-| `doc/` | review table, design-failure notes, the model's guide, crossings and plots |
+| `scripts/` | plot, crossings and extraction scripts |
+| `doc/` | review table, design-failure notes, the model's guide, the layout and schematic notes, crossings and plots |
