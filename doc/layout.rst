@@ -340,7 +340,7 @@ merged extraction (``build/runs/miller_m``).
      - 2.9600
      - 2.8850
 
-The results on the extraction, each from ``signoff sim`` of the named bench at the three corners:
+The results on the extraction, from the whole CI run of commit 6324341 (``signoff run`` on both configurations):
 
 .. list-table::
    :header-rows: 1
@@ -361,9 +361,9 @@ The results on the extraction, each from ``signoff sim`` of the named bench at t
      - 0
      - miller (``divider_silent``)
    * - Narrowest division range of the eight codes (%)
-     - 23.7
-     - 14.1
-     - 39.5
+     - 23.3
+     - 13.8
+     - 39.2
      - milcore (``code_range``)
    * - Core and coil power, ideal 20 uA bias (mW)
      - 9.65
