@@ -243,7 +243,7 @@ Extraction in the benches
 Magic extracts every finger as its own transistor, and ngspice's cost grows with the number of
 transistors, so the benches simulate the extraction with its parallel fingers merged.
 ``make extracted`` runs ``signoff extract`` on ``layout/extract.toml``, a configuration of the
-core without the ``extracted`` key, so that Magic's own netlist is written to
+core with the locked limits and without the ``extracted`` key, so that Magic's own netlist is written to
 ``build/extracted/miller_core.spice``. ``scripts/merge_fingers.py`` then writes
 ``build/extracted/miller_core.merged.spice``. Every group of transistors with the same model,
 gate, bulk, diffusion nets, W and L becomes one instance of one finger's W with ``m`` and ``mult``
