@@ -4,156 +4,175 @@ K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/iopin.sym} -1000 -560 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -1000 -60 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -1000 -400 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -1000 -200 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} 770 -380 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} 770 -420 0 0 {name=p6 lab=outn}
+C {devices/ipin.sym} 20 -230 0 0 {name=p7 lab=ib}
+N 250 -560 250 -500 {}
+N 450 -560 450 -500 {}
+N 250 -440 250 -420 {}
+N 250 -420 250 -330 {}
+N 450 -440 450 -380 {}
+N 450 -380 450 -330 {}
+N 250 -420 350 -420 {}
+N 350 -420 770 -420 {}
+N 450 -380 610 -380 {}
+N 610 -380 770 -380 {}
+N 250 -270 250 -240 {}
+N 250 -240 350 -240 {}
+N 350 -240 450 -240 {}
+N 450 -240 450 -270 {}
+N 350 -240 350 -210 {}
+N 130 -210 130 -230 {}
+N 130 -230 230 -230 {}
+N 230 -230 230 -180 {}
+N 170 -180 230 -180 {}
+N 230 -180 310 -180 {}
+N 20 -230 130 -230 {}
+N 130 -150 130 -60 {}
+N 350 -150 350 -60 {}
+N 130 -180 130 -150 {}
+N 350 -180 350 -150 {}
+N -1000 -400 -920 -400 {}
+N -920 -400 -800 -400 {}
+N -1000 -200 -920 -200 {}
+N -920 -200 -640 -200 {}
+N -800 -340 -480 -340 {}
+N -480 -340 40 -340 {}
+N 40 -340 170 -340 {}
+N 170 -340 170 -300 {}
+N 170 -300 210 -300 {}
+N -480 -280 -480 -240 {}
+N -480 -240 -330 -240 {}
+N -330 -240 -150 -240 {}
+N -640 -140 -330 -140 {}
+N -330 -140 -270 -140 {}
+N -270 -140 -230 -140 {}
+N -330 -180 -330 -140 {}
+N -150 -180 -150 -60 {}
+N -920 -140 -920 -60 {}
+N -270 -80 -270 -60 {}
+N -1000 -560 250 -560 {}
+N 250 -560 450 -560 {}
+N -1000 -60 -920 -60 {}
+N -920 -60 -270 -60 {}
+N -270 -60 -150 -60 {}
+N -150 -60 130 -60 {}
+N 130 -60 350 -60 {}
+C {sky130_fd_pr/nfet_01v8.sym} 150 -180 0 1 {name=M1 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {bias diode, ib near 0.7 V} 30 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2 L=0.3 W=4 nf=2 mult=150 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 330 -180 0 0 {name=M2 L=0.3 W=4 nf=2 mult=150 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 lab=tail}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=ib}
-C {devices/lab_pin.sym} 280 30 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
-T {tail 150x ib, 3 mA} 290 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 230 -300 0 0 {name=M3 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 lab=outn}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=gp}
-C {devices/lab_pin.sym} 540 30 0 1 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {pair, small to spare the tank} 550 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M4 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 470 -300 0 1 {name=M4 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l13 lab=outp}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=gn}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l15 lab=tail}
-C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
-T {pair, small to spare the tank} 810 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1040 0 0 0 {name=R1
+C {sky130_fd_pr/res_high_po_5p73.sym} 450 -470 0 0 {name=R1
 L=1.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1040 -30 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 1040 30 0 1 {name=l18 lab=outp}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l19 lab=vss}
-T {load, 0.47 V swing at 3 mA} 1070 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1300 0 0 0 {name=R2
+C {sky130_fd_pr/res_high_po_5p73.sym} 250 -470 0 0 {name=R2
 L=1.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1300 -30 0 1 {name=l20 lab=vdd}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l21 lab=outn}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=vss}
-T {load, 0.47 V swing at 3 mA} 1330 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 170 0 1 {name=l23 lab=inp}
-C {devices/lab_pin.sym} 0 230 0 1 {name=l24 lab=gp}
-T {coupling, 4x the pair gate} 30 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 200 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 260 170 0 1 {name=l25 lab=inn}
-C {devices/lab_pin.sym} 260 230 0 1 {name=l26 lab=gn}
-T {coupling, 4x the pair gate} 290 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 200 0 0 {name=R3
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 -370 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -640 -170 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} -150 -270 0 0 {name=R3
 L=24
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 520 170 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l28 lab=vb}
-C {devices/lab_pin.sym} 500 200 0 0 {name=l29 lab=vss}
-T {gate bias 0.72 vdd: tail headroom} 550 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 780 200 0 0 {name=R4
+C {sky130_fd_pr/res_high_po_0p35.sym} -150 -210 0 0 {name=R4
 L=64
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 780 170 0 1 {name=l30 lab=vb}
-C {devices/lab_pin.sym} 780 230 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 760 200 0 0 {name=l32 lab=vss}
-T {gate bias 0.72 vdd: tail headroom} 810 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 200 0 0 {name=R5
+C {sky130_fd_pr/res_high_po_0p35.sym} -480 -310 2 0 {name=R5
 L=19
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1040 170 0 1 {name=l33 lab=vb}
-C {devices/lab_pin.sym} 1040 230 0 1 {name=l34 lab=gp}
-C {devices/lab_pin.sym} 1020 200 0 0 {name=l35 lab=vss}
-T {20k: high-pass well below 4.3 GHz} 1070 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 200 0 0 {name=R6
+C {sky130_fd_pr/res_high_po_0p35.sym} -330 -210 0 0 {name=R6
 L=19
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1300 170 0 1 {name=l36 lab=vb}
-C {devices/lab_pin.sym} 1300 230 0 1 {name=l37 lab=gn}
-C {devices/lab_pin.sym} 1280 200 0 0 {name=l38 lab=vss}
-T {20k: high-pass well below 4.3 GHz} 1330 240 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 400 0 0 {name=Cwp
+C {devices/capa.sym} 610 -350 0 0 {name=Cwp
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 370 0 1 {name=l39 lab=outp}
-C {devices/lab_pin.sym} 0 430 0 1 {name=l40 lab=vss}
-T {wire load estimate} 30 440 0 0 0.15 0.15 {}
-C {devices/capa.sym} 260 400 0 0 {name=Cwn
+C {devices/capa.sym} 350 -390 0 0 {name=Cwn
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 260 370 0 1 {name=l41 lab=outn}
-C {devices/lab_pin.sym} 260 430 0 1 {name=l42 lab=vss}
-T {wire load estimate} 290 440 0 0 0.15 0.15 {}
-C {devices/capa.sym} 520 400 0 0 {name=Cwgp
+C {devices/capa.sym} 40 -310 0 0 {name=Cwgp
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 370 0 1 {name=l43 lab=gp}
-C {devices/lab_pin.sym} 520 430 0 1 {name=l44 lab=vss}
-T {wire load estimate} 550 440 0 0 0.15 0.15 {}
-C {devices/capa.sym} 780 400 0 0 {name=Cwgn
+C {devices/capa.sym} -270 -110 0 0 {name=Cwgn
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 780 370 0 1 {name=l45 lab=gn}
-C {devices/lab_pin.sym} 780 430 0 1 {name=l46 lab=vss}
-T {wire load estimate} 810 440 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1040 400 0 0 {name=Cwip
+C {devices/capa.sym} -920 -370 0 0 {name=Cwip
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 370 0 1 {name=l47 lab=inp}
-C {devices/lab_pin.sym} 1040 430 0 1 {name=l48 lab=vss}
-T {wire load estimate} 1070 440 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1300 400 0 0 {name=Cwin
+C {devices/capa.sym} -920 -170 0 0 {name=Cwin
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 370 0 1 {name=l49 lab=inn}
-C {devices/lab_pin.sym} 1300 430 0 1 {name=l50 lab=vss}
-T {wire load estimate} 1330 440 0 0 0.15 0.15 {}
-C {devices/iopin.sym} -200 -480 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -200 -440 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -200 -400 0 0 {name=p3 lab=inp}
-C {devices/ipin.sym} -200 -360 0 0 {name=p4 lab=inn}
-C {devices/opin.sym} -200 -320 0 0 {name=p5 lab=outp}
-C {devices/opin.sym} -200 -280 0 0 {name=p6 lab=outn}
-C {devices/ipin.sym} -200 -240 0 0 {name=p7 lab=ib}
+C {devices/lab_pin.sym} -230 -140 0 1 {name=l1 lab=gn}
+C {devices/lab_pin.sym} 490 -300 0 1 {name=l2 lab=gn}
+C {devices/lab_pin.sym} -150 -300 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} -920 -340 0 0 {name=l4 lab=vss}
+C {devices/lab_pin.sym} 40 -280 0 0 {name=l5 lab=vss}
+C {devices/lab_pin.sym} 350 -360 0 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 610 -320 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 250 -300 0 1 {name=l8 lab=vss}
+C {devices/lab_pin.sym} 450 -300 0 0 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 430 -470 0 0 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 230 -470 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} -170 -270 0 0 {name=l12 lab=vss}
+C {devices/lab_pin.sym} -170 -210 0 0 {name=l13 lab=vss}
+C {devices/lab_pin.sym} -350 -210 0 0 {name=l14 lab=vss}
+C {devices/lab_pin.sym} -460 -310 0 1 {name=l15 lab=vss}
+C {devices/lab_wire.sym} 300 -240 0 0 {name=l16 lab=tail}
+C {devices/lab_wire.sym} -400 -340 0 0 {name=l17 lab=gp}
+C {devices/lab_wire.sym} -250 -240 0 0 {name=l18 lab=vb}
+T {bias diode, ib near 0.7 V} 119 -150 0 1 0.15 0.15 {}
+T {tail 150x ib, 3 mA} 361 -150 0 0 0.15 0.15 {}
+T {pair, small to spare the tank} 205 -270 0 1 0.15 0.15 {}
+T {pair, small to spare the tank} 495 -270 0 0 0.15 0.15 {}
+T {load, 0.47 V swing at 3 mA} 465 -442 0 0 0.15 0.15 {}
+T {load, 0.47 V swing at 3 mA} 265 -442 0 0 0.15 0.15 {}
+T {coupling, 4x the pair gate} -785 -415 0 0 0.15 0.15 {}
+T {coupling, 4x the pair gate} -625 -215 0 0 0.15 0.15 {}
+T {gate bias 0.72 vdd: tail headroom} -135 -315 0 0 0.15 0.15 {}
+T {gate bias 0.72 vdd: tail headroom} -135 -182 0 0 0.15 0.15 {}
+T {20k: high-pass well below 4.3 GHz} -465 -296 0 0 0.15 0.15 {}
+T {20k: high-pass well below 4.3 GHz} -315 -182 0 0 0.15 0.15 {}
+T {wire load estimate} 625 -322 0 0 0.15 0.15 {}
+T {wire load estimate} 365 -362 0 0 0.15 0.15 {}
+T {wire load estimate} 55 -282 0 0 0.15 0.15 {}
+T {wire load estimate} -255 -82 0 0 0.15 0.15 {}
+T {wire load estimate} -905 -342 0 0 0.15 0.15 {}
+T {wire load estimate} -905 -142 0 0 0.15 0.15 {}

@@ -4,223 +4,250 @@ K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M11 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/iopin.sym} -420 -220 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -420 220 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -420 0 0 0 {name=p3 lab=clk}
+C {devices/opin.sym} 2820 0 0 0 {name=p4 lab=out}
+N -420 -220 20 -220 {}
+N -420 0 -20 0 {}
+N -420 220 20 220 {}
+N 20 -220 20 -170 {}
+N 20 -220 320 -220 {}
+N 20 -110 20 -70 {}
+N 20 -70 20 -30 {}
+N 20 30 20 70 {}
+N 20 70 20 110 {}
+N 20 70 130 70 {}
+N 20 170 20 220 {}
+N 20 220 320 220 {}
+N 130 70 240 70 {}
+N 240 0 240 70 {}
+N 240 0 280 0 {}
+N 320 -220 320 -170 {}
+N 320 -220 540 -220 {}
+N 320 -110 320 -70 {}
+N 320 -70 320 -30 {}
+N 320 -70 420 -70 {}
+N 320 30 320 70 {}
+N 320 70 320 110 {}
+N 320 170 320 220 {}
+N 320 220 820 220 {}
+N 420 -70 540 -70 {}
+N 540 -220 540 -170 {}
+N 540 -220 820 -220 {}
+N 540 -110 540 -70 {}
+N 540 -70 730 -70 {}
+N 730 -140 730 -70 {}
+N 730 -140 780 -140 {}
+N 730 -70 730 140 {}
+N 730 140 780 140 {}
+N 820 -220 820 -170 {}
+N 820 -220 1180 -220 {}
+N 820 -110 820 -50 {}
+N 820 -50 820 -30 {}
+N 820 -50 1180 -50 {}
+N 820 30 820 70 {}
+N 820 70 820 110 {}
+N 820 170 820 220 {}
+N 820 220 1180 220 {}
+N 1180 -220 1180 -170 {}
+N 1180 -220 1500 -220 {}
+N 1180 -110 1180 -50 {}
+N 1180 -50 1180 0 {}
+N 1180 0 1180 110 {}
+N 1180 0 1240 0 {}
+N 1180 170 1180 220 {}
+N 1180 220 1500 220 {}
+N 1240 0 1460 0 {}
+N 1500 -220 1500 -170 {}
+N 1500 -220 1800 -220 {}
+N 1500 -110 1500 -70 {}
+N 1500 -70 1500 -30 {}
+N 1500 30 1500 70 {}
+N 1500 70 1500 110 {}
+N 1500 70 1610 70 {}
+N 1500 170 1500 220 {}
+N 1500 220 1800 220 {}
+N 1610 70 1720 70 {}
+N 1720 0 1720 70 {}
+N 1720 0 1760 0 {}
+N 1800 -220 1800 -170 {}
+N 1800 -220 2020 -220 {}
+N 1800 -110 1800 -70 {}
+N 1800 -70 1800 -30 {}
+N 1800 -70 1900 -70 {}
+N 1800 30 1800 70 {}
+N 1800 70 1800 110 {}
+N 1800 170 1800 220 {}
+N 1800 220 2300 220 {}
+N 1900 -70 2020 -70 {}
+N 2020 -220 2020 -170 {}
+N 2020 -220 2300 -220 {}
+N 2020 -110 2020 -70 {}
+N 2020 -70 2210 -70 {}
+N 2210 -140 2210 -70 {}
+N 2210 -140 2260 -140 {}
+N 2210 -70 2210 140 {}
+N 2210 140 2260 140 {}
+N 2300 -220 2300 -170 {}
+N 2300 -220 2660 -220 {}
+N 2300 -110 2300 -50 {}
+N 2300 -50 2300 -30 {}
+N 2300 -50 2660 -50 {}
+N 2300 30 2300 70 {}
+N 2300 70 2300 110 {}
+N 2300 170 2300 220 {}
+N 2300 220 2660 220 {}
+N 2660 -220 2660 -170 {}
+N 2660 -110 2660 -50 {}
+N 2660 -50 2660 0 {}
+N 2660 0 2660 110 {}
+N 2660 0 2820 0 {}
+N 2660 170 2660 220 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -140 0 0 {name=M11 L=0.15 W=0.6 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=q1}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=m1}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {input latch, near-minimum: 150 MHz} 30 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=M12 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 0 0 0 0 {name=M12 L=0.15 W=0.6 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 lab=m1}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=clk}
-C {devices/lab_pin.sym} 280 30 0 1 {name=l7 lab=a1}
-C {devices/lab_pin.sym} 280 0 0 1 {name=l8 lab=vdd}
-T {input latch clock, near-minimum: 150 MHz} 290 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 0 140 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 lab=a1}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=q1}
-C {devices/lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {pull-down, half the series pfets} 550 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M14 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 300 -140 0 0 {name=M14 L=0.15 W=0.6 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=clk}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l15 lab=b1}
-C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-T {precharge, near-minimum: 150 MHz} 810 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M15 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 300 0 0 0 {name=M15 L=0.15 W=0.6 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l17 lab=b1}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=a1}
-C {devices/lab_pin.sym} 1060 30 0 1 {name=l19 lab=c1}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 lab=vss}
-T {evaluate, near-minimum: 150 MHz} 1070 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M16 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 300 140 0 0 {name=M16 L=0.15 W=0.6 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=l21 lab=c1}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=clk}
-C {devices/lab_pin.sym} 1320 30 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
-T {evaluate clock, near-minimum: 150 MHz} 1330 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=M17 L=0.15 W=0.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 800 -140 0 0 {name=M17 L=0.15 W=0.8 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 -30 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l26 lab=b1}
-C {devices/lab_pin.sym} 1580 30 0 1 {name=l27 lab=q1}
-C {devices/lab_pin.sym} 1580 0 0 1 {name=l28 lab=vdd}
-T {pull-up, drives the next clock} 1590 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 0 0 0 {name=M18 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 800 0 0 0 {name=M18 L=0.15 W=0.6 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1840 -30 0 1 {name=l29 lab=q1}
-C {devices/lab_pin.sym} 1800 0 0 0 {name=l30 lab=clk}
-C {devices/lab_pin.sym} 1840 30 0 1 {name=l31 lab=e1}
-C {devices/lab_pin.sym} 1840 0 0 1 {name=l32 lab=vss}
-T {output clock, drives the next clock} 1850 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=M19 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 800 140 0 0 {name=M19 L=0.15 W=0.6 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2100 -30 0 1 {name=l33 lab=e1}
-C {devices/lab_pin.sym} 2060 0 0 0 {name=l34 lab=b1}
-C {devices/lab_pin.sym} 2100 30 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 2100 0 0 1 {name=l36 lab=vss}
-T {pull-down, drives the next clock} 2110 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 0 0 0 {name=M110 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 520 -140 0 0 {name=M110 L=1 W=0.42 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2360 -30 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 2320 0 0 0 {name=l38 lab=q1}
-C {devices/lab_pin.sym} 2360 30 0 1 {name=l39 lab=b1}
-C {devices/lab_pin.sym} 2360 0 0 1 {name=l40 lab=vdd}
-T {weak keeper: b static with clock high} 2370 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=M111 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 -140 0 1 {name=M111 L=1 W=0.42 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 -30 0 1 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l42 lab=a1}
-C {devices/lab_pin.sym} 2620 30 0 1 {name=l43 lab=q1}
-C {devices/lab_pin.sym} 2620 0 0 1 {name=l44 lab=vdd}
-T {weak keeper: q static with clock low} 2630 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 0 0 0 {name=M112 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1200 140 0 1 {name=M112 L=1 W=0.42 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2880 -30 0 1 {name=l45 lab=q1}
-C {devices/lab_pin.sym} 2840 0 0 0 {name=l46 lab=a1}
-C {devices/lab_pin.sym} 2880 30 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 2880 0 0 1 {name=l48 lab=vss}
-T {weak keeper: q static with clock low} 2890 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M21 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 1480 -140 0 0 {name=M21 L=0.15 W=0.6 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l50 lab=out}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l51 lab=m2}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l52 lab=vdd}
-T {input latch, near-minimum: 75 MHz} 30 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=M22 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 1480 0 0 0 {name=M22 L=0.15 W=0.6 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 170 0 1 {name=l53 lab=m2}
-C {devices/lab_pin.sym} 240 200 0 0 {name=l54 lab=q1}
-C {devices/lab_pin.sym} 280 230 0 1 {name=l55 lab=a2}
-C {devices/lab_pin.sym} 280 200 0 1 {name=l56 lab=vdd}
-T {input latch clock, near-minimum: 75 MHz} 290 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1480 140 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 540 170 0 1 {name=l57 lab=a2}
-C {devices/lab_pin.sym} 500 200 0 0 {name=l58 lab=out}
-C {devices/lab_pin.sym} 540 230 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 540 200 0 1 {name=l60 lab=vss}
-T {pull-down, half the series pfets} 550 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 200 0 0 {name=M24 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 1780 -140 0 0 {name=M24 L=0.15 W=0.6 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 800 170 0 1 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 760 200 0 0 {name=l62 lab=q1}
-C {devices/lab_pin.sym} 800 230 0 1 {name=l63 lab=b2}
-C {devices/lab_pin.sym} 800 200 0 1 {name=l64 lab=vdd}
-T {precharge, near-minimum: 75 MHz} 810 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=M25 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1780 0 0 0 {name=M25 L=0.15 W=0.6 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 170 0 1 {name=l65 lab=b2}
-C {devices/lab_pin.sym} 1020 200 0 0 {name=l66 lab=a2}
-C {devices/lab_pin.sym} 1060 230 0 1 {name=l67 lab=c2}
-C {devices/lab_pin.sym} 1060 200 0 1 {name=l68 lab=vss}
-T {evaluate, near-minimum: 75 MHz} 1070 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=M26 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1780 140 0 0 {name=M26 L=0.15 W=0.6 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 170 0 1 {name=l69 lab=c2}
-C {devices/lab_pin.sym} 1280 200 0 0 {name=l70 lab=q1}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 1320 200 0 1 {name=l72 lab=vss}
-T {evaluate clock, near-minimum: 75 MHz} 1330 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 200 0 0 {name=M27 L=0.15 W=0.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 -140 0 0 {name=M27 L=0.15 W=0.8 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 170 0 1 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 1540 200 0 0 {name=l74 lab=b2}
-C {devices/lab_pin.sym} 1580 230 0 1 {name=l75 lab=out}
-C {devices/lab_pin.sym} 1580 200 0 1 {name=l76 lab=vdd}
-T {pull-up, drives the next clock} 1590 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 200 0 0 {name=M28 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 2280 0 0 0 {name=M28 L=0.15 W=0.6 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1840 170 0 1 {name=l77 lab=out}
-C {devices/lab_pin.sym} 1800 200 0 0 {name=l78 lab=q1}
-C {devices/lab_pin.sym} 1840 230 0 1 {name=l79 lab=e2}
-C {devices/lab_pin.sym} 1840 200 0 1 {name=l80 lab=vss}
-T {output clock, drives the next clock} 1850 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 200 0 0 {name=M29 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 2280 140 0 0 {name=M29 L=0.15 W=0.6 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2100 170 0 1 {name=l81 lab=e2}
-C {devices/lab_pin.sym} 2060 200 0 0 {name=l82 lab=b2}
-C {devices/lab_pin.sym} 2100 230 0 1 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 2100 200 0 1 {name=l84 lab=vss}
-T {pull-down, drives the next clock} 2110 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 200 0 0 {name=M210 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 2000 -140 0 0 {name=M210 L=1 W=0.42 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2360 170 0 1 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 2320 200 0 0 {name=l86 lab=out}
-C {devices/lab_pin.sym} 2360 230 0 1 {name=l87 lab=b2}
-C {devices/lab_pin.sym} 2360 200 0 1 {name=l88 lab=vdd}
-T {weak keeper: b static with clock high} 2370 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 200 0 0 {name=M211 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 2680 -140 0 1 {name=M211 L=1 W=0.42 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 170 0 1 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 2580 200 0 0 {name=l90 lab=a2}
-C {devices/lab_pin.sym} 2620 230 0 1 {name=l91 lab=out}
-C {devices/lab_pin.sym} 2620 200 0 1 {name=l92 lab=vdd}
-T {weak keeper: q static with clock low} 2630 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 200 0 0 {name=M212 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 2680 140 0 1 {name=M212 L=1 W=0.42 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2880 170 0 1 {name=l93 lab=out}
-C {devices/lab_pin.sym} 2840 200 0 0 {name=l94 lab=a2}
-C {devices/lab_pin.sym} 2880 230 0 1 {name=l95 lab=vss}
-C {devices/lab_pin.sym} 2880 200 0 1 {name=l96 lab=vss}
-T {weak keeper: q static with clock low} 2890 240 0 0 0.15 0.15 {}
-C {devices/iopin.sym} -200 -360 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -200 -320 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -200 -280 0 0 {name=p3 lab=clk}
-C {devices/opin.sym} -200 -240 0 0 {name=p4 lab=out}
+C {devices/lab_wire.sym} 130 70 0 0 {name=l1 lab=a1}
+C {devices/lab_wire.sym} 420 -70 0 0 {name=l2 lab=b1}
+C {devices/lab_pin.sym} 1220 -140 0 1 {name=l3 lab=a1}
+C {devices/lab_pin.sym} 1220 140 0 1 {name=l4 lab=a1}
+C {devices/lab_pin.sym} -20 -140 0 0 {name=l5 lab=q1}
+C {devices/lab_pin.sym} -20 140 0 0 {name=l6 lab=q1}
+C {devices/lab_pin.sym} 500 -140 0 0 {name=l7 lab=q1}
+C {devices/lab_pin.sym} 280 -140 0 0 {name=l8 lab=clk}
+C {devices/lab_pin.sym} 280 140 0 0 {name=l9 lab=clk}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=clk}
+C {devices/lab_wire.sym} 20 -70 0 0 {name=l11 lab=m1}
+C {devices/lab_wire.sym} 320 70 0 0 {name=l12 lab=c1}
+C {devices/lab_wire.sym} 820 70 0 0 {name=l13 lab=e1}
+C {devices/lab_wire.sym} 1610 70 0 0 {name=l14 lab=a2}
+C {devices/lab_wire.sym} 1900 -70 0 0 {name=l15 lab=b2}
+C {devices/lab_pin.sym} 2700 -140 0 1 {name=l16 lab=a2}
+C {devices/lab_pin.sym} 2700 140 0 1 {name=l17 lab=a2}
+C {devices/lab_pin.sym} 1460 -140 0 0 {name=l18 lab=out}
+C {devices/lab_pin.sym} 1460 140 0 0 {name=l19 lab=out}
+C {devices/lab_pin.sym} 1980 -140 0 0 {name=l20 lab=out}
+C {devices/lab_pin.sym} 1760 -140 0 0 {name=l21 lab=q1}
+C {devices/lab_pin.sym} 1760 140 0 0 {name=l22 lab=q1}
+C {devices/lab_pin.sym} 2260 0 0 0 {name=l23 lab=q1}
+C {devices/lab_wire.sym} 1500 -70 0 0 {name=l24 lab=m2}
+C {devices/lab_wire.sym} 1800 70 0 0 {name=l25 lab=c2}
+C {devices/lab_wire.sym} 2300 70 0 0 {name=l26 lab=e2}
+C {devices/lab_wire.sym} 1240 0 0 0 {name=l27 lab=q1}
+T {input latch, near-minimum: 150 MHz} 30 -114 0 0 0.15 0.15 {}
+T {input latch clock, near-minimum: 150 MHz} 30 26 0 0 0.15 0.15 {}
+T {pull-down, half the series pfets} 30 166 0 0 0.15 0.15 {}
+T {precharge, near-minimum: 150 MHz} 330 -114 0 0 0.15 0.15 {}
+T {evaluate, near-minimum: 150 MHz} 330 26 0 0 0.15 0.15 {}
+T {evaluate clock, near-minimum: 150 MHz} 330 166 0 0 0.15 0.15 {}
+T {weak keeper: b static with clock high} 550 -114 0 0 0.15 0.15 {}
+T {pull-up, drives the next clock} 830 -114 0 0 0.15 0.15 {}
+T {output clock, drives the next clock} 830 26 0 0 0.15 0.15 {}
+T {pull-down, drives the next clock} 830 166 0 0 0.15 0.15 {}
+T {weak keeper: q static with clock low} 1170 -114 0 1 0.15 0.15 {}
+T {weak keeper: q static with clock low} 1170 166 0 1 0.15 0.15 {}
+T {input latch, near-minimum: 75 MHz} 1510 -114 0 0 0.15 0.15 {}
+T {input latch clock, near-minimum: 75 MHz} 1510 26 0 0 0.15 0.15 {}
+T {pull-down, half the series pfets} 1510 166 0 0 0.15 0.15 {}
+T {precharge, near-minimum: 75 MHz} 1810 -114 0 0 0.15 0.15 {}
+T {evaluate, near-minimum: 75 MHz} 1810 26 0 0 0.15 0.15 {}
+T {evaluate clock, near-minimum: 75 MHz} 1810 166 0 0 0.15 0.15 {}
+T {weak keeper: b static with clock high} 2030 -114 0 0 0.15 0.15 {}
+T {pull-up, drives the next clock} 2310 -114 0 0 0.15 0.15 {}
+T {output clock, drives the next clock} 2310 26 0 0 0.15 0.15 {}
+T {pull-down, drives the next clock} 2310 166 0 0 0.15 0.15 {}
+T {weak keeper: q static with clock low} 2650 -114 0 1 0.15 0.15 {}
+T {weak keeper: q static with clock low} 2650 166 0 1 0.15 0.15 {}

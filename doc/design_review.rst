@@ -210,8 +210,9 @@ next work was read against the specification and the plan. The table keeps what 
      - readability
      - Every schematic is a grid of devices with a label on each terminal and no wire.
      - Redraw each cell as a drawing and compare its new netlist with the old one by netgen.
-     - Miller core redrawn, and its netlist matched by netgen (``doc/schematics.rst``). The other
-       ten cells in the last milestone (*later*).
+     - All eleven cells redrawn, each netlist matched against the old one by netgen
+       (``doc/schematics.rst``). The ten cells other than the Miller core netlist byte for byte as
+       before.
    * - TR-8
      - fault coverage
      - Once the Miller core is drawn, the benches simulate its extraction, so a trim swap planted
