@@ -14,7 +14,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/wiska_pkg.sv rtl/wiska_sync.sv rtl/wiska_gray_counter.sv rtl/wiska_lock_detect.sv \
        rtl/wiska_registers.sv rtl/wiska_controller.sv
 
-.PHONY: all venv netlist layout extracted layout-plot lock behav test sim plots clean rtl-lint logic crossings coldstart
+.PHONY: all venv netlist layout extracted layout-plot lock behav test sim plots clean rtl-lint logic flow crossings coldstart ripple
 
 all: netlist
 
@@ -80,6 +80,10 @@ rtl-lint:
 logic: venv
 	$(PYTHON) benches/logic.py
 
+# Controller through the OpenROAD flow at the slow and fast corners
+flow: venv
+	$(PYTHON) benches/flow.py
+
 # What CI runs
 test: venv netlist extracted rtl-lint
 	$(PYTHON) -m pytest -q tests
@@ -102,6 +106,13 @@ coldstart: venv netlist extracted
 	signoff sim signoff/wiska.toml model --corner tt
 	$(PYTHON) scripts/plot_coldstart.py build/signoff/wiska.sim.model/spec/model/tt/coldstart_tt.csv doc/plots/coldstart_tt.png
 	$(PYTHON) scripts/plot_noise.py build/signoff/wiska.sim.model/spec/model/tt/noise.json doc/plots/phase_noise_tt.png
+
+# Closed transistor loop at typical under 20 mV pk-pk of 10 MHz supply ripple, outside CI
+ripple: venv netlist extracted
+	@mkdir -p build/progress && : > build/progress/ripple_loop_tt.txt
+	@tail -n +1 -F build/progress/ripple_loop_tt.txt 2>/dev/null & follower=$$!; status=0; \
+	$(PYTHON) scripts/ripple_loop.py || status=$$?; \
+	kill $$follower; exit $$status
 
 # Shortest benches at the crossing corners, outside CI
 crossings: venv netlist extracted

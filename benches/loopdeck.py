@@ -91,7 +91,7 @@ ccnt clk_cnt 0 5f
 
 .control
 tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}
-write {raw} v(ref) v(xcore.fb) v(xcore.vtune) v(outp) v(outn) v(vdd) i(vdd) v(wide_pulse) v(xcore.up)\
+write {raw} v(ref) v(xcore.fb) v(xcore.vtune) v(outp) v(outn) v(vdd) i(vdd) v(wide_pulse) v(xcore.up) \
 v(xcore.dn) v(xcore.vcp) v(xcore.xlf.{filter_node})
 .endc
 .end

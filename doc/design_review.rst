@@ -241,4 +241,5 @@ next work was read against the specification and the plan. The table keeps what 
        tree, no hold repair and no slack.
      - clk_cnt as an asynchronous clock with a one-period max delay on the Gray bus, the worse
        slack of both domains, and a failure on any unconstrained endpoint.
-     - ``flow`` bench (*later*).
+     - ``flow`` bench: the Gray bus is timed against its 22.2 ns bound in its own path group, and
+       check_setup finds no unconstrained endpoint.

@@ -1,0 +1,45 @@
+Overrides bench failures
+========================
+
+Unknown COUNT after reset
+-------------------------
+
+The first runs held rst_n low from time zero. The Icarus bridge sets every input to 0 before the
+first event, so no falling edge reached the asynchronous resets, and the Gray counter, which has
+no clock until the dividers run, stayed unknown. COUNT read ``xx``. The bench now drives rst_n
+high for 0.2 ns and then low, so every flop sees a falling reset edge.
+
+First window counted zero while the dividers ran
+------------------------------------------------
+
+The Gray counter leaves reset on its own clock through two flops, so the first two clk_cnt edges
+after rst_n rises are never counted. At the product's clk_logic of 37.5 MHz the 40-cycle power-up
+covers them, but at the bench's 2 GHz it lasts 20 ns, less than one clk_cnt period. The first
+case read COUNT 0 and divider_fail with 4 fb edges in its window. The first case now waits one
+window before it is judged.
+
+Band 0 read above band 1
+------------------------
+
+The band sweep first held band 8 through power-up and then stepped to band 0, with 2.5 ns of
+settling before a 2.5 ns measurement. Band 0 then read 4.48 GHz at ss_hot, above band 1 at
+4.29 GHz, and 1.5 % away from the sweep driven directly. A band bit that falls turns its switch
+on, but the bank's bottom plates sit near vdd and must first discharge through their bias
+resistors before the switch conducts, which takes 4 to 5 ns. Each plateau now lasts 8 ns and is
+measured over its last 2.5 ns but one, at least 4 ns after the band pins land. Band 0 is written
+before power-up ends, so it lands as the first step starts and has 15 ns. The directly driven
+sweep also steps the band pins one clk_logic cycle before the trim pins, as the register writes
+do. The two sweeps then agree within 0.05 % at every corner.
+
+Trim 7 on band 0 at tt
+----------------------
+
+This is a failure of the transistors that the bench reports, and it is not fixed. At tt the preset
+holds band 0 at 4.407 GHz. With trim code 7 the Miller divider, which gets no kick in a far case,
+grows over about 40 ns into a steady division of only 137 mV differential peak. The CML divider
+does not divide this weak clock. Its output follows the Miller output, so fb runs at a 16th of the
+oscillator instead of a 32nd, COUNT reads the doubled rate, and divider_fail stays clear. A
+calibration reaches this pair only after codes 0 to 6 have all read zero, but an override sets it
+directly. A cure would be a CML divider that holds a weak clock instead of following it (a larger
+built-in offset or hold ratio), or a Miller core that stops instead of dividing weakly far below
+its tank. Either change moves rows that other benches judge, so it was not made here.

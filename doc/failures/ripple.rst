@@ -1,0 +1,50 @@
+Supply ripple design failures
+=============================
+
+Varactor gates biased from the supply
+-------------------------------------
+
+The ripple bench gives 21.7 to 26.6 ps peak-to-peak of deterministic jitter for 20 mV peak-to-peak
+of 10 MHz ripple, against 2 ps. The supply pushing of the bands in use was 144 to 325 MHz/V at
+their lock points, which is about the oscillator's own Kvco. The cause is the gate bias of the
+varactors. One section's gates sit on a divider from vdd (0.57 vdd) and the other's on vdd itself,
+so a change of vdd moves the varactor voltage almost as much as the same change of vtune. The
+error transfer of about 1.2 at 10 MHz then passes the whole modulation.
+
+A scratch deck at tt (band 8, vtune 1.0 and 1.3 V) moved the three bias resistors of the gates to
+a clean 1.8 V node and left everything else on the supply. Pushing fell from 205 and 280 MHz/V to
+31 and 32 MHz/V. The remaining 31 MHz/V still gives about 2.5 ps by the model. With the whole
+oscillator cell on the clean node and its bias cell, Miller core and buffer still on the moving
+supply, pushing at 1.3 V was 5.9 MHz/V, and with only the bias cell on the clean node it was 269
+MHz/V. Nearly all of the pushing is therefore inside the oscillator cell. The varactor bias must
+come from a node that does not follow vdd, and the remaining pushing must come down by about a
+quarter as well. This is a change to the oscillator and is not made here.
+
+Bench over its CPU budget
+-------------------------
+
+The first version of the ripple bench swept every band in use over the whole control window, at
+4 ps steps and 8 cycles a point, and took 211 CPU seconds at tt against 120. It now sweeps the
+middle band over the window and each other band only over its predicted lock points plus 0.15 V,
+taken from the middle band's curve scaled to that band's own frequency at the preset voltage. With
+6 ps steps and 6 cycles a point a corner takes 72 to 83 s. The worst-case jitter at tt moved from
+23.54 to 23.19 ps.
+
+Straight line that tilts the ripple
+-----------------------------------
+
+The closed-loop measurement first took the linear phase drift out with a line fitted alone to
+edge time against edge count. Over two whole ripple periods a sine is not orthogonal to a line,
+so the fit tilted it, and a test sine of 1 ps peak-to-peak read 1.117 ps. The line is now fitted
+together with a sine at the ripple frequency, and only the line is removed.
+
+Model below the transistor loop
+-------------------------------
+
+The closed transistor loop at tt (band 9, vtune 0.831 V) gave 22.4 ps peak-to-peak, where the
+model gives 14.8 ps at the same lock point. The model carries only the oscillator's static
+pushing. An open-loop transient of the oscillator with the ripple itself gave 157 MHz/V at
+10 MHz against 185 MHz/V static, so the oscillator alone accounts for less, not more. vtune
+carried 13.6 mV peak-to-peak at 10 MHz, about three times what the oscillator's pushing alone
+would ask of the loop, which points to the dividers, the PFD and the pump on the same supply.
+Their share has not been measured by block. Until it is, the model figure is a lower bound.
