@@ -3,8 +3,9 @@ WISKA PFD and charge pump: mismatch, net charge in lock, wide_pulse
 * static pump, one instance up only and one dn only
 xup vdd vss vdd vss vss vdd vcp_up ib_up vdd vss cp
 xdn vdd vss vss vdd vdd vss vcp_dn ib_dn vdd vss cp
+* vcp_dn follows vcp_up through a 0 V source, so one sweep sets both
 vcpup vcp_up 0 0.9
-vcpdn vcp_dn 0 0.9
+vcpdn vcp_dn vcp_up 0
 xbup vdd vss vss bup_vco bup_mil bup_cml bup_c2c ib_up bup_ob bias
 xbdn vdd vss vss bdn_vco bdn_mil bdn_cml bdn_c2c ib_dn bdn_ob bias
 
@@ -33,25 +34,23 @@ vss vss 0 0
 * up and dn currents over the control window
 op
 let supply = v(vdd)
-let icp_op = (i(vcpup) - i(vcpdn)) / 2
+let icp_op = (i(vcpup) - 2 * i(vcpdn)) / 2
 set icp_mid = "$&icp_op"
 let icp_mid_ua = icp_op * 1e6
 echo icp_mid_ua = $&icp_mid_ua
 let vlow = 0.4
 let vhigh = supply - 0.4
-dc vcpup $&vlow $&vhigh 0.05 vcpdn $&vlow $&vhigh 0.05
+dc vcpup $&vlow $&vhigh 0.05
 let vstart = v(vcp_up)[0]
-let npts = length(v(vcp_up))
-let nside = sqrt(npts)
+let nside = length(v(vcp_up))
 let index = 0
 let worst = 0
 let ilow = 1
 let mm_low = 1000
 let mm_high = 1000
 while index < nside
-  let k = index * (nside + 1)
-  let iup = i(vcpup)[k]
-  let idn = -i(vcpdn)[k]
+  let iup = i(vcpup)[index] - i(vcpdn)[index]
+  let idn = -i(vcpdn)[index]
   let mm = abs(iup - idn) / ((iup + idn) / 2) * 100
   if mm > worst
     let worst = mm

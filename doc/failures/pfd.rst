@@ -69,7 +69,7 @@ tried with the present pump, on the schematic without mismatch:
      - dn width in lock, tt / ss_hot (ps)
      - up width in lock, tt / ss_hot (ps)
      - Offset at vcp 0.9 V, tt / ss_hot (ps)
-   * - Two inverters, the first at L = 0.22 um (kept)
+   * - Two inverters, the first at L = 0.22 um (kept then)
      - 269 / 326
      - 229 / 265
      - -2.6 / -11.4
@@ -100,8 +100,65 @@ side sooner when dn has only just risen. The closed transistor loop shows the sa
 100 ps step: the loop bench's fit of the charge per cycle gives 1.47, 1.63 and 1.38 times the
 static current (``loop.icp_loop_ua``).
 
-The model bench takes its loop gain from the static currents, so rows 6 as printed understate the
-transistors' loop gain by that factor. This is not mended yet. The mend is a PFD whose reset
-reaches both flops at the same time whatever their order, or a model gain taken from this charge
-slope with the pump current lowered to match, and the static phase error must then be judged
-again, because a lower current turns the same charge errors into a larger offset.
+The model bench takes its loop gain from the static currents, so rows 6 as printed understated the
+transistors' loop gain by that factor. The next section gives the cause and the mend.
+
+Reset pull-ups too weak to end the pulses
+-----------------------------------------
+
+The near-lock part of the pfdlock deck was run on its own with the PFD's inner nodes probed (tt,
+schematic). The NAND3 output gates had a 2 um reset pull-up each (MPU4c, MPD4c), against about
+40 fF on u4 from the always-on TG, the pre-driver and the output driver gates. rstd alone could
+not pull u4 or d4 up, and each pulse ended only when u2 or d2 fell about 130 ps after rstd. How
+far u4 had risen by then depended on how long up had been high, so the end of up followed the
+phase error and the end of dn did not. With the feedback 20 ps early, aligned and 20 ps late, u4
+rose 106, 116 and 127 ps after rstd fell, and d4 rose 132, 130 and 129 ps after it. Over those
+40 ps the up switch's gate pulse (upb low) widened by 45 ps and the dn switch's pulse narrowed
+by 22 ps.
+
+The reset pull-ups were widened to 13 um on the up side and 10 um on the dn side, and the rstd
+driver to 10 um and 3.3 um, so that rstd alone ends both pulses. u4 and d4 now rise 45 to 49 ps
+after rstd at each of the three skews. The pfet of the first reset inverter was lengthened to
+L = 0.4 um, which keeps the pulses about as wide as before. Shorter pulses gave a higher gain
+again (1.30 at tt with 8 um pull-ups and L = 0.3 um), because the output stages then settle
+less between edges. The ratio of the two pull-ups sets the charge in lock. With both at 10 um,
+up was 28 ps longer than before at ss_hot, and the worst static phase error reached 37.8 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PFD
+     - pump_gain_ratio, tt / ss_hot / ff_cold
+     - lock_offset_ps, tt / ss_hot / ff_cold
+     - Static phase error, worst of 90 samples (ps)
+     - Reference spur, worst (dBc)
+   * - 2 um reset pull-ups, first reset inverter at L = 0.22 um
+     - 2.06 / 1.86 / 1.82
+     - 5.6 / -9.9 / -0.5
+     - 20.1 (ss_hot)
+     - -56.5
+   * - Both pull-ups 10 um, L = 0.4 um
+     - 1.120 / 1.143 / 1.129
+     - 5.5 / 12.3 / 1.7
+     - 37.8 (ss_hot)
+     - -54.7
+   * - Up pull-up 13 um, dn 10 um, L = 0.4 um (kept)
+     - 1.120 / 1.138 / 1.127
+     - -8.6 / -5.6 / -9.0
+     - 27.5 (ss_hot)
+     - -55.5
+
+The figures come from the schematic, with the pfdlock bench for the gain and offset and the pfdcp
+bench (30 mismatch samples a corner) for the phase error and spur. Note that the static phase
+error is larger than before, because a lower gain near lock turns the same charge errors into a
+larger phase.
+
+In the closed transistor loop (loop bench) the fit of the charge per cycle at a 100 ps step now
+gives 443, 361 and 563 uA at tt, ss_hot and ff_cold, 0.97, 0.98 and 0.98 times the static dn
+current. The loop locks at every corner, and the step agreement is 15.3, 12.0 and 7.6 %. The
+model bench's rows 6 did not move (bandwidth 3.26 to 4.20 MHz, phase margin 65.3 degrees or
+more), and they now describe the transistors' loop gain.
+
+At ff_cold the pfdlock deck's operating point now needs gmin stepping at each point of the static
+pump sweep, because the PFD sits in the same netlist. The bench then takes about 1100 CPU seconds
+there against 385 s before.
