@@ -45,8 +45,7 @@ MILLER_KICK_A = 200e-6
 MILLER_KICK_S = 300e-12
 SINK_V = 0.65
 OUTBUF_LOAD = "100f"
-# The PFD's fb inverter (4 and 1.5 um at 0.15 um) and the logic's clock inputs
-FB_LOAD = "8f"
+# The logic's clock inputs
 LOGIC_LOAD = "5f"
 
 # band sweep, whose 6 ps step reads about 0.3 % low by trap's warping in both sweeps alike
@@ -310,7 +309,10 @@ def analog_core(header, netlist, vdd, dividers):
                   "xc2c vdd vss cml_p cml_n clk_hs ib_c2c cml2cmos",
                   "xdiv8 vdd vss clk_hs fb tspc_div8",
                   "xdivfb vdd vss fb clk_cnt tspc_div4",
-                  f"cfb fb 0 {FB_LOAD}", f"ccnt clk_cnt 0 {LOGIC_LOAD}"]
+                  f"ccnt clk_cnt 0 {LOGIC_LOAD}",
+                  "* PFD as the fb load, its reference held low through the drive's impedance",
+                  "vref ref_src 0 0", f"rref ref_src ref {DRIVE_OHM}",
+                  "xpfd vdd vss ref fb pfd_up pfd_upb pfd_dn pfd_dnb pfd_wide pfd"]
     else:
         lines += ["* unused bias outputs", f"vsinkcml ib_cml 0 {SINK_V}", f"vsinkc2c ib_c2c 0 {SINK_V}",
                   "vcnt clk_cnt 0 0"]
