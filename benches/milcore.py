@@ -12,6 +12,7 @@ from miller import MeasureError, Prober, code_edges, cpu_seconds, progress, repo
 
 ROOT = Path(__file__).resolve().parent.parent
 CML_NETLIST = ROOT / "build" / "netlist" / "cml_div2.spice"
+CONVERTER_NETLIST = ROOT / "build" / "netlist" / "cml2cmos.spice"
 CODES = 8
 RESOLUTION = 0.01
 
@@ -31,20 +32,20 @@ def subcircuits(text):
     return [name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)]
 
 
-def load_netlist(core_text, cml_path):
-    """The core's netlist with the CML divider's schematic after it, unless the core's netlist
-    already holds a cml_div2."""
+def load_netlist(core_text, path, name="cml_div2"):
+    """The core's netlist with a load cell's schematic after it, unless the netlist already holds
+    that cell."""
     names = subcircuits(core_text)
     if "miller_core" not in names:
         raise MeasureError("the netlist defines no miller_core subcircuit")
-    if "cml_div2" in names:
+    if name in names:
         return core_text
-    cml_path = Path(cml_path)
-    if not cml_path.is_file():
-        raise MeasureError(f"{cml_path} is missing: run make netlist to build the CML divider's netlist")
-    if "cml_div2" not in subcircuits(cml_path.read_text()):
-        raise MeasureError(f"{cml_path} defines no cml_div2 subcircuit")
-    return f"{core_text}\n.include {cml_path}\n"
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing: run make netlist to build the netlist of {name}")
+    if name not in subcircuits(path.read_text()):
+        raise MeasureError(f"{path} defines no {name} subcircuit")
+    return f"{core_text}\n.include {path}\n"
 
 
 def edge_guesses(peak_hz, previous=None):
@@ -83,7 +84,7 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     header = ngspice.header()
     core = ngspice.netlist()
-    netlist = load_netlist(core, CML_NETLIST)
+    netlist = load_netlist(load_netlist(core, CML_NETLIST), CONVERTER_NETLIST, "cml2cmos")
     progress(f"milcore bench: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')},"
              f" netlist defines {', '.join(subcircuits(core))}, LO {1e3 * LO_SWING_V:.0f} mV")
 

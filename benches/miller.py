@@ -36,7 +36,6 @@ LO_COMMON_V = 0.9
 # The oscillator drives the LO port through its tank's parallel loss, 230 ohm a side for the Q 10
 # coil at 4.8 GHz. The source amplitude is trimmed until the pins see the oscillator's own swing.
 SOURCE_OHM = 230
-CML_LOAD = "20f"
 PROBE_STEPS = 30
 PROBE_S = 36e-9
 PROBE_WINDOW_S = 15e-9
@@ -290,11 +289,11 @@ iibm 0 ibm 20u
 xmiller vdd_mil vss lop lon outp outn trim2 trim1 trim0 ibm miller_core
 xcoil outp outn vdd_mil ind_mil
 
-* CML divider as its load
+* CML divider as its load, and the converter as the divider's
 iibc 0 ibc 20u
 xcml vdd vss outp outn dp dn ibc cml_div2
-cloadp dp 0 {CML_LOAD}
-cloadn dn 0 {CML_LOAD}
+iibc2 0 ibc2 20u
+xc2c vdd vss dp dn clk_hs ibc2 cml2cmos
 
 * LO through the oscillator's source impedance
 vlop slop 0 {lop}

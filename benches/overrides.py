@@ -591,12 +591,22 @@ def trim_run(header, netlist, vdd, workdir, image, constants, preset, zero_node)
     return judge_trims(raw, reads, windows, cases, constants, vdd)
 
 
+def counted_edges(edges, release_s, guard_s=50e-12):
+    """clk_cnt edges that the Gray counter counts: it leaves reset on the first two after release."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("clk_cnt edges are not a list of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("clk_cnt edges are not in rising order")
+    return edges[edges > release_s + guard_s][2:]
+
+
 def judge_trims(raw, reads, windows, cases, constants, vdd):
     """Each case's state on transistors against COUNT, STATUS and BAND, TRIM as the host read them."""
     time_s = raw["time"]
     ends = dict(windows)
     length = constants["MONITOR_CYCLES"]
-    cnt_edges = measure.crossings(time_s, raw["v(clk_cnt)"], vdd / 2, "rise")
+    cnt_edges = counted_edges(measure.crossings(time_s, raw["v(clk_cnt)"], vdd / 2, "rise"), RESET_RELEASE)
     for case in cases:
         if case["end"] not in ends:
             raise MeasureError(f"no window ended at word {case['end']}, so the window timing is not as planned")

@@ -60,22 +60,13 @@ N 1640 -375 1790 -375 {}
 N 1790 -375 1900 -375 {}
 N -900 -500 -700 -500 {}
 N -900 -200 -580 -200 {}
-N -700 -440 -520 -440 {}
 N -520 -440 -20 -440 {}
 N -20 -440 300 -440 {}
 N 300 -440 300 -300 {}
 N 300 -300 340 -300 {}
-N -20 -380 -20 -220 {}
-N -20 -220 -300 -220 {}
-N -300 -310 -460 -310 {}
-N -300 -340 -300 -310 {}
-N -300 -250 -300 -220 {}
-N -300 -220 -300 -200 {}
 N -580 -140 -460 -140 {}
 N -460 -140 -400 -140 {}
 N -400 -140 -360 -140 {}
-N -460 -250 -460 -140 {}
-N -300 -140 -300 -60 {}
 N -400 -80 -400 -60 {}
 N -900 -560 380 -560 {}
 N 380 -560 580 -560 {}
@@ -83,7 +74,6 @@ N 580 -560 860 -560 {}
 N 860 -560 1060 -560 {}
 N 1060 -560 1340 -560 {}
 N 1340 -560 1640 -560 {}
-N -900 -60 -400 -60 {}
 N -400 -60 -300 -60 {}
 N -300 -60 260 -60 {}
 N 260 -60 480 -60 {}
@@ -113,25 +103,22 @@ N 1340 -450 1340 -480 {}
 N 1340 -300 1340 -270 {}
 N 1640 -450 1640 -480 {}
 N 1640 -300 1640 -270 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -470 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -580 -170 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 -370 0 0 {name=R1
-L=41
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 -170 0 0 {name=R2
-L=77
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
+N -700 -500 -640 -500 {}
+N -700 -440 -640 -440 {}
+N -640 -440 -520 -440 {}
+N -580 -200 -520 -200 {}
+N -460 -80 -460 -60 {}
+N -900 -60 -460 -60 {}
+N -460 -60 -400 -60 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -470 0 0 {name=C1 model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -580 -170 0 0 {name=C2 model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} -20 -410 2 0 {name=R3
-L=39
+L=62
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} -460 -280 0 0 {name=R4
-L=39
+C {sky130_fd_pr/res_high_po_0p35.sym} -460 -110 0 0 {name=R4
+L=62
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -175,7 +162,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 -300 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 -450 0 0 {name=M11 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1320 -450 0 0 {name=M11 L=0.15 W=1.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -216,41 +203,23 @@ m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {sky130_fd_pr/res_high_po_0p69.sym} -300 -280 0 0 {name=R6
-L=2.3
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
 C {devices/lab_pin.sym} 1020 -450 0 0 {name=l1 lab=d1}
 C {devices/lab_pin.sym} 1190 -315 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 1490 -315 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 1790 -315 0 0 {name=l4 lab=vss}
 C {devices/lab_pin.sym} -360 -140 0 1 {name=l5 lab=gn}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l6 lab=gn}
-C {devices/lab_pin.sym} -300 -400 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} -520 -380 0 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 380 -300 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 lab=vss}
-C {devices/lab_pin.sym} -320 -370 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} -320 -170 0 0 {name=l12 lab=vss}
-C {devices/lab_pin.sym} -480 -280 0 0 {name=l13 lab=vss}
-C {devices/lab_pin.sym} -320 -280 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 0 -410 0 1 {name=l15 lab=vss}
 C {devices/lab_wire.sym} 430 -240 0 0 {name=l16 lab=tail}
 C {devices/lab_wire.sym} -100 -440 0 0 {name=l17 lab=gp}
-C {devices/lab_wire.sym} -380 -310 0 0 {name=l18 lab=vbn}
-C {devices/lab_wire.sym} -220 -220 0 0 {name=l19 lab=vb}
 C {devices/lab_wire.sym} 360 -390 0 0 {name=l20 lab=d1}
 C {devices/lab_wire.sym} 600 -390 0 1 {name=l21 lab=d2}
 C {devices/lab_wire.sym} 895 -375 0 0 {name=l22 lab=y}
 C {devices/lab_wire.sym} 1130 -375 0 0 {name=l23 lab=x}
 C {devices/lab_wire.sym} 1420 -375 0 0 {name=l24 lab=z}
-T {coupling, 20x the pair gate} -685 -515 0 0 0.15 0.15 {}
-T {coupling, 20x the pair gate} -565 -215 0 0 0.15 0.15 {}
-T {gate bias 0.65 vdd: tail headroom at ss cold} -285 -342 0 0 0.15 0.15 {}
-T {gate bias 0.65 vdd, 15 uA} -285 -142 0 0 0.15 0.15 {}
-T {40k: high-pass near 40 MHz} -5 -374 0 0 0.15 0.15 {}
-T {40k: high-pass near 40 MHz} -445 -252 0 0 0.15 0.15 {}
 T {bias diode, ib near 0.75 V} 249 -150 0 1 0.15 0.15 {}
 T {tail 8x ib} 491 -150 0 0 0.15 0.15 {}
 T {pair, full switching at 150 mV} 335 -270 0 1 0.15 0.15 {}
@@ -261,7 +230,7 @@ T {1:1 pull-up mirror} 1071 -420 0 0 0.15 0.15 {}
 T {1:1 mirror to pull-down side} 871 -420 0 0 0.15 0.15 {}
 T {pull-down diode} 905 -270 0 0 0.15 0.15 {}
 T {pull-down mirror} 1071 -270 0 0 0.15 0.15 {}
-T {squaring inverter, threshold sets duty} 1351 -420 0 0 0.15 0.15 {}
+T {squaring inverter, 1.6/0.5: threshold sets duty} 1351 -420 0 0 0.15 0.15 {}
 T {squaring inverter} 1351 -270 0 0 0.15 0.15 {}
 T {drives tspc_div8 clock} 1651 -420 0 0 0.15 0.15 {}
 T {drives tspc_div8 clock} 1651 -270 0 0 0.15 0.15 {}
@@ -270,4 +239,24 @@ T {wire load estimate} -385 -82 0 0 0.15 0.15 {}
 T {wire load estimate} 1205 -317 0 0 0.15 0.15 {}
 T {wire load estimate} 1505 -317 0 0 0.15 0.15 {}
 T {wire load estimate} 1805 -317 0 0 0.15 0.15 {}
-T {25 mV offset: a silent input parks out low} -285 -252 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -640 -470 0 0 {name=R5
+L=15.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -520 -170 0 0 {name=R7
+L=15.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -660 -470 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} -540 -170 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} -20 -380 0 0 {name=l12 lab=vss}
+C {devices/lab_pin.sym} -480 -110 0 0 {name=l13 lab=vss}
+T {DC path from the CML outputs: a held divider's ripple stays one-sided} -885 -545 0 0 0.15 0.15 {}
+T {speed-up: 4x the gate node, as R3 to R5} -735 -400 0 0 0.15 0.15 {}
+T {speed-up, as C1} -615 -120 0 0 0.15 0.15 {}
+T {15.5 of 77.5 um: gates at 0.8 of the CML level} -625 -515 0 0 0.15 0.15 {}
+T {as R5} -505 -215 0 0 0.15 0.15 {}
+T {to vss: gates near 1.19 V at tt, 19 uA} -5 -374 0 0 0.15 0.15 {}
+T {as R3} -455 -95 0 0 0.15 0.15 {}

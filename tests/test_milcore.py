@@ -81,3 +81,12 @@ def test_netlist_fails_without_the_core_or_the_cml_divider(tmp_path):
         milcore.load_netlist(CORE, garbled)
     with pytest.raises(milcore.MeasureError):
         milcore.load_netlist(".subckt vco a b\n.ends\n", garbled)
+
+
+def test_load_netlist_adds_the_converter_after_the_divider(tmp_path):
+    converter = tmp_path / "cml2cmos.spice"
+    converter.write_text(".subckt cml2cmos vdd vss inp inn out ib\n.ends\n")
+    text = milcore.load_netlist(CORE, converter, "cml2cmos")
+    assert text.endswith(f".include {converter}\n")
+    with pytest.raises(milcore.MeasureError):
+        milcore.load_netlist(CORE, converter, "cml_div2")

@@ -307,3 +307,21 @@ def test_judge_bands_flags_swapped_pins_and_read_back():
     rows[2]["held"] = 1 << 3 | rows[2]["held"] & 7
     rows[9]["codes"] = rows[9]["codes"] ^ 0x30
     assert overrides.judge_bands(rows) == [2, 9]
+
+
+def test_counted_edges_drop_the_two_reset_edges():
+    edges = [0.1e-9, 5e-9, 10e-9, 15e-9, 20e-9]
+    counted = overrides.counted_edges(edges, 1e-9)
+    assert list(counted) == [15e-9, 20e-9]
+
+
+def test_counted_edges_ignore_edges_before_release():
+    counted = overrides.counted_edges([0.2e-9, 0.5e-9, 2e-9, 3e-9, 4e-9], 1e-9)
+    assert list(counted) == [4e-9]
+
+
+def test_counted_edges_reject_garbled_input():
+    with pytest.raises(overrides.MeasureError):
+        overrides.counted_edges([3e-9, 2e-9, 4e-9], 0.0)
+    with pytest.raises(overrides.MeasureError):
+        overrides.counted_edges([1e-9, float("nan")], 0.0)

@@ -46,3 +46,170 @@ The offset tap step went from 0.86 um to 1.3 um, which gives 99 mV at tt, 93 mV 
 500 ns run with the Miller LO quiet shows no edge at tt, ss_hot, ff_cold and all four crossings,
 and the static output split is 0.24 V or more. These quiet runs used a small deck of the Miller
 core and divider outside the bench. The sign-off corners are covered by the miller bench itself.
+
+Following a weak clock
+----------------------
+
+With trim code 7 written on band 0 at tt (4.407 GHz, open loop), the Miller divider settles into
+a weak division of about 137 mV differential peak. With the AC-coupled cml2cmos, fb then ran at a
+16th of the oscillator instead of a 32nd. A small deck of the extracted Miller core and this
+divider, with the LO at 0.35 V peak per side through 230 ohm, gives the same 137 mV. This divider
+and cml2cmos were then driven directly at 2.2035 GHz through 230 ohm at tt (schematic views).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock (mV peak per side)
+     - Master (V differential)
+     - Slave (V differential)
+     - cml2cmos output
+   * - 45
+     - -0.59 to -0.51
+     - 0.20 to 0.45
+     - input rate
+   * - 60
+     - -0.59 to -0.46
+     - 0.14 to 0.46
+     - input rate
+   * - 70
+     - 0.38 to 0.58
+     - -0.47 to -0.09
+     - input rate
+   * - 80
+     - -0.53 to 0.53
+     - -0.47 to 0.47
+     - half the input rate
+
+From about 30 to 75 mV per side the master stays held, and the slave swings at the clock rate
+without crossing zero. The input of cml2cmos is AC-coupled, so it passes this ripple as a full
+clock at the input rate. At 30 mV the output is intermittent. At 2.8 GHz and 60 mV per side
+cml2cmos does not pass the ripple, and the chain stays silent. The 137 mV clock of the failing case
+lies just below the division threshold of 80 mV per side. Note that a held divider always ripples
+at its clock rate, so a change of offset or hold ratio can move this window but not remove it. A
+converter that ignores a ripple which does not cross zero removes it, and that is the fix below.
+
+Two sizes of the input coupling capacitors were tried to bring the division threshold below the
+failing clock. The offset, the hold ratio and the tail split were left as they are, because the
+offset already lies at the upper end of what the silent-input runs allow. A larger capacitor gives
+the clock pair more of the Miller swing, but it also loads the Miller tank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling capacitors
+     - Division threshold at 2.2 GHz (mV per side)
+     - ``overrides.errors``
+     - ``miller.margin_pct`` (%)
+     - ``miller.silent_edges``
+   * - 10.81 um (as built)
+     - 75 to 80
+     - 1 at tt
+     - 3.75 at ss_hot
+     - 0 at ss_hot
+   * - 21.6 um
+     - 50 to 60
+     - 0, 0, 0
+     - 9, 2.625, 9
+     - 0, 0, 0
+   * - 15.3 um
+     - 60 to 65
+     - 0 at tt
+     - 3.375 at ss_hot
+     - 17 at ss_hot
+
+Figures are given at tt, ss_hot and ff_cold in that order, or at the corner named where only
+one was run. They come from ``signoff sim signoff/wiska.toml overrides`` and ``miller`` (extracted
+Miller core, every other cell from its schematic, with the real PFD as the load of fb). The
+thresholds come from the small deck of the divider and cml2cmos alone.
+
+With 21.6 um the failing case divides at tt (233 mV of Miller swing, COUNT 1), but the added load
+lowers the upper edge of code 0 at ss_hot to 4.519 GHz, which leaves 2.625 % of margin. With
+15.3 um the margin holds, but at ss_hot the Miller divider at code 7 on band 1 (4.361 GHz, beyond
+its range) puts out a weak clock that this divider now counts (17 CML edges in 500 ns, where the
+as-built divider counts none). Neither size holds every row, so the capacitors stay at 10.81 um.
+The model and loop benches were not run for either size.
+
+DC-coupled converter
+~~~~~~~~~~~~~~~~~~~~
+
+The divider itself was left as built. cml2cmos now takes its outputs through a compensated
+resistive divider to 0.8 of their level instead of through coupling capacitors (see the section
+Ripple from a held divider of the CML-to-CMOS converter design failures). A held divider then
+parks fb, and the failing case reads zero. These figures come from
+``signoff sim signoff/wiska.toml overrides --corner tt,ss_hot,ff_cold -j 2`` (run
+``c2c_dc_overrides``, extracted Miller core, every other cell from its schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Trim 7 on band 0
+     - silent, Miller 135 mV, 0 fb edges, COUNT 0
+     - silent, Miller 1 mV, 0 fb edges, COUNT 0
+     - divides, 4 fb edges, COUNT 2
+   * - Trim 0 on band 15
+     - silent, COUNT 0
+     - silent, COUNT 0
+     - divides, COUNT 1
+   * - ``overrides.errors``
+     - 0
+     - 1
+     - 0
+   * - ``overrides.silent_cases``
+     - 2
+     - 2
+     - 0
+   * - ``overrides.cpu_s``
+     - 482
+     - 434
+     - 509
+
+Every served case divides and reads its count at each corner, except the first judged window at
+ss_hot (trim 0 on band 1, COUNT 1 against 2). That error is a start-up effect of the bench and not
+of the dividers. The Gray counter leaves reset on its first two clk_cnt edges and never counts
+them. At ss_hot these edges now come at 27.55 and 61.55 ns, because tspc_div4 powers up in a
+state whose first rising edge is the third fb edge, and the second one falls inside the first
+judged window (60.27 to 92.27 ns). With the AC-coupled converter the first two edges came at
+6.64 and 36.76 ns, before that window. If the first two clk_cnt edges after the reset release
+are left out of the expected count, every window of the three corners matches its COUNT.
+
+The model bench was run with the same views (runs ``c2c_dc_model_tt`` and ``c2c_dc_model_ssff``).
+Its rows hold at every corner, and the jitter estimate at tt is 0.348 ps rms. The lower gain at the
+gates slows the converter's first stage, so its node x contributes 472 fs a feedback edge against
+429 fs with the AC-coupled converter, and the dividers 283 fs against 274 fs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``model.bw_min_mhz``
+     - 3.58
+     - 3.52
+     - 3.26
+   * - ``model.bw_max_mhz``
+     - 4.13
+     - 4.20
+     - 4.13
+   * - ``model.pm_min_deg``
+     - 65.7
+     - 65.3
+     - 65.9
+   * - ``model.lock_time_us``
+     - 14.24
+     - 14.27
+     - 14.52
+   * - ``model.cpu_s``
+     - 242
+     - 182
+     - 190
+
+The miller bench loads this divider with 20 fF in place of cml2cmos, and its netlists do not hold
+cml2cmos, so its rows (``miller.margin_pct`` 3.75 at ss_hot, ``miller.silent_edges`` 0) do not move
+with this change, and it was not run. Note that the converter now also loads each output with
+77.5 um of poly to vss, which that stand-in lacks. The loop bench was not run.

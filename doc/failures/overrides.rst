@@ -34,12 +34,22 @@ do. The two sweeps then agree within 0.05 % at every corner.
 Trim 7 on band 0 at tt
 ----------------------
 
-This is a failure of the transistors that the bench reports, and it is not fixed. At tt the preset
-holds band 0 at 4.407 GHz. With trim code 7 the Miller divider, which gets no kick in a far case,
-grows over about 40 ns into a steady division of only 137 mV differential peak. The CML divider
-does not divide this weak clock. Its output follows the Miller output, so fb runs at a 16th of the
-oscillator instead of a 32nd, COUNT reads the doubled rate, and divider_fail stays clear. A
-calibration reaches this pair only after codes 0 to 6 have all read zero, but an override sets it
-directly. A cure would be a CML divider that holds a weak clock instead of following it (a larger
-built-in offset or hold ratio), or a Miller core that stops instead of dividing weakly far below
-its tank. Either change moves rows that other benches judge, so it was not made here.
+At tt the preset holds band 0 at 4.407 GHz. With trim code 7 the Miller divider, which gets no
+kick in a far case, grows over about 40 ns into a steady division of only 137 mV differential
+peak. The CML divider's master stays held, and its slave ripples at the clock rate without
+crossing zero. The converter's AC-coupled input turned that ripple into a full clock, so fb ran at
+a 16th of the oscillator instead of a 32nd, COUNT read the doubled rate, and divider_fail stayed
+clear. A calibration reaches this pair only after codes 0 to 6 have all read zero, but an override
+sets it directly.
+
+cml2cmos is now DC-coupled, so a held divider's static split parks its output, and the case reads
+a zero count with divider_fail. ``doc/failures/cml_div2.rst`` (section Following a weak clock)
+records the attempts on the way.
+
+Reset edges in a judged window
+------------------------------
+
+The Gray counter leaves reset on its first two clk_cnt edges and never counts them. With the
+DC-coupled converter, tspc_div4 powered up at ss_hot so that the second of those edges fell inside
+the first judged window, and the bench expected one count more than COUNT held. The expected count
+now leaves out the first two clk_cnt edges after the reset release.
