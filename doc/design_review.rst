@@ -88,7 +88,9 @@ First review
        transistor loop adds 36 to 90 more.
      - Ripple from the VCO's pushing and the model's error transfer. Every bench prints its wall
        time.
-     - ``vco.wall_s`` and ``loop.wall_s`` (now). The loop bench took 34 to 36 minutes a corner with the three corners side by side, over the 30 minutes aimed at.
+     - ``vco.wall_s`` and ``loop.wall_s``, and every bench's ``cpu_s``. The ``ripple`` bench takes
+       about a minute a corner. ``make ripple`` runs the closed transistor loop under ripple
+       outside CI in about 52 CPU-minutes.
    * - DR-10
      - plan figure
      - MIM moves about +-13 % about nominal, not 11 % between corners.
@@ -227,7 +229,9 @@ next work was read against the specification and the plan. The table keeps what 
        override with the loop closed rails vtune.
      - An override pins its code and suspends what would move it. A zero count under a trim
        override only sets divider_fail. CTRL's open_loop holds preset with the pump off.
-     - ``logic`` bench cases for each (now). ``overrides`` bench at every corner (*later*).
+     - ``logic`` bench cases for each. ``overrides`` bench at every corner. It found trim 7 on
+       band 0 counted at twice its rate at tt, which the DC-coupled converter mends
+       (``doc/failures/cml_div2.rst``).
    * - TR-10
      - lock_time
      - Lock time judged at three round references can miss the worst case, where 32 x fref falls

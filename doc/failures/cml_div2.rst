@@ -209,7 +209,10 @@ gates slows the converter's first stage, so its node x contributes 472 fs a feed
      - 182
      - 190
 
-The miller bench loads this divider with 20 fF in place of cml2cmos, and its netlists do not hold
-cml2cmos, so its rows (``miller.margin_pct`` 3.75 at ss_hot, ``miller.silent_edges`` 0) do not move
-with this change, and it was not run. Note that the converter now also loads each output with
-77.5 um of poly to vss, which that stand-in lacks. The loop bench was not run.
+The DC-coupled converter is kept. The miller bench, which loaded this divider with 20 fF, now
+loads it with the converter itself, because the converter also loads each output with 77.5 um of
+poly to vss. The overrides bench leaves the Gray counter's two reset edges out of the expected
+count. On commit d156a63 (``signoff sim`` at all three corners) the overrides row reads 0 at every
+corner, ``miller.margin_pct`` is 9 / 3.75 / 9 % and ``miller.silent_edges`` 0, the milcore bench's
+narrowest code range is 23.3 / 13.8 / 39.2 %, and the loop locks at every corner with a step
+agreement of 15.6 / 12.4 / 8.4 % (tt / ss_hot / ff_cold).
