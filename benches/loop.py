@@ -57,12 +57,13 @@ def vco_deck(header, cells, band, vtune_source, stop, raw, saved="v(vp) v(vn)"):
 vdd vdd 0 {{vdd}}
 vtune vtune 0 {vtune_source}
 {bits}
-ivco vdd ibv 20u
-imil vdd ibm 20u
-iob vdd ibo 20u
-xvco vdd 0 vtune band3 band2 band1 band0 vp vn ibv vco
+xbias vdd 0 0 ibv ibm ibc ibd ibp ibo pchg bias
+xloadc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+xloadd ibd ibd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+xloadp ibp ibp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+xvco vdd 0 vtune band3 band2 band1 band0 vp vn ibv pchg vco
 xlvco vp vn ind_vco
-xmil vdd 0 vp vn mp mn trim2 trim1 trim0 ibm miller_core
+xmil vdd 0 vp vn mp mn trim2 trim1 trim0 ibm pchg miller_core
 xlmil mp mn vdd ind_mil
 xob vdd 0 vp vn op on ibo outbuf
 cop op 0 100f

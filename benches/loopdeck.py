@@ -301,8 +301,8 @@ def pump_deck(header, cells, vtune, stop=700e-9, ramp=50e-9, raw="pump.raw"):
 vdd vdd 0 pwl(0 0 {ramp:.3e} {{vdd}})
 vpd pd 0 pwl(0 0 {ramp:.3e} {{vdd}} {PD_RELEASE:.4e} {{vdd}} {PD_RELEASE + 100e-12:.6e} 0)
 vhigh high 0 pwl(0 0 {ramp:.3e} {{vdd}})
-xbiasup vdd 0 pd up_vco up_mil up_cml up_c2c ib_up up_ob bias
-xbiasdn vdd 0 pd dn_vco dn_mil dn_cml dn_c2c ib_dn dn_ob bias
+xbiasup vdd 0 pd up_vco up_mil up_cml up_c2c ib_up up_ob up_pchg bias
+xbiasdn vdd 0 pd dn_vco dn_mil dn_cml dn_c2c ib_dn dn_ob dn_pchg bias
 vsinkup0 up_vco 0 0.65
 vsinkup1 up_mil 0 0.65
 vsinkup2 up_cml 0 0.65

@@ -13,6 +13,7 @@ from miller import MeasureError, Prober, code_edges, cpu_seconds, progress, repo
 ROOT = Path(__file__).resolve().parent.parent
 CML_NETLIST = ROOT / "build" / "netlist" / "cml_div2.spice"
 CONVERTER_NETLIST = ROOT / "build" / "netlist" / "cml2cmos.spice"
+BIAS_NETLIST = ROOT / "build" / "netlist" / "bias.spice"
 CODES = 8
 RESOLUTION = 0.01
 
@@ -84,7 +85,8 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     header = ngspice.header()
     core = ngspice.netlist()
-    netlist = load_netlist(load_netlist(core, CML_NETLIST), CONVERTER_NETLIST, "cml2cmos")
+    netlist = load_netlist(load_netlist(load_netlist(core, CML_NETLIST), CONVERTER_NETLIST, "cml2cmos"),
+                           BIAS_NETLIST, "bias")
     progress(f"milcore bench: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')},"
              f" netlist defines {', '.join(subcircuits(core))}, LO {1e3 * LO_SWING_V:.0f} mV")
 

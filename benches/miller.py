@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+from biascell import bias_cell  # noqa: E402
 from loopdeck import TRIM_MAP  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -219,17 +220,17 @@ def plateau_deck(header, netlist, vdd):
     for name, points in signals.items():
         lines.append(f"v{name} {name} 0 {pwl(points)}")
 
+    # bias cell, pd low from the start
+    lines += bias_cell({"ib_vco": "ib_vco", "ib_mil": "ib_mil", "ib_ob": "ib_ob"}, pchg="pchg")
+
     # oscillator, kicked because a transient holds no noise
-    lines += ["iib_vco 0 ib_vco 20u",
-              "ikick 0 outp pulse(0 200u 0.1n 20p 20p 200p)",
-              "xvco vdd vss vtune band3 band2 band1 band0 outp outn ib_vco vco",
+    lines += ["ikick 0 outp pulse(0 200u 0.1n 20p 20p 200p)",
+              "xvco vdd vss vtune band3 band2 band1 band0 outp outn ib_vco pchg vco",
               "xcoil outp outn ind_vco"]
 
     # Miller core and output buffer as its loads
-    lines += ["iib_mil 0 ib_mil 20u",
-              "xmiller vdd vss outp outn milp miln trim2 trim1 trim0 ib_mil miller_core",
+    lines += ["xmiller vdd vss outp outn milp miln trim2 trim1 trim0 ib_mil pchg miller_core",
               "xmilcoil milp miln vdd ind_mil",
-              "iib_ob 0 ib_ob 20u",
               "xoutbuf vdd vss outp outn obp obn ib_ob outbuf",
               f"cobp obp 0 {OUTBUF_LOAD}", f"cobn obn 0 {OUTBUF_LOAD}",
               ".options method=trap",
@@ -270,6 +271,7 @@ def trim_sources(code):
 
 def probe_deck(header, netlist, code, f_in, lo_peak, stop, steps, raw):
     step = 1 / (steps * f_in)
+    bias = "\n".join(bias_cell({"ib_mil": "ibm", "ib_cml": "ibc", "ib_c2c": "ibc2"}, pchg="pchg"))
     if lo_peak > 0:
         lop = f"sin({LO_COMMON_V} {lo_peak:.5g} {f_in:.6e})"
         lon = f"sin({LO_COMMON_V} {-lo_peak:.5g} {f_in:.6e})"
@@ -284,15 +286,15 @@ vmil vdd vdd_mil 0
 vss vss 0 0
 {trim_sources(code)}
 
+* bias cell, pd low from the start
+{bias}
+
 * Miller core and its coil
-iibm 0 ibm 20u
-xmiller vdd_mil vss lop lon outp outn trim2 trim1 trim0 ibm miller_core
+xmiller vdd_mil vss lop lon outp outn trim2 trim1 trim0 ibm pchg miller_core
 xcoil outp outn vdd_mil ind_mil
 
 * CML divider as its load, and the converter as the divider's
-iibc 0 ibc 20u
 xcml vdd vss outp outn dp dn ibc cml_div2
-iibc2 0 ibc2 20u
 xc2c vdd vss dp dn clk_hs ibc2 cml2cmos
 
 * LO through the oscillator's source impedance
@@ -337,6 +339,7 @@ def rf_devices(netlist):
 def tank_deck(header, netlist, code, table, gm=True):
     gm_line = "\n".join(f"print @m.xmiller.{name}.msky130_fd_pr__nfet_01v8[gm]"
                         for name in rf_devices(netlist)) if gm else ""
+    bias = "\n".join(bias_cell({"ib_mil": "ibm", "ib_cml": "ibc"}, pchg="pchg"))
     return f"""* Miller bench: loaded tank of code {code}
 {header}
 {netlist}
@@ -344,10 +347,9 @@ def tank_deck(header, netlist, code, table, gm=True):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 {trim_sources(code)}
-iibm 0 ibm 20u
-xmiller vdd vss lop lon outp outn trim2 trim1 trim0 ibm miller_core
+{bias}
+xmiller vdd vss lop lon outp outn trim2 trim1 trim0 ibm pchg miller_core
 xcoil outp outn vdd ind_mil
-iibc 0 ibc 20u
 xcml vdd vss outp outn dp dn ibc cml_div2
 vlop lop 0 {LO_COMMON_V}
 vlon lon 0 {LO_COMMON_V}

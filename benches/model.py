@@ -105,8 +105,8 @@ def pump_deck(header, cells, vdd):
 .include {cells}
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbiasu vdd 0 pd u0 u1 u2 u3 ibu u4 bias
-xbiasd vdd 0 pd d0 d1 d2 d3 ibd d4 bias
+xbiasu vdd 0 pd u0 u1 u2 u3 ibu u4 upchg bias
+xbiasd vdd 0 pd d0 d1 d2 d3 ibd d4 dpchg bias
 {outputs}
 * up alone, dn alone
 xup vdd 0 vdd 0 0 vdd outu ibu vdd 0 cp
@@ -138,7 +138,7 @@ def preset_deck(header, cells):
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vpreset preset 0 {{vdd}}
-xbias vdd 0 pd b0 b1 b2 b3 ib b4 bias
+xbias vdd 0 pd b0 b1 b2 b3 ib b4 pchg bias
 {outputs}
 xcp vdd 0 0 vdd 0 vdd vcp ib 0 preset cp
 xlf vcp vtune 0 loop_filter
@@ -172,7 +172,12 @@ def pfd_deck(header, cells, period, stop):
 .include {header}
 .include {cells}
 vdd vdd 0 {{vdd}}
-iib 0 ib 20u
+xbias vdd 0 0 b0 b1 b2 b3 ib b4 pchg bias
+xload0 b0 b0 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+xload1 b1 b1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+xload2 b2 b2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+xload3 b3 b3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+xload4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
 xpfd vdd 0 ref fb up upb dn dnb wide_pulse pfd
 xcp vdd 0 up upb dn dnb vcp ib vdd 0 cp
 vcp vcp 0 {{vdd / 2}}

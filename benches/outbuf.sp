@@ -3,10 +3,15 @@ WISKA output buffer swing into 100 fF per side
 * device under test
 xdut vdd vss inp inn outp outn ib outbuf
 
-* supply and bias
+* supply, and the bias cell with pd low from the start
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib 0 ib 20u
+xbias vdd vss vss b_vco b_mil b_cml b_c2c b_cp ib b_pchg bias
+xlvco b_vco b_vco vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
+xlmil b_mil b_mil vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
+xlcml b_cml b_cml vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
+xlc2c b_c2c b_c2c vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
+xlcp b_cp b_cp vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
 
 * tank stand-in: 4.9 GHz, 1 V differential peak at 0.9 V, 150 ohm per side
 vsp sp 0 sin(0.9 0.5 4.9g 0 0 0)

@@ -286,15 +286,15 @@ def analog_core(header, netlist, vdd, dividers):
              f".include {ROOT / 'spice' / 'ind_vco.spice'}",
              f".include {ROOT / 'spice' / 'ind_mil.spice'}",
              f"vdd vdd 0 {vdd}", "vss vss 0 0", "vpd pd 0 0",
-             "xbias vdd vss pd ib_vco ib_mil ib_cml ib_c2c ib_cp ib_ob bias",
+             "xbias vdd vss pd ib_vco ib_mil ib_cml ib_c2c ib_cp ib_ob pchg bias",
 
              "* oscillator, kicked because a transient holds no noise",
-             "xvco vdd vss vtune band3 band2 band1 band0 vco_p vco_n ib_vco vco",
+             "xvco vdd vss vtune band3 band2 band1 band0 vco_p vco_n ib_vco pchg vco",
              "xlvco vco_p vco_n ind_vco",
              f"ikick 0 vco_p {VCO_KICK}",
 
              "* Miller divider and output buffer",
-             "xmil vdd vss vco_p vco_n mil_p mil_n trim2 trim1 trim0 ib_mil miller_core",
+             "xmil vdd vss vco_p vco_n mil_p mil_n trim2 trim1 trim0 ib_mil pchg miller_core",
              "xlmil mil_p mil_n vdd ind_mil",
              "xob vdd vss vco_p vco_n outp outn ib_ob outbuf",
              f"cobp outp 0 {OUTBUF_LOAD}", f"cobn outn 0 {OUTBUF_LOAD}",
@@ -378,7 +378,7 @@ def preset_voltage(header, netlist, vdd, workdir, zero_node):
     """vcp, vtune and the filter's zero node with the preset on and the pump off."""
     lines = ["* Overrides bench: preset operating point", header, netlist,
              f"vdd vdd 0 {vdd}", "vss vss 0 0", "vpd pd 0 0",
-             "xbias vdd vss pd ib_vco ib_mil ib_cml ib_c2c ib_cp ib_ob bias"]
+             "xbias vdd vss pd ib_vco ib_mil ib_cml ib_c2c ib_cp ib_ob pchg bias"]
     lines += [f"vsink{name} {name} 0 {SINK_V}" for name in ("ib_vco", "ib_mil", "ib_cml", "ib_c2c", "ib_ob")]
     lines += ["vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
               f"vpreset preset 0 {vdd}", "vcpen cp_en 0 0",

@@ -179,7 +179,7 @@ def pump_core(lines):
         "vsense vcp_out vcp 0",
         "xlf vcp vtune 0 loop_filter",
         "cwide wide_pulse 0 5f",
-        "xbias vdd 0 0 bias_vco bias_mil bias_cml bias_c2c ib bias_ob bias",
+        "xbias vdd 0 0 bias_vco bias_mil bias_cml bias_c2c ib bias_ob bias_pchg bias",
         "vpreset preset 0 0",
         "ven en 0 {vdd}",
         f"rref refsrc ref {SOURCE_OHMS}",
@@ -266,12 +266,13 @@ def vco_deck(header, netlist, band, vtune, raw, probe=False):
     lines += [f"vband{bit} band{bit} 0 {{{'vdd' if (band >> bit) & 1 else 0}}}" for bit in range(4)]
     lines += [f"vtrim{bit} trim{bit} 0 {{{'vdd' if (trim >> bit) & 1 else 0}}}" for bit in range(3)]
     lines += [
-        "ivco vdd ibv 20u",
-        "imil vdd ibm 20u",
-        "iob vdd ibo 20u",
-        "xvco vdd 0 vtune band3 band2 band1 band0 vp vn ibv vco",
+        "xbias vdd 0 0 ibv ibm ibc ibd ibp ibo pchg bias",
+        "xloadc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1",
+        "xloadd ibd ibd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1",
+        "xloadp ibp ibp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1",
+        "xvco vdd 0 vtune band3 band2 band1 band0 vp vn ibv pchg vco",
         "xlvco vp vn ind_vco",
-        "xmil vdd 0 vp vn mp mn trim2 trim1 trim0 ibm miller_core",
+        "xmil vdd 0 vp vn mp mn trim2 trim1 trim0 ibm pchg miller_core",
         "xlmil mp mn vdd ind_mil",
         "xob vdd 0 vp vn op on ibo outbuf",
         "cop op 0 100f",

@@ -78,13 +78,13 @@ def oscillator_copy(index, band, supply, vtune_source):
     lines += [f"vband{bit}_{k} band{bit}_{k} 0 {supply if (band >> bit) & 1 else 0:.4f}" for bit in range(4)]
     lines += [f"vtrim{bit}_{k} trim{bit}_{k} 0 {supply if (trim >> bit) & 1 else 0:.4f}" for bit in range(3)]
     lines += [
-        f"xbias{k} vdd{k} 0 0 ibv{k} ibm{k} ibc{k} ibd{k} ibp{k} ibo{k} bias",
+        f"xbias{k} vdd{k} 0 0 ibv{k} ibm{k} ibc{k} ibd{k} ibp{k} ibo{k} pchg{k} bias",
         f"vsinkc{k} ibc{k} 0 {SINK_V}",
         f"vsinkd{k} ibd{k} 0 {SINK_V}",
         f"vsinkp{k} ibp{k} 0 {SINK_V}",
-        f"xvco{k} vdd{k} 0 vtune{k} band3_{k} band2_{k} band1_{k} band0_{k} vp{k} vn{k} ibv{k} vco",
+        f"xvco{k} vdd{k} 0 vtune{k} band3_{k} band2_{k} band1_{k} band0_{k} vp{k} vn{k} ibv{k} pchg{k} vco",
         f"xlvco{k} vp{k} vn{k} ind_vco",
-        f"xmil{k} vdd{k} 0 vp{k} vn{k} mp{k} mn{k} trim2_{k} trim1_{k} trim0_{k} ibm{k} miller_core",
+        f"xmil{k} vdd{k} 0 vp{k} vn{k} mp{k} mn{k} trim2_{k} trim1_{k} trim0_{k} ibm{k} pchg{k} miller_core",
         f"xlmil{k} mp{k} mn{k} vdd{k} ind_mil",
         f"xob{k} vdd{k} 0 vp{k} vn{k} op{k} on{k} ibo{k} outbuf",
         f"cop{k} op{k} 0 100f",

@@ -12,7 +12,12 @@ xlogic vdd vss ref_in clk_logic tspc_div4
 * Ramp the supply: the TSPC stages have no reset and start from whatever it leaves.
 vdd vdd 0 pwl(0 0 2n {vdd})
 vss vss 0 0
-iib 0 ib 20u
+xbias vdd vss vss b_vco b_mil b_cml ib b_cp b_ob b_pchg bias
+xlvco b_vco b_vco vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
+xlmil b_mil b_mil vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
+xlcml b_cml b_cml vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
+xlcp b_cp b_cp vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
+xlob b_ob b_ob vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
 
 * CML divider stand-in: 350 mV peak-to-peak per side at 1.5 V, 500 ohm per side
 vsp sp 0 sin(1.5 0.175 {fin} 0 0 0)

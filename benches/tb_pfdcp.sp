@@ -6,14 +6,14 @@ xdn vdd vss vss vdd vdd vss vcp_dn ib_dn vdd vss cp
 * vcp_dn follows vcp_up through a 0 V source, so one sweep sets both
 vcpup vcp_up 0 0.9
 vcpdn vcp_dn vcp_up 0
-xbup vdd vss vss bup_vco bup_mil bup_cml bup_c2c ib_up bup_ob bias
-xbdn vdd vss vss bdn_vco bdn_mil bdn_cml bdn_c2c ib_dn bdn_ob bias
+xbup vdd vss vss bup_vco bup_mil bup_cml bup_c2c ib_up bup_ob bup_pchg bias
+xbdn vdd vss vss bdn_vco bdn_mil bdn_cml bdn_c2c ib_dn bdn_ob bdn_pchg bias
 
 * pfd into pump on their own supply, vcp held at mid-rail, fb late by skew
 .param period=6.6667n skew=0
 xpfd vddl vss ref fb up upb dn dnb wide_pulse pfd
 xcp vddl vss up upb dn dnb vcp ib vddl vss cp
-xbias vddl vss vss b_vco b_mil b_cml b_c2c ib b_ob bias
+xbias vddl vss vss b_vco b_mil b_cml b_c2c ib b_ob b_pchg bias
 vcp vcp 0 0.9
 cwide wide_pulse 0 10f
 

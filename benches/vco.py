@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+from biascell import bias_cell  # noqa: E402
 from loopdeck import TRIM_MAP  # noqa: E402
 
 BANDS = 16
@@ -186,21 +187,21 @@ def deck(band, vdd, header, netlist, root):
     ]
     for bit in range(4):
         lines.append(f"Vband{bit} band{bit} 0 {vdd * bits[bit]:g}")
+    # Bias every block from the bias cell, with pd low from the start
+    lines += bias_cell({"ib_vco": "ib_vco", "ib_mil": "ib_mil", "ib_ob": "ib_ob"}, pchg="pchg")
+
     # Kick the tank, since a transient has no noise to start it.
     lines += [
-        "Iib_vco 0 ib_vco 20u",
         f"Ikick 0 outp pulse(0 {KICK_A:g} 0.1n 20p 20p 200p)",
-        "Xvco vdd_vco vss vtune band3 band2 band1 band0 outp outn ib_vco vco",
+        "Xvco vdd_vco vss vtune band3 band2 band1 band0 outp outn ib_vco pchg vco",
         "Xcoil outp outn ind_vco",
     ]
     # Load the tank with the Miller core and the output buffer
     for bit in range(3):
         lines.append(f"Vtrim{bit} trim{bit} 0 {vdd * ((trim >> bit) & 1):g}")
     lines += [
-        "Iib_mil 0 ib_mil 20u",
-        "Xmiller vdd vss outp outn milp miln trim2 trim1 trim0 ib_mil miller_core",
+        "Xmiller vdd vss outp outn milp miln trim2 trim1 trim0 ib_mil pchg miller_core",
         "Xmilcoil milp miln vdd ind_mil",
-        "Iib_ob 0 ib_ob 20u",
         "Xoutbuf vdd vss outp outn obp obn ib_ob outbuf",
         f"Cobp obp 0 {OUTBUF_LOAD}",
         f"Cobn obn 0 {OUTBUF_LOAD}",
@@ -268,7 +269,7 @@ def main():
     netlist = ngspice.netlist()
     vdd = vdd_of(header)
     everything = included_text(netlist, root)
-    for cell in ("vco", "miller_core", "outbuf"):
+    for cell in ("bias", "vco", "miller_core", "outbuf"):
         if not has_subckt(everything, cell):
             raise MeasureError(f"the netlist holds no {cell} subcircuit")
     print(f"vco bench: vdd {vdd} V, loads miller_core and outbuf", file=sys.stderr, flush=True)

@@ -345,3 +345,4 @@ T {switch node DC path} 965 10 0 0 0.2 0.2 {}
 T {switch node DC path} 965 180 0 0 0.2 0.2 {}
 T {inverter pull-up} 1180 16 0 0 0.2 0.2 {}
 T {inverter: bit 1 opens the switch} 1140 182 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -120 0 0 {name=p160 lab=pchg}

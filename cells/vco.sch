@@ -509,3 +509,4 @@ T {switch, Ron scaled with weight 1} 4715 -395 0 0 0.2 0.2 {}
 T {fixed tank C, sets the band plan against L} 4975 -315 0 0 0.2 0.2 {}
 T {wire load estimate} 5695 -520 0 0 0.2 0.2 {}
 T {wire load estimate} 5695 -20 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 0 -700 0 0 {name=p11 lab=pchg}

@@ -623,6 +623,8 @@ foreach k {2 1 0} {
     set name [dict get $trim_port $k]
     pin $name [dict get {trim2 7 trim1 8 trim0 9} $name] metal2 -23.0 [expr {$y - 0.2}] -22.0 [expr {$y + 0.2}]
 }
+set y [expr {$y_top - 0.6}]
+pin pchg 11 metal2 -23.0 [expr {$y - 0.2}] -22.0 [expr {$y + 0.2}]
 pin ib 10 metal3 [expr {-$x_ib - 0.3}] [expr {$y_mb + 0.4}] [expr {-$x_ib + 0.3}] [expr {$y_mb + 1.1}]
 
 # Stop if a generator failed to draw its device

@@ -4,14 +4,14 @@
 + outp outn clk_logic clk_cnt wide_pulse
 
 * bias
-xbias vdd vss pd ib_vco ib_mil ib_cml ib_c2c ib_cp ib_ob bias
+xbias vdd vss pd ib_vco ib_mil ib_cml ib_c2c ib_cp ib_ob pchg bias
 
 * oscillator and its coil
-xvco vdd vss vtune band3 band2 band1 band0 vco_p vco_n ib_vco vco
+xvco vdd vss vtune band3 band2 band1 band0 vco_p vco_n ib_vco pchg vco
 xlvco vco_p vco_n ind_vco
 
 * Miller divide-by-2 and its centre-tapped coil
-xmil vdd vss vco_p vco_n mil_p mil_n trim2 trim1 trim0 ib_mil miller_core
+xmil vdd vss vco_p vco_n mil_p mil_n trim2 trim1 trim0 ib_mil pchg miller_core
 xlmil mil_p mil_n vdd ind_mil
 
 * feedback dividers

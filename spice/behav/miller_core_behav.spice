@@ -1,6 +1,6 @@
 * Miller divide-by-2, behavioural
 
-.subckt miller_core_behav vdd vss lop lon outp outn trim2 trim1 trim0 ib
+.subckt miller_core_behav vdd vss lop lon outp outn trim2 trim1 trim0 ib pchg
 bdiff diff vss v = 0.9 + v(lop, lon)
 aclk [diff] [clk] bh_adc
 aone [vdd] [one] bh_adc
