@@ -116,7 +116,7 @@ ripple: venv netlist extracted
 
 # Shortest benches at the crossing corners, outside CI
 crossings: venv netlist extracted
-	$(PYTHON) scripts/crossings.py vco outbuf pfdlock miller
+	$(PYTHON) scripts/crossings.py bias vco outbuf pfdlock miller
 
 clean:
 	rm -rf build

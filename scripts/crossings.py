@@ -10,7 +10,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "wiska.toml"
-BENCHES = ("vco", "outbuf", "pfdlock", "miller")
+BENCHES = ("bias", "vco", "outbuf", "pfdlock", "miller")
+# Bias outputs that the page tables at each crossing
+BIAS_FIGURES = (("ib_vco_ua", "ib_vco and ib_ob, V/R (uA)"), ("ib_gm_min_ua", "ib_mil, ib_cml, ib_c2c, constant-gm (uA)"),
+                ("ib_cp_ua", "ib_cp, V/R on vdd/2 (uA)"), ("pchg_ns", "pchg after pd falls (ns)"),
+                ("startup_ns", "ib_cp within 2 % after pd falls (ns)"))
 ROW = re.compile(r"^row (\S+), ([a-z ]+): (.*)$", re.MULTILINE)
 LIMIT = re.compile(r"^(.*?) \((.*)\) at \S+$")
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$", re.MULTILINE)
@@ -138,7 +142,7 @@ def rst_table(header, rows):
     return "\n".join(lines)
 
 
-def write_doc(path, corners, benches, left_out, rows, results, cpu):
+def write_doc(path, corners, benches, left_out, rows, results, cpu, figures):
     names = [corner["name"] for corner in corners]
     failures = {}
     for name, bench in rows:
@@ -150,8 +154,11 @@ def write_doc(path, corners, benches, left_out, rows, results, cpu):
             "The locked corners pair slow transistors with heat and high passives, and fast transistors with",
             "cold and low passives. The specification's ranges allow other crossings as well, and each block's",
             "shortest bench is run once at each of them before the corners count as closed. The runs use the",
-            "schematic netlists of the cells with the kit's models, as in sign-off. None of them runs in CI,",
-            "because the crossing corners are not in the locked list.", "",
+            "netlists of sign-off (the cells' schematics and the Miller core's extraction) with the kit's",
+            "models, and every block takes its currents from the bias cell, whose outputs move most at these",
+            "corners. They do not run in CI, because the crossing corners are not in the locked list. The",
+            "``startup`` row does run in CI at the low supply end and both temperature ends of every corner,",
+            "which reaches the slow and cold and the fast and hot crossings at 1.71 V.", "",
             "Running the crossings", "---------------------", "",
             "You start the run with ``make crossings``. It generates a configuration in ``build/crossings/``",
             "with the corners below and the rows of the chosen benches, runs ``signoff sim`` once for each",
@@ -173,7 +180,13 @@ def write_doc(path, corners, benches, left_out, rows, results, cpu):
                         [f"{results[name, c]['value']} ({results[name, c]['status']})" if results[name, c]["value"]
                          else results[name, c]["status"] for c in names]
                         for name, _ in rows]), "",
-             "CPU seconds of each run (``cpu_s``, the bench's process and its ngspice runs):", "",
+             ]
+    if "bias" in benches:
+        text += ["The bias cell's outputs at each crossing (bias deck, ``benches/tb_bias.sp``):", "",
+                 rst_table(["Output"] + names,
+                           [[label] + [f"{figures['bias', c][name]:.4g}" if name in figures.get(("bias", c), {})
+                                       else "not measured" for c in names] for name, label in BIAS_FIGURES]), ""]
+    text += ["CPU seconds of each run (``cpu_s``, the bench's process and its ngspice runs):", "",
              rst_table(["Bench"] + names,
                        [[bench] + [f"{cpu[bench, c]:.1f}" if cpu.get((bench, c)) is not None else "none"
                                    for c in names] for bench in benches]), ""]
@@ -245,7 +258,7 @@ def main():
     recorded = [name for name in built if all((work / f"{c['name']}.{name}.log").is_file() for c in corners)]
     left_out = {name: "not built yet" if name not in built else "no run recorded"
                 for name in names if name not in recorded}
-    results, cpu = {}, {}
+    results, cpu, figures = {}, {}, {}
     row_benches = []
     for spec in rows:
         bench = spec["figure"].split(".")[0]
@@ -259,10 +272,11 @@ def main():
                     results[name, corner["name"]] = judged.get(
                         name, dict(status="no verdict", value="", limit="", detail="signoff printed no row"))
             folder = work / corner["name"] / bench / "spec" / bench / corner["name"]
-            cpu[bench, corner["name"]] = run_figures(folder).get("cpu_s")
+            figures[bench, corner["name"]] = run_figures(folder)
+            cpu[bench, corner["name"]] = figures[bench, corner["name"]].get("cpu_s")
 
     # Write the page
-    failures = write_doc(Path(arguments.doc), corners, recorded, left_out, row_benches, results, cpu)
+    failures = write_doc(Path(arguments.doc), corners, recorded, left_out, row_benches, results, cpu, figures)
     print(f"crossings: wrote {arguments.doc}, {len(failures)} failing cases", flush=True)
     return 1 if failures or failed_runs else 0
 
