@@ -172,3 +172,54 @@ A kick like the core's start-up was added. MPSK holds sk high while vr is low, M
 down, and MNSKD clears sk once vr passes an nfet threshold. ib_cp now comes within 2 % in 96 to
 111 ns, slightly faster than the old core-fed output, and it overshoots by under 1 % at the pump
 output after pd falls. In the steady state sk sits below 30 mV, so MNK is off.
+
+Oscillator tail current from the core
+-------------------------------------
+
+The oscillator tail and the output buffer took constant-gm copies of the core. Their current goes
+as 1/(mu R^2), which gives 19.7 to 19.9 uA at the three corners, where the resistor and the
+temperature effects cancel, but 11.8 uA at ff, 1.89 V, -40 C with high resistors and 37.1 uA at
+ss, 1.71 V, 105 C with low ones. The weakest current falls where the oscillator is hardest to
+start.
+
+ib_vco and ib_ob now come from a second V/R branch (MNT2 to MPV2, RV2) that forces the core diode's
+own voltage ng across a res_high_po of W 1 um. ng sits at 0.78 to 0.98 V over the range and does not
+follow vdd, so the branch moves by 2.6 %/V of supply at tt, against 55 %/V for a branch on vdd/2.
+The amplifier, compensation, kick and power-down are those of the pump's branch. The table gives the
+bias deck (``benches/tb_bias.sp``) on commit 3d61199, with pd released 300 ns after the supply
+ramp. The crossings are in ``doc/crossings.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ib_vco and ib_ob (uA)
+     - 20.01
+     - 17.17
+     - 23.67
+   * - ib_vco within 2 % after pd falls (ns)
+     - 19.5
+     - 27.6
+     - 13.2
+   * - Constant-gm outputs (uA)
+     - 19.78
+     - 19.94
+     - 19.74
+   * - Bias power (mW)
+     - 0.409
+     - 0.353
+     - 0.483
+
+Precharge timing
+----------------
+
+The filtered bias nodes of the oscillator and the Miller core settle in about 1.6 us, so each is
+bypassed while ``pchg`` is high. MPDC charges 1 pF (CDL) on dly while pd is high, and once pd falls
+MNDIS discharges it through RDL (res_high_po_0p35, 200 um). Two inverters square the slow ramp,
+the first with L 1 um so that it draws little current while the ramp crosses its threshold. MNDIS
+is off while pd is high, so the timer draws no current in power-down. pchg falls 207, 252 and 164 ns
+after pd at tt, ss_hot and ff_cold, and 152 to 279 ns at the crossings, because the resistor, the
+MIM and the inverter threshold all move with the corner. It rises again 11 to 15 ns after pd.
