@@ -6,9 +6,12 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
-from miller import MeasureError, Prober, code_edges, cpu_seconds, progress, report, tank  # noqa: E402
+from biascell import bias_cell  # noqa: E402
+from miller import MeasureError, Prober, code_edges, cpu_seconds, progress, report, tank, vdd_of  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CML_NETLIST = ROOT / "build" / "netlist" / "cml_div2.spice"
@@ -23,9 +26,20 @@ RESOLUTION = 0.01
 FIRST_GUESS = (0.90, 1.08)
 INSIDE = 0.015
 
-# Every corner is driven with the least differential LO peak that the loaded oscillator gives over
-# its bands at ss_hot (612 mV), because a code must divide at the weakest drive it can get.
-LO_SWING_V = 0.612
+# Every corner is driven with 600 mV differential peak, the least swing that the oscillator's own
+# limits allow, because a code must divide at the weakest drive it can get.
+LO_SWING_V = 0.600
+
+# bias filters
+# pd falls 10 ns after the supply ramp, the earliest a cold start releases it, which leaves the
+# taps the least time to charge the filters before pchg falls.
+RAMP_S = 50e-9
+PD_RELEASE_S = 60e-9
+FILTER_STOP_S = 700e-9
+FILTER_STEP_S = 0.5e-9
+RELEASE_READ_S = 20e-9
+RIPPLE_HZ = 10e6
+FILTERS = (("lo", "flt_lo", "vblo"), ("rf", "flt_rf", "vbrf"))
 
 
 def subcircuits(text):
@@ -81,6 +95,112 @@ def narrowest(ranges):
     return code, float(ranges[code])
 
 
+def corner_hz(frequency, gain):
+    """Frequency where gain first falls 3 dB below its value at the lowest frequency, by
+    interpolation on log scales."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
+        raise MeasureError("frequency and gain must be equal arrays of three points or more")
+    if not (np.all(np.isfinite(gain)) and np.all(gain > 0)) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("gain is not positive and finite or frequency is not increasing")
+    level = gain[0] / math.sqrt(2)
+    below = np.nonzero(gain < level)[0]
+    if below.size == 0:
+        raise MeasureError(f"gain stays within 3 dB up to {frequency[-1]:g} Hz")
+    k = int(below[0])
+    if k == 0:
+        raise MeasureError("gain is already 3 dB down at the first frequency")
+    fraction = math.log(gain[k - 1] / level) / math.log(gain[k - 1] / gain[k])
+    return float(math.exp(math.log(frequency[k - 1]) + fraction * math.log(frequency[k] / frequency[k - 1])))
+
+
+def release_offsets(time_s, pchg, vdd, pairs, after=RELEASE_READ_S, release=PD_RELEASE_S):
+    """Delay from pd to the fall of pchg, and each filtered node's offset from its tap's final value
+    (the last sample) at that fall plus after. pairs is a list of (node, tap) waveforms."""
+    time_s = np.asarray(time_s, dtype=float)
+    pchg = np.asarray(pchg, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != pchg.shape or time_s.size < 3 or np.any(np.diff(time_s) <= 0):
+        raise MeasureError("time and pchg must be equal arrays with time increasing")
+    later = np.nonzero((time_s > release) & (pchg < vdd / 2))[0]
+    if not np.any(pchg[time_s <= release] > vdd / 2):
+        raise MeasureError("pchg is not high while pd is")
+    if later.size == 0:
+        raise MeasureError("pchg does not fall after pd")
+    fall = time_s[later[0]]
+    if fall + after > time_s[-1]:
+        raise MeasureError("the run ends before the filtered nodes are read")
+    offsets = []
+    for node, tap in pairs:
+        node = np.asarray(node, dtype=float)
+        tap = np.asarray(tap, dtype=float)
+        if node.shape != time_s.shape or tap.shape != time_s.shape or not (np.all(np.isfinite(node)) and np.all(np.isfinite(tap))):
+            raise MeasureError("a filtered node or tap is garbled")
+        offsets.append(float(np.interp(fall + after, time_s, node) - tap[-1]))
+    return float(fall - release), offsets
+
+
+def filter_decks(header, netlist, vdd):
+    """An AC deck of the filters with the coil's centre tap on a quiet supply, so that only the
+    divider's path from vdd counts, and a start-up deck from a supply ramp and an early pd."""
+    bias = "\n".join(bias_cell({"ib_mil": "ibm"}, pd="pd", pchg="pchg"))
+    nodes = " ".join(f"v(xmiller.{node}) v(xmiller.{tap})" for _, node, tap in FILTERS)
+    core = f"""{header}
+{netlist}
+.include {ROOT / 'spice' / 'ind_mil.spice'}
+vss vss 0 0
+vlo lo 0 {{vdd / 2}}
+{bias}
+xmiller vdd vss lo lo outp outn vss vss vss ibm pchg miller_core
+"""
+    ac = f"""* milcore bench: bias filters, ripple from vdd
+{core}
+xcoil outp outn ct ind_mil
+vct ct 0 {{vdd}}
+vdd vdd 0 dc {{vdd}} ac 1
+vpd pd 0 0
+.control
+ac dec 40 1k 100meg
+wrdata filter_ac.txt {" ".join(f"mag(v(xmiller.{node})/v(xmiller.{tap})) mag(v(xmiller.{node}))" for _, node, tap in FILTERS)}
+.endc
+.end
+"""
+    tran = f"""* milcore bench: pre-charge of the bias filters
+{core}
+xcoil outp outn vdd ind_mil
+vdd vdd 0 pwl(0 0 {RAMP_S:.3e} {{vdd}})
+vpd pd 0 pwl(0 0 {RAMP_S:.3e} {{vdd}} {PD_RELEASE_S:.4e} {{vdd}} {PD_RELEASE_S + 0.1e-9:.4e} 0)
+.options method=trap
+.control
+tran {FILTER_STEP_S:.2e} {FILTER_STOP_S:.3e} 0 {FILTER_STEP_S:.2e}
+wrdata filter_tran.txt v(pchg) {nodes}
+.endc
+.end
+"""
+    return ac, tran
+
+
+def filters(header, netlist, workdir):
+    """Corner of each filter seen from its tap, its share of vdd ripple, and its offset at release."""
+    vdd = vdd_of(header)
+    ac, tran = filter_decks(header, netlist, vdd)
+    ngspice.run(ac, workdir, "filter_ac")
+    data = np.loadtxt(Path(workdir) / "filter_ac.txt")
+    figures = {}
+    for index, (name, _, _) in enumerate(FILTERS):
+        frequency, ratio, node = data[:, 4 * index], data[:, 4 * index + 1], data[:, 4 * index + 3]
+        figures[f"filter_{name}_khz"] = 1e-3 * corner_hz(frequency, ratio)
+        figures[f"ripple_{name}_pct"] = 100 * float(np.interp(RIPPLE_HZ, frequency, node))
+    ngspice.run(tran, workdir, "filter_tran")
+    data = np.loadtxt(Path(workdir) / "filter_tran.txt")
+    pairs = [(data[:, 4 * index + 3], data[:, 4 * index + 5]) for index in range(len(FILTERS))]
+    delay, offsets = release_offsets(data[:, 0], data[:, 1], vdd, pairs)
+    figures["pchg_ns"] = 1e9 * delay
+    for (name, _, _), offset in zip(FILTERS, offsets):
+        figures[f"release_{name}_mv"] = 1e3 * offset
+    return figures
+
+
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     header = ngspice.header()
@@ -104,6 +224,14 @@ def main():
         previous = (peak, low, high)
         progress(f"code {code}: divides from {low / 1e9:.4f} to {high / 1e9:.4f} GHz,"
                  f" range {ranges[code]:.2f} %, {prober.runs} probes, {cpu_seconds():.0f} s")
+
+    # Check the bias filters and their pre-charge
+    figures = filters(header, netlist, workdir)
+    progress(f"filters: corner {figures['filter_lo_khz']:.0f} and {figures['filter_rf_khz']:.0f} kHz,"
+             f" pchg {figures['pchg_ns']:.0f} ns after pd, {figures['release_lo_mv']:.2f} and"
+             f" {figures['release_rf_mv']:.2f} mV from the taps at release")
+    for name, value in figures.items():
+        report(name, value)
 
     # Report the narrowest range
     worst, least = narrowest(ranges)

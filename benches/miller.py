@@ -16,6 +16,7 @@ from biascell import bias_cell  # noqa: E402
 from loopdeck import TRIM_MAP  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+WIRES = ROOT / "spice" / "wire_loads.spice"
 BANDS = 16
 WINDOW_MARGIN_V = 0.40
 OUTBUF_LOAD = "100f"
@@ -216,6 +217,7 @@ def plateau_deck(header, netlist, vdd):
     lines = ["* Miller bench: band edges of the loaded oscillator", header, netlist,
              f".include {ROOT / 'spice' / 'ind_vco.spice'}",
              f".include {ROOT / 'spice' / 'ind_mil.spice'}",
+             f".include {WIRES}",
              "vdd vdd 0 {vdd}", "vss vss 0 0"]
     for name, points in signals.items():
         lines.append(f"v{name} {name} 0 {pwl(points)}")
@@ -226,11 +228,13 @@ def plateau_deck(header, netlist, vdd):
     # oscillator, kicked because a transient holds no noise
     lines += ["ikick 0 outp pulse(0 200u 0.1n 20p 20p 200p)",
               "xvco vdd vss vtune band3 band2 band1 band0 outp outn ib_vco pchg vco",
-              "xcoil outp outn ind_vco"]
+              "xcoil outp outn ind_vco",
+              "xwtank outp outn wire_tank"]
 
     # Miller core and output buffer as its loads
     lines += ["xmiller vdd vss outp outn milp miln trim2 trim1 trim0 ib_mil pchg miller_core",
               "xmilcoil milp miln vdd ind_mil",
+              "xwmil milp miln wire_mil",
               "xoutbuf vdd vss outp outn obp obn ib_ob outbuf",
               f"cobp obp 0 {OUTBUF_LOAD}", f"cobn obn 0 {OUTBUF_LOAD}",
               ".options method=trap",
@@ -281,6 +285,7 @@ def probe_deck(header, netlist, code, f_in, lo_peak, stop, steps, raw):
 {header}
 {netlist}
 .include {ROOT / 'spice' / 'ind_mil.spice'}
+.include {WIRES}
 vdd vdd 0 {{vdd}}
 vmil vdd vdd_mil 0
 vss vss 0 0
@@ -292,16 +297,20 @@ vss vss 0 0
 * Miller core and its coil
 xmiller vdd_mil vss lop lon outp outn trim2 trim1 trim0 ibm pchg miller_core
 xcoil outp outn vdd_mil ind_mil
+xwmil outp outn wire_mil
 
 * CML divider as its load, and the converter as the divider's
 xcml vdd vss outp outn dp dn ibc cml_div2
+xwcml dp dn wire_cml
 xc2c vdd vss dp dn clk_hs ibc2 cml2cmos
+xwclk clk_hs wire_clk
 
 * LO through the oscillator's source impedance
 vlop slop 0 {lop}
 vlon slon 0 {lon}
 rlop slop lop {SOURCE_OHM}
 rlon slon lon {SOURCE_OHM}
+xwtank lop lon wire_tank
 
 * Start the divider with a short kick, since a balanced deck holds no noise
 ikick 0 outp pulse(0 200u 0.2n 50p 50p 0.3n 1)
@@ -344,13 +353,16 @@ def tank_deck(header, netlist, code, table, gm=True):
 {header}
 {netlist}
 .include {ROOT / 'spice' / 'ind_mil.spice'}
+.include {WIRES}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 {trim_sources(code)}
 {bias}
 xmiller vdd vss lop lon outp outn trim2 trim1 trim0 ibm pchg miller_core
 xcoil outp outn vdd ind_mil
+xwmil outp outn wire_mil
 xcml vdd vss outp outn dp dn ibc cml_div2
+xwcml dp dn wire_cml
 vlop lop 0 {LO_COMMON_V}
 vlon lon 0 {LO_COMMON_V}
 iacp 0 outp dc 0 ac 0.5

@@ -13,16 +13,19 @@ set min_w 0.5                            ;# inverter: bit 1 opens the switch
 set mip_w 1.0                            ;# inverter pull-up
 
 set c_lo 13.77                           ;# LO coupling
-set c_fb 11.87                           ;# feedback coupling
-set c_dec 15.44                          ;# bias decoupling
-set c_tank 12.04                         ;# fixed tank cap: centres code 0 on its bands at ss_hot, extracted
-set c_bit {0 6.97 1 8.31 2 11.19}        ;# trim bits: step the centre codes at ss_hot
+set c_fb 22.0                            ;# feedback coupling: 0.8 of the tank swing reaches the RF gates
+set c_tank 11.52                         ;# fixed tank cap: centres codes 0 and 1 on their bands at ss_hot
+set c_bit {0 6.33 1 8.69 2 11.25}        ;# trim bits: monotonic steps fitted to the band centres at ss_hot
+set c_filt_w 18.0;  set c_filt_l 30.0    ;# bias filter: two plates a node, 2.2 pF over its resistor
 
 set r_bias 19.07                         ;# bias feed, far above 1/wC
-set r_d1 10.01                           ;# quad gates at 1.45 V
-set r_d2 11.92                           ;# bias divider
-set r_d3 29.56                           ;# RF gates at 1.0 V
+set r_d1 2.98                            ;# quad gates at 1.45 V
+set r_d2 3.62                            ;# bias divider: 91 uA, so the taps pre-charge the filters in time
+set r_d3 9.5                             ;# RF gates at 1.0 V
 set r_sw 28.61                           ;# switch node DC path
+set r_filt_l 32.6;  set r_filt_nx 20     ;# bias filter: 724 kohm, 100 kHz with its plates
+set msw_w 2.0                            ;# RF bypass nfet: helps the pfet at the fast corners
+set msp_w 4.0;  set msp_l 0.35           ;# bypass pfets, two fingers: low threshold, body on the tap
 
 # Trim port that drives each bank bit (bit 0 is the smallest capacitor). The rows are drawn by
 # bit and only the port labels follow this list, so it is the one place that sets the mapping.
@@ -33,12 +36,14 @@ set y_mb 4.0
 set y_tail 33.5
 set y_rf 67.55
 set y_quad 83.9
-set y_tank 93.9
-set row_y {2 112.0 1 133.2 0 152.2}
+set y_tank 94.5
+set row_y {2 118.5 1 139.7 0 159.2}
 set inv_x {2 -8.0 1 -5.5 0 -3.0}
-set y_min 166.8
-set y_mip 170.3
-set y_top 176.8
+set y_min 173.8
+set y_mip 177.3
+set y_top 183.8
+set y_filt 10.0
+set y_sw 6.0
 
 # Grid and paint
 proc ongrid {v} {
@@ -103,18 +108,18 @@ proc check_placed {name width height} {
 # Kit devices
 # The offsets are those of the kit's generators, which draw a transistor about its centre with
 # a 0.17 um guard ring; they give the strips, gate contacts and ring of each device placed.
-proc mos {name model w l nf cx cy} {
+proc mos {name model w l nf cx cy {flavor ""}} {
     global dev
     if {$nf > 1 && $l < 0.29} {set pitch 0.48} else {set pitch [expr {$l + 0.29}]}
     set hx [expr {$nf * $pitch / 2.0 + 0.655}]
     if {$model eq "pfet"} {set ring 0.915; set pad 0.205} else {set ring 0.87; set pad 0.16}
     set hy [expr {$w / 2.0 + $ring}]
     box position [ongrid [expr {$cx - $hx + 0.085}]]um [ongrid [expr {$cy - $hy + 0.085}]]um
-    set p [sky130::sky130_fd_pr__${model}_01v8_defaults]
+    set p [sky130::sky130_fd_pr__${model}_01v8${flavor}_defaults]
     dict set p w $w
     dict set p l $l
     dict set p nf $nf
-    magic::gencell sky130::sky130_fd_pr__${model}_01v8 $name {*}$p
+    magic::gencell sky130::sky130_fd_pr__${model}_01v8${flavor} $name {*}$p
     check_placed $name [expr {2 * $hx}] [expr {2 * $hy}]
     set dev($name) [dict create cx $cx cy $cy w $w l $l nf $nf pitch $pitch hx $hx hy $hy pad $pad]
 }
@@ -131,20 +136,42 @@ proc res {name l x0 y0} {
     set dev($name) [list $x [expr {$y0 + 1.08}] $x [expr {$y0 + $l + 3.08}]]
 }
 
-proc cap {name s x0 y0 flip} {
+proc cap {name s x0 y0 flip {h ""}} {
     global dev
+    if {$h eq ""} {set h $s}
     box position [ongrid $x0]um [ongrid $y0]um
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w $s
-    dict set p l $s
+    dict set p l $h
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
-    check_placed $name [expr {$s + 1.86}] [expr {$s + 0.4}]
+    check_placed $name [expr {$s + 1.86}] [expr {$h + 0.4}]
     if {$flip} {sideways}
     set width [expr {$s + 1.86}]
     if {$flip} {set left [expr {$x0 + 1.66}]} else {set left [expr {$x0 + 0.2}]}
     set dev($name) [dict create x0 $x0 y0 $y0 x1 [expr {$x0 + $width}] \
-        y1 [expr {$y0 + $s + 0.4}] tx0 [expr {$left + 0.195}] tx1 [expr {$left + $s - 0.195}] \
-        ty0 [expr {$y0 + 0.395}] ty1 [expr {$y0 + $s + 0.005}]]
+        y1 [expr {$y0 + $h + 0.4}] tx0 [expr {$left + 0.195}] tx1 [expr {$left + $s - 0.195}] \
+        ty0 [expr {$y0 + 0.395}] ty1 [expr {$y0 + $h + 0.005}]]
+}
+
+# Serpentine resistor with both ends at its bottom corners
+proc snake {name l nx x0 y0} {
+    global dev
+    box position [ongrid $x0]um [ongrid $y0]um
+    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set p l $l
+    dict set p nx $nx
+    dict set p snake 1
+    dict set p guard 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$p
+    set width [expr {0.83 * $nx - 0.48}]
+    check_placed $name $width $l
+
+    # Contact both ends, which the generator leaves on local interconnect
+    set ends [list [expr {$x0 + 0.175}] [expr {$x0 + $width - 0.175}]]
+    foreach x $ends {
+        mcon [expr {$x - 0.085}] [expr {$y0 + 0.2}] [expr {$x + 0.085}] [expr {$y0 + 1.96}]
+    }
+    set dev($name) [list [lindex $ends 0] [expr {$y0 + 1.08}] [lindex $ends 1] [expr {$y0 + 1.08}]]
 }
 
 proc get {name key} {
@@ -558,21 +585,12 @@ rect metal3 -24.6 [expr {$y_lgp - 0.47}] -23.9 [expr {$y_lgp + 0.43}]
 via2 24.2 $y_lgn
 rect metal3 23.9 [expr {$y_lgn - 0.47}] 24.6 [expr {$y_lgn + 0.43}]
 
-cap CDL $c_dec -42.0 15.0 0
-cap CDR $c_dec [expr {42.0 - $c_dec - 1.86}] 15.0 1
-rect metal4 -44.3 22.0 -41.4 23.0
-via3 -44.0 22.5
-rect metal4 41.4 22.0 44.3 23.0
-via3 44.0 22.5
-rect metal3 -33.5 -4.0 -32.5 15.1
-rect metal3 32.5 -4.0 33.5 15.1
-
 res RLP $r_bias -21.5 25.0
 res RFP $r_bias -19.5 17.0
 res RLN $r_bias 21.15 25.0
 res RFN $r_bias 19.15 17.0
-foreach {name ytop yline net} [list RLP [expr {$y_lgp + 0.2}] -2.2 vblo RFP [expr {$y_rfp + 0.2}] -1.2 vbrf \
-        RLN [expr {$y_lgn + 0.2}] -2.2 vblo RFN [expr {$y_rfn + 0.2}] -1.2 vbrf] {
+foreach {name ytop yline} [list RLP [expr {$y_lgp + 0.2}] -2.2 RFP [expr {$y_rfp + 0.2}] -0.2 \
+        RLN [expr {$y_lgn + 0.2}] -2.2 RFN [expr {$y_rfn + 0.2}] -0.2] {
     lassign $dev($name) xb yb xa ya
     via1 $xa $ya 0.26 0.6
     rect metal2 [expr {$xa - 0.2}] [expr {$ya - 0.3}] [expr {$xa + 0.2}] $ytop
@@ -584,15 +602,10 @@ foreach {name ytop yline net} [list RLP [expr {$y_lgp + 0.2}] -2.2 vblo RFP [exp
 # Bias divider
 res RD2 $r_d2 -46.0 0.0
 res RD1 $r_d1 -46.0 18.0
-res RD3 $r_d3 45.65 0.0
+res RD3 $r_d3 45.65 0.5
 lassign $dev(RD2) x y2b x y2t
 lassign $dev(RD1) x y1b x y1t
 rect metal1 -45.95 $y2t -45.7 $y1b
-via1 $x [expr {($y2t + $y1b) / 2.0}] 0.26 0.6
-rect metal2 [expr {$x - 0.2}] 16.7 -43.8 17.3
-via2 -44.0 17.0
-rect metal3 -44.3 -2.6 -43.7 23.0
-via2 -44.0 -2.2
 via1 $x $y2b 0.26 0.6
 rect metal2 [expr {$x - 0.2}] -1.4 [expr {$x + 0.2}] [expr {$y2b + 0.3}]
 via1 $x $y1t 0.26 0.6
@@ -602,14 +615,152 @@ lassign $dev(RD3) x y3b x y3t
 via12 $x $y3b 0.28 0.6
 rect metal3 [expr {$x - 0.3}] -4.0 [expr {$x + 0.3}] $y3b
 via1 $x $y3t 0.26 0.6
-rect metal2 43.8 [expr {$y3t - 0.2}] [expr {$x + 0.2}] [expr {$y3t + 0.2}]
-via2 44.0 $y3t
-rect metal3 43.7 -1.6 44.3 [expr {$y3t + 0.25}]
-via2 44.0 -1.2
+rect metal2 44.4 [expr {$y3t - 0.2}] [expr {$x + 0.2}] [expr {$y3t + 0.2}]
+rect metal2 44.4 -1.4 44.8 [expr {$y3t + 0.2}]
 
-# Bias lines along the bottom
-rect metal2 -44.3 -2.4 44.3 -2.0
-rect metal2 -46.1 -1.4 46.1 -1.0
+# Bias filters
+# Each filter resistor lies under its two plates, whose bottom plates meet the ground rail.
+progress "bias filters"
+set w_snake [expr {0.83 * $r_filt_nx - 0.48}]
+set y_cap2 [expr {$y_filt + $c_filt_l + 1.8}]
+foreach s {-1 1} name {RFL RFR} c1 {CFL1 CFR1} c2 {CFL2 CFR2} yline {-2.2 -0.2} {
+    set x_cap [expr {$s < 0 ? -48.0 : 48.0 - $c_filt_w - 1.86}]
+    cap $c1 $c_filt_w $x_cap $y_filt [expr {$s < 0}] $c_filt_l
+    cap $c2 $c_filt_w $x_cap $y_cap2 [expr {$s < 0}] $c_filt_l
+    set x0 [expr {$s < 0 ? -43.4 : 43.4 - $w_snake}]
+    snake $name $r_filt_l $r_filt_nx $x0 [expr {$y_filt + 2.0}]
+
+    # Join the top plates on a metal4 strap beside them
+    set xr [expr {$s * 26.0}]
+    foreach c [list $c1 $c2] {
+        set yc [expr {([get $c ty0] + [get $c ty1]) / 2.0}]
+        set xt [expr {$s < 0 ? [get $c tx1] - 0.5 : [get $c tx0] + 0.5}]
+        rect metal4 $xt [expr {$yc - 1.2}] [expr {$xr - $s * 0.5}] [expr {$yc + 1.2}]
+    }
+    set y_via3 [expr {([get $c1 ty0] + [get $c1 ty1]) / 2.0}]
+    set y_top4 [expr {([get $c2 ty0] + [get $c2 ty1]) / 2.0 + 1.2}]
+    rect metal4 [expr {$xr - 0.5}] [expr {$y_via3 - 1.2}] [expr {$xr + 0.5}] $y_top4
+
+    # Take the filtered node down to its bias line
+    via3 $xr $y_via3
+    rect metal3 [expr {$xr - 0.3}] [expr {$yline - 0.25}] [expr {$xr + 0.3}] [expr {$y_via3 + 0.25}]
+    via2 $xr $yline
+
+    # Label the filtered node, which the start-up bench reads by name
+    box values [ongrid [expr {$xr - 0.3}]]um 1.0um [ongrid [expr {$xr + 0.3}]]um 2.0um
+    label [expr {$s < 0 ? "flt_lo" : "flt_rf"}] c metal3
+
+    # Join the inner resistor end
+    lassign $dev($name) xl yl xh yh
+    set xi [expr {$s < 0 ? $xh : $xl}]
+    via1 $xi $yl 0.26 0.6
+    rect metal2 [expr {min($xi, $xr) - 0.2}] [expr {$yl - 0.18}] [expr {max($xi, $xr) + 0.2}] [expr {$yl + 0.18}]
+    via2 $xr $yl
+}
+
+# Join the outer end of RFL to the tap between RD2 and RD1
+lassign $dev(RFL) x_tap_lo y_end
+rect metal1 [expr {$x_tap_lo - 0.145}] [expr {$y_end - 0.94}] [expr {$x_tap_lo + 0.145}] 15.9
+rect metal1 -45.95 15.5 [expr {$x_tap_lo + 0.145}] 15.9
+
+# Join the outer end of RFR to the tap from RD3
+lassign $dev(RFR) x y x_tap_rf y_end
+via1 $x_tap_rf $y_end 0.26 0.6
+rect metal2 [expr {$x_tap_rf - 0.2}] [expr {$y_end - 0.18}] 44.8 [expr {$y_end + 0.18}]
+
+# Label the taps, which the milcore bench reads beside the filtered nodes
+box values -45.95um 15.5um -45.7um 15.9um
+label vblo c metal1
+box values 44.4um 20.0um 44.8um 21.0um
+label vbrf c metal2
+
+# Place the precharge inverter
+set x_inv -40.5
+set y_inn [expr {$y_sw - 3.5}]
+mos MINC nfet $min_w $lmin 1 $x_inv $y_inn
+mos MIPC pfet $mip_w $lmin 1 $x_inv $y_sw
+
+# Join its gates and take pchg from the line below
+rect metal1 [expr {$x_inv - 0.3}] [expr {$y_inn - 0.64}] [expr {$x_inv + 0.3}] [expr {$y_inn - 0.41}]
+rect metal1 [expr {$x_inv - 0.3}] [expr {$y_sw + 0.705}] [expr {$x_inv + 0.3}] [expr {$y_sw + 0.935}]
+rect metal1 [expr {$x_inv - 0.145}] [expr {$y_inn + 0.41}] [expr {$x_inv + 0.145}] [expr {$y_sw - 0.705}]
+rect metal1 -42.65 3.95 [expr {$x_inv + 0.145}] 4.25
+rect metal1 -42.65 -3.45 -42.35 4.25
+via1 -42.5 -3.2
+
+# Take pchgb down to its line
+set xe [expr {$x_inv + 1.1}]
+rect metal1 [expr {$x_inv + 0.105}] [expr {$y_inn - 0.1}] [expr {$xe + 0.15}] [expr {$y_inn + 0.1}]
+rect metal1 [expr {$x_inv + 0.105}] [expr {$y_sw - 0.1}] [expr {$xe + 0.15}] [expr {$y_sw + 0.1}]
+rect metal1 [expr {$xe - 0.15}] -4.45 [expr {$xe + 0.15}] [expr {$y_sw + 0.1}]
+via1 $xe -4.2
+
+# Tie the inverter to the ground rail and the supply rail
+via1 [expr {$x_inv - 0.22}] $y_inn 0.26 0.3
+set y [tie MINC]
+via1 $x_inv $y
+rect metal2 [expr {$x_inv - 0.42}] [expr {$y - 0.16}] [expr {$x_inv + 0.2}] [expr {$y_inn + 0.2}]
+rect metal2 -49.2 [expr {$y_inn - 0.2}] [expr {$x_inv - 0.42}] [expr {$y_inn + 0.2}]
+via2 -49.0 $y_inn
+via1 [expr {$x_inv - 0.22}] [expr {$y_sw + 0.2}] 0.26 0.5
+set y [tie MIPC top]
+via1 [expr {$x_inv - 0.22}] $y
+rect metal2 [expr {$x_inv - 0.42}] [expr {$y_sw - 0.1}] [expr {$x_inv - 0.02}] 8.6
+rect metal2 -52.2 8.2 [expr {$x_inv - 0.02}] 8.6
+via2 -52.0 8.4
+
+# Place the bypass pfets, each in a well of its own tied to its tap
+set y_band [expr {$y_sw - $msp_w / 2.0}]
+foreach name {MSL MSRP} cx {-36.0 40.5} {
+    mos $name pfet $msp_w $msp_l 2 $cx $y_sw _lvt
+    gates $name 0
+    strap $name 0 [expr {$y_band + 0.4}] [expr {$y_band + 1.4}]
+    strap $name 1 [expr {$y_band + 2.6}] [expr {$y_band + 3.6}]
+    rect metal2 [expr {$cx - 0.16}] [expr {$y_band + 2.6}] [expr {$cx + 0.16}] 9.5
+    set y [tie $name top]
+    via1 $cx $y
+}
+
+# Join MSL's gate to pchgb, its drains to flt_lo and its source to the quad tap
+set y_gate [expr {$y_sw - $msp_w / 2.0 - 0.205}]
+rect metal1 [expr {$xe - 0.15}] [expr {$y_gate - 0.23}] [expr {[finger_x MSL 1] + 0.145}] $y_gate
+rect metal2 [expr {[strip_x MSL 2] + 0.16}] [expr {$y_band + 0.7}] -25.75 [expr {$y_band + 1.1}]
+via2 -26.0 [expr {$y_band + 0.9}]
+rect metal2 -43.425 9.1 -35.84 9.5
+rect metal2 -43.425 9.1 -43.025 14.85
+via1 $x_tap_lo 14.7
+
+# Place the RF bypass nfet beside MSRP
+set y_swn [expr {$y_sw - 1.0}]
+mos MSRN nfet $msw_w $lmin 1 36.5 $y_swn
+rect metal1 36.2 [expr {$y_swn + $msw_w / 2.0 + 0.16}] 36.8 [expr {$y_swn + $msw_w / 2.0 + 0.39}]
+via1 36.28 [expr {$y_swn - 0.1}] 0.26 0.3
+via1 36.72 [expr {$y_swn + 0.6}] 0.26 0.3
+rect metal2 36.52 [expr {$y_swn + 0.45}] 36.92 9.5
+
+# Join the RF bypass to flt_rf and to the RF tap
+rect metal2 25.75 [expr {$y_band + 0.7}] [expr {[strip_x MSRP 0] - 0.16}] [expr {$y_band + 1.1}]
+via2 26.0 [expr {$y_band + 0.9}]
+rect metal2 36.52 9.1 44.8 9.5
+
+# Take the RF bypass gates to pchg and pchgb
+rect metal1 36.355 -3.45 36.645 [expr {$y_swn - $msw_w / 2.0 - 0.16}]
+via1 36.5 -3.2
+rect metal1 40.355 -4.45 40.645 [expr {$y_sw - $msp_w / 2.0 - 0.205}]
+via1 40.5 -4.2
+
+# Tie MSRN to the ground plate above it
+set y [tie MSRN top]
+rect metal1 34.75 [expr {$y - 0.16}] 36.0 [expr {$y + 0.16}]
+via12 35.0 $y
+rect metal3 34.75 [expr {$y - 0.25}] 35.25 [expr {$y_filt + 0.05}]
+
+# Bias and precharge lines along the bottom
+rect metal2 -42.65 -3.4 36.65 -3.0
+rect metal2 -39.55 -4.4 40.65 -4.0
+rect metal2 -26.3 -2.4 21.625 -2.0
+rect metal2 -46.1 -1.4 44.8 -1.0
+rect metal2 -19.625 -0.4 26.3 0.0
 
 # Ports
 pin vdd 1 metal3 -53.0 0.0 -51.0 2.0
@@ -623,8 +774,7 @@ foreach k {2 1 0} {
     set name [dict get $trim_port $k]
     pin $name [dict get {trim2 7 trim1 8 trim0 9} $name] metal2 -23.0 [expr {$y - 0.2}] -22.0 [expr {$y + 0.2}]
 }
-set y [expr {$y_top - 0.6}]
-pin pchg 11 metal2 -23.0 [expr {$y - 0.2}] -22.0 [expr {$y + 0.2}]
+pin pchg 11 metal2 -1.0 -3.4 1.0 -3.0
 pin ib 10 metal3 [expr {-$x_ib - 0.3}] [expr {$y_mb + 0.4}] [expr {-$x_ib + 0.3}] [expr {$y_mb + 1.1}]
 
 # Stop if a generator failed to draw its device

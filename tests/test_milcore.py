@@ -1,6 +1,7 @@
 """Miller core range bench arithmetic"""
 import math
 
+import numpy as np
 import pytest
 
 import milcore
@@ -90,3 +91,70 @@ def test_load_netlist_adds_the_converter_after_the_divider(tmp_path):
     assert text.endswith(f".include {converter}\n")
     with pytest.raises(milcore.MeasureError):
         milcore.load_netlist(CORE, converter, "cml_div2")
+
+
+# ---------------------------------------------------------------- bias filters
+
+def first_order(corner, points=200):
+    frequency = np.logspace(3, 8, points)
+    return frequency, 1 / np.sqrt(1 + (frequency / corner) ** 2)
+
+
+def test_corner_of_a_first_order_filter():
+    frequency, gain = first_order(100e3)
+    assert milcore.corner_hz(frequency, gain) == pytest.approx(100e3, rel=0.01)
+    assert milcore.corner_hz(frequency, 0.5 * gain) == pytest.approx(100e3, rel=0.01)
+
+
+def test_corner_tells_two_filters_apart():
+    assert milcore.corner_hz(*first_order(50e3)) < 0.6 * milcore.corner_hz(*first_order(100e3))
+
+
+def test_corner_rejects_a_flat_or_garbled_response():
+    frequency, gain = first_order(100e3)
+    with pytest.raises(milcore.MeasureError):
+        milcore.corner_hz(frequency, np.ones_like(frequency))
+    with pytest.raises(milcore.MeasureError):
+        milcore.corner_hz(frequency[::-1], gain)
+    with pytest.raises(milcore.MeasureError):
+        milcore.corner_hz(frequency, np.where(frequency > 1e6, np.nan, gain))
+    with pytest.raises(milcore.MeasureError):
+        milcore.corner_hz(frequency[:-1], gain)
+
+
+def release_run(offset_lo, offset_rf, fall=260e-9):
+    time_s = np.arange(0.0, 700e-9, 0.5e-9)
+    pchg = np.where(time_s < fall, 1.8, 0.0)
+    lo_tap = np.full_like(time_s, 1.44)
+    rf_tap = np.full_like(time_s, 1.02)
+    return time_s, pchg, [(lo_tap + offset_lo, lo_tap), (rf_tap + offset_rf, rf_tap)]
+
+
+def test_release_reads_the_delay_and_each_offset_with_its_sign():
+    time_s, pchg, pairs = release_run(-4e-3, 2e-3)
+    delay, offsets = milcore.release_offsets(time_s, pchg, 1.8, pairs)
+    assert delay == pytest.approx(200e-9, abs=1e-9)
+    assert offsets == pytest.approx([-4e-3, 2e-3], abs=1e-6)
+    delay, offsets = milcore.release_offsets(time_s, pchg, 1.8, pairs[::-1])
+    assert offsets == pytest.approx([2e-3, -4e-3], abs=1e-6)
+
+
+def test_release_reads_the_node_after_the_fall_against_the_final_tap():
+    time_s, pchg, pairs = release_run(0.0, 0.0)
+    node, tap = pairs[0]
+    node = np.where(time_s < 280e-9, node - 0.1, node)
+    tap = tap + np.where(time_s < 600e-9, -0.05, 0.0)
+    _, offsets = milcore.release_offsets(time_s, pchg, 1.8, [(node, tap)])
+    assert offsets == pytest.approx([0.0], abs=1e-6)
+
+
+def test_release_fails_without_a_fall_or_with_a_short_run():
+    time_s, pchg, pairs = release_run(0.0, 0.0)
+    with pytest.raises(milcore.MeasureError):
+        milcore.release_offsets(time_s, np.full_like(time_s, 1.8), 1.8, pairs)
+    with pytest.raises(milcore.MeasureError):
+        milcore.release_offsets(time_s, np.zeros_like(time_s), 1.8, pairs)
+    with pytest.raises(milcore.MeasureError):
+        milcore.release_offsets(time_s[:530], pchg[:530], 1.8, [(node[:530], tap[:530]) for node, tap in pairs])
+    with pytest.raises(milcore.MeasureError):
+        milcore.release_offsets(time_s, pchg, 1.8, [(pairs[0][0][:-1], pairs[0][1])])
