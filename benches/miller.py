@@ -325,11 +325,28 @@ write {raw} v(outp) v(outn) v(dp) v(dn) v(lop) v(lon) i(vmil)
 """
 
 
+def inline_includes(netlist, depth=3):
+    """The netlist with each .include line replaced by the file that it names, to depth levels,
+    since signoff includes a schematic netlist by path instead of copying it."""
+    lines = []
+    for line in netlist.splitlines():
+        match = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        path = Path(match.group(1))
+        if not path.is_file():
+            raise MeasureError(f"the netlist includes {path}, which is missing")
+        text = path.read_text()
+        lines.append(inline_includes(text, depth - 1) if depth > 1 else text)
+    return "\n".join(lines)
+
+
 def rf_devices(netlist):
     """Names of the transistors in the core whose gate is rfp: MR1 in the schematic, its finger
     pieces in an extraction, which numbers devices afresh."""
     names, inside = [], False
-    for line in netlist.splitlines():
+    for line in inline_includes(netlist).splitlines():
         words = line.split()
         if not words:
             continue

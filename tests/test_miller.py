@@ -260,3 +260,15 @@ def test_rf_devices_finds_the_rfp_gates_of_the_core_only():
 def test_rf_devices_fails_without_an_rfp_gate():
     with pytest.raises(miller.MeasureError):
         miller.rf_devices(SCHEMATIC_CORE.replace(" rfp ", " rfq "))
+
+
+def test_rf_devices_follows_an_included_netlist(tmp_path):
+    core = tmp_path / "miller_core.spice"
+    core.write_text(SCHEMATIC_CORE)
+    assert miller.rf_devices(f'* cells\n.include "{core}"\n') == ["xmr1"]
+    assert miller.rf_devices(f".include {core}\n") == ["xmr1"]
+
+
+def test_rf_devices_fails_on_a_missing_include(tmp_path):
+    with pytest.raises(miller.MeasureError):
+        miller.rf_devices(f'.include "{tmp_path / "none.spice"}"\n')
