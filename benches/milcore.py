@@ -95,6 +95,16 @@ def narrowest(ranges):
     return code, float(ranges[code])
 
 
+def least_step_pct(peaks_hz):
+    """Least rise in % of the loaded tank's peak from one code to the next, in code order."""
+    peaks = np.asarray(peaks_hz, dtype=float)
+    if peaks.ndim != 1 or peaks.size < 2:
+        raise MeasureError("two tank peaks or more are needed")
+    if not (np.all(np.isfinite(peaks)) and np.all(peaks > 0)):
+        raise MeasureError("a tank peak is not a frequency")
+    return float(100 * np.min(peaks[1:] / peaks[:-1] - 1))
+
+
 def corner_hz(frequency, gain):
     """Frequency where gain first falls 3 dB below its value at the lowest frequency, by
     interpolation on log scales."""
@@ -210,14 +220,27 @@ def main():
     progress(f"milcore bench: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')},"
              f" netlist defines {', '.join(subcircuits(core))}, LO {1e3 * LO_SWING_V:.0f} mV")
 
+    # Measure each code's loaded tank and check that the codes step it upwards
+    tanks = [tank(header, netlist, workdir, code, gm=False) for code in range(CODES)]
+    for code, (peak, rp, q, _) in enumerate(tanks):
+        progress(f"code {code}: tank at {peak / 1e9:.4f} GHz, Rp {rp:.0f} ohm, loaded Q {q:.2f}")
+    step = least_step_pct([entry[0] for entry in tanks])
+    report("tank_step_min_pct", step)
+
+    # Stop on a bank whose codes are out of order, which fails its own row already. Its ranges
+    # would cost the fault run most of its time and tell nothing more.
+    if step <= 0:
+        progress("the codes do not step the tank upwards, so their ranges are not searched")
+        report("cpu_s", cpu_seconds())
+        return
+
     # Search each code's edges from its loaded tank
     prober = Prober(header, netlist, workdir)
     ranges = {}
     previous = None
     for code in range(CODES):
-        peak, rp, q, _ = tank(header, netlist, workdir, code, gm=False)
+        peak = tanks[code][0]
         guess_low, guess_high = edge_guesses(peak, previous)
-        progress(f"code {code}: tank at {peak / 1e9:.4f} GHz, Rp {rp:.0f} ohm, loaded Q {q:.2f}")
         low, high = code_edges(header, netlist, workdir, code, guess_low, guess_high, RESOLUTION,
                                LO_SWING_V, prober=prober)
         ranges[code] = range_pct(low, high)

@@ -158,3 +158,20 @@ def test_release_fails_without_a_fall_or_with_a_short_run():
         milcore.release_offsets(time_s[:530], pchg[:530], 1.8, [(node[:530], tap[:530]) for node, tap in pairs])
     with pytest.raises(milcore.MeasureError):
         milcore.release_offsets(time_s, pchg, 1.8, [(pairs[0][0][:-1], pairs[0][1])])
+
+
+# ---------------------------------------------------------------- tank order
+
+def test_least_step_has_a_known_answer_in_either_order():
+    assert milcore.least_step_pct([2.0e9, 2.1e9, 2.12e9]) == pytest.approx(100 * (2.12 / 2.1 - 1))
+    assert milcore.least_step_pct([2.0e9, 2.02e9, 2.2e9]) == pytest.approx(1.0)
+
+
+def test_least_step_is_negative_for_codes_out_of_order():
+    assert milcore.least_step_pct([2.0e9, 2.2e9, 2.1e9]) == pytest.approx(100 * (2.1 / 2.2 - 1))
+
+
+def test_least_step_rejects_missing_or_garbled_peaks():
+    for peaks in ([2.0e9], [2.0e9, float("nan")], [2.0e9, 0.0], [[2.0e9, 2.1e9]]):
+        with pytest.raises(milcore.MeasureError):
+            milcore.least_step_pct(peaks)
