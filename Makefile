@@ -61,7 +61,7 @@ lock: venv netlist extracted
 	signoff sim signoff/wiska.toml loop --corner tt | tee build/lock_tt.txt || true; \
 	kill $$follower
 	$(PYTHON) scripts/plot_lock.py build/signoff/wiska.sim.loop/spec/loop/tt doc/plots/lock_tt.png
-	@grep -E "^(locked|settle_ns|static_error_ps|step_error_pct|vtune_ref_mv|spur_dbc|power_mw|fref_mhz|cpu_s) = " build/signoff/wiska.sim.loop/spec/loop/tt/command.log
+	@grep -E "^(locked|settle_ns|static_error_ps|step_error_pct|vtune_ref_mv|spur_dbc|power_mw|fref_mhz|ripple_dj_pp_ps|ripple_tie_pp_ps|cpu_s) = " build/signoff/wiska.sim.loop/spec/loop/tt/command.log
 	@grep -q "^row lock_typical, met" build/lock_tt.txt || { echo "lock: the loop did not lock at tt"; exit 1; }
 
 # Fast regression: the loop with behavioural blocks
@@ -107,12 +107,14 @@ coldstart: venv netlist extracted
 	$(PYTHON) scripts/plot_coldstart.py build/signoff/wiska.sim.model/spec/model/tt/coldstart_tt.csv doc/plots/coldstart_tt.png
 	$(PYTHON) scripts/plot_noise.py build/signoff/wiska.sim.model/spec/model/tt/noise.json doc/plots/phase_noise_tt.png
 
-# Closed transistor loop at typical under 20 mV pk-pk of 10 MHz supply ripple, outside CI
+# Closed transistor loop at typical with its supply ripple figures
 ripple: venv netlist extracted
-	@mkdir -p build/progress && : > build/progress/ripple_loop_tt.txt
-	@tail -n +1 -F build/progress/ripple_loop_tt.txt 2>/dev/null & follower=$$!; status=0; \
-	$(PYTHON) scripts/ripple_loop.py || status=$$?; \
-	kill $$follower; exit $$status
+	@mkdir -p build/progress && : > build/progress/loop_tt.txt
+	@tail -n +1 -F build/progress/loop_tt.txt 2>/dev/null & follower=$$!; \
+	signoff sim signoff/wiska.toml loop --corner tt --out build/ripple | tee build/ripple_tt.txt || true; \
+	kill $$follower
+	@grep -E "^(locked|ripple_[a-z_]+|cpu_s) = " build/ripple/spec/loop/tt/command.log
+	@grep -q "^ripple_dj_pp_ps = " build/ripple/spec/loop/tt/command.log || { echo "ripple: the loop bench gave no ripple figure"; exit 1; }
 
 # Shortest benches at the crossing corners, outside CI
 crossings: venv netlist extracted

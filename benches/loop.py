@@ -24,6 +24,12 @@ WINDOW = (0.40, 1.40)
 RAMP_SPAN = 0.05
 PUMP_WINDOW = (600e-9, 700e-9)
 STEP_CYCLES = 30
+# The onset of the ripple excites the loop's own time constants (about 64 and 330 ns), so the
+# reading waits for them to decay
+RIPPLE_HZ = 10e6
+RIPPLE_PP = 20e-3
+RIPPLE_SETTLE = 200e-9
+RIPPLE_READ = 200e-9
 
 
 class Progress:
@@ -215,7 +221,8 @@ def main():
         lambda deck, folder, name: ngspice.run(deck, folder, name), workdir,
         includes=[header, cells, ROOT / "spice" / "ind_vco.spice", ROOT / "spice" / "ind_mil.spice",
                   ROOT / "spice" / "pll_core.spice"],
-        core="pll_core", band=band, trim=TRIM_MAP[band], vtune=vtune, fref=FREF, report=report)
+        core="pll_core", band=band, trim=TRIM_MAP[band], vtune=vtune, fref=FREF,
+        ripple=(RIPPLE_HZ, RIPPLE_PP, RIPPLE_SETTLE, RIPPLE_READ), report=report)
     report(f"locked {figures['locked']}, settled {figures['settle_ns']:.0f} ns after the step, "
            f"static error {figures['static_error_ps']:.1f} ps")
     np.savez(workdir / "phase_error.npz", ref=trace["ref"], error=trace["error"],

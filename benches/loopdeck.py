@@ -15,6 +15,9 @@ PD_RELEASE = 60e-9
 MAX_STEP = 7e-12
 REFERENCE_RANGE = (146.9e6, 153.1e6)
 COIL_OF = {"ind_vco": "vco", "ind_mil": "miller_core"}
+# A sine of 48 PWL points a period carries 99.9 % of its amplitude in the fundamental, and its
+# peaks fall on points
+RIPPLE_POINTS = 48
 
 
 def core_variant(behavioural, name="pll_core_mix"):
@@ -59,16 +62,36 @@ def code_sources(band, trim, ramp):
     return "\n".join(lines)
 
 
+def supply_source(ramp, ripple=None, points=RIPPLE_POINTS):
+    """The supply: a ramp to vdd, and from ripple = (start, frequency, peak-to-peak) on a sine
+    about vdd, one period of PWL points that repeats to the end of the run."""
+    if ripple is None:
+        return f"vdd vdd 0 pwl(0 0 {ramp:.3e} {{vdd}})"
+    start, frequency, swing = ripple
+    if not (start > ramp and frequency > 0 and swing > 0):
+        raise ValueError("the ripple must start after the ramp, with a positive frequency and swing")
+    corners = [f"0 0 {ramp:.3e} {{vdd}} {start:.9e} {{vdd}}"]
+    for index in range(1, points + 1):
+        offset = 0.5 * swing * np.sin(2 * np.pi * index / points)
+        level = f"{{vdd{offset:+.6e}}}" if index % (points // 2) else "{vdd}"
+        corners.append(f"{start + index / (points * frequency):.9e} {level}")
+    return f"vdd vdd 0 pwl({' '.join(corners)} r={start:.9e})"
+
+
 def loop_deck(*, title, includes, core, band, trim, vtune, fref, first_edge, enable_time,
               step_time, step, stop, start=0.0, ramp=50e-9, pd_release=PD_RELEASE, max_step=MAX_STEP,
-              raw="loop.raw", filter_node="zero"):
-    """A closed-loop deck: supply ramp, preset codes and vtune, reference with a phase step."""
+              raw="loop.raw", filter_node="zero", ripple=None):
+    """A closed-loop deck: supply ramp, preset codes and vtune, reference with a phase step, and
+    supply ripple where asked for."""
     include_lines = "\n".join(f".include {path}" for path in includes)
+    saved = " ".join(["v(ref)", "v(xcore.fb)", "v(xcore.vtune)", "v(outp)", "v(outn)", "v(vdd)", "i(vdd)",
+                      "v(wide_pulse)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.vcp)",
+                      f"v(xcore.xlf.{filter_node})"])
     return f"""{title}
 {include_lines}
 
 * supply, codes and controls
-vdd vdd 0 pwl(0 0 {ramp:.3e} {{vdd}})
+{supply_source(ramp, ripple)}
 {code_sources(band, trim, ramp)}
 vpd pd 0 pwl(0 0 {ramp:.3e} {{vdd}} {pd_release:.4e} {{vdd}} {pd_release + 100e-12:.6e} 0)
 vpreset preset 0 0
@@ -88,11 +111,11 @@ ccnt clk_cnt 0 5f
 
 .ic v(xcore.vtune)={vtune:.4f} v(xcore.vcp)={vtune:.4f} v(xcore.xlf.{filter_node})={vtune:.4f}
 .options method=trap klu vntol=1e-5 abstol=1e-10
+.save {saved}
 
 .control
 tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}
-write {raw} v(ref) v(xcore.fb) v(xcore.vtune) v(outp) v(outn) v(vdd) i(vdd) v(wide_pulse) v(xcore.up) \
-v(xcore.dn) v(xcore.vcp) v(xcore.xlf.{filter_node})
+write {raw} {saved}
 .endc
 .end
 """
@@ -100,14 +123,16 @@ v(xcore.dn) v(xcore.vcp) v(xcore.xlf.{filter_node})
 
 def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, step=100e-12,
                     enable_time=300e-9, lead=200e-9, settle_budget=0.25e-6, judged=1.0e-6,
-                    tolerance=10e-12, filter_node="zero", max_step=MAX_STEP, report=print):
+                    tolerance=10e-12, filter_node="zero", max_step=MAX_STEP, ripple=None, report=print):
     """Align the reference to the free-running feedback, close the loop, let it settle for lead,
-    step the reference and judge the last microsecond. run(deck, workdir, name) runs ngspice.
+    step the reference and judge the microsecond after the settling budget. With ripple =
+    (frequency, peak-to-peak, settle, read) the supply then carries the ripple, and the output's
+    time deviation is read once it has run for settle. run(deck, workdir, name) runs ngspice.
     Returns the figures and the trace that the step comparison needs."""
     from ngspice import read_raw
     from measure import crossings
     from loopmeasure import (lock_verdict, mean_power, phase_error, pulse_widths, reference_edges,
-                             settle_time, startup_time, tone_amplitude, tuning_gain)
+                             settle_time, startup_time, time_deviation, tone_amplitude, tuning_gain)
 
     common = dict(title="* WISKA closed loop", includes=includes, core=core, band=band,
                   trim=trim, vtune=vtune, filter_node=filter_node, max_step=max_step)
@@ -145,14 +170,22 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
     # the pump starts, so the step must come after the loop has taken them up.
     step_time = align + lead
     stop = step_time + settle_budget + judged + period
-    report(f"closed from {align * 1e9:.1f} ns, step at {step_time * 1e9:.1f} ns, stop {stop * 1e9:.0f} ns")
+    run_stop, supply = stop, None
+    if ripple is not None:
+        ripple_hz, ripple_pp, ripple_settle, ripple_read = ripple
+        read = (stop + ripple_settle, stop + ripple_settle + ripple_read)
+        run_stop, supply = read[1] + period, (stop, ripple_hz, ripple_pp)
+        report(f"ripple of {ripple_pp * 1e3:.0f} mV pk-pk at {ripple_hz * 1e-6:.0f} MHz from "
+               f"{stop * 1e9:.0f} ns, read from {read[0] * 1e9:.0f} to {read[1] * 1e9:.0f} ns")
+    report(f"closed from {align * 1e9:.1f} ns, step at {step_time * 1e9:.1f} ns, judged to {stop * 1e9:.0f} ns, "
+           f"stop {run_stop * 1e9:.0f} ns")
     deck = loop_deck(**common, fref=fref, first_edge=first_edge, enable_time=align + period / 4,
-                     step_time=step_time - period / 4, step=step, stop=stop, start=align - period / 4,
-                     raw="loop.raw")
+                     step_time=step_time - period / 4, step=step, stop=run_stop, start=align - period / 4,
+                     raw="loop.raw", ripple=supply)
     run(deck, workdir, "loop")
     wave = read_raw(Path(workdir) / "loop.raw")
     time = wave["time"]
-    ref_all = reference_edges(fref, first_edge, stop, step_time - period / 4, step)
+    ref_all = reference_edges(fref, first_edge, run_stop, step_time - period / 4, step)
     fb = crossings(time, wave["v(xcore.fb)"], 0.9, "rise")
     fb = fb[fb > align - period / 2]
     ref = ref_all[(ref_all > align - period / 2) & (ref_all < stop - period)]
@@ -182,7 +215,7 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
         "worst_edge_ps": worst * 1e12,
         "freq_error_ppm": ppm,
         "power_mw": power * 1e3,
-        "stop_us": stop * 1e6,
+        "stop_us": run_stop * 1e6,
     }
     trace = dict(ref=ref, error=errors, step_time=step_time, baseline=baseline,
                  window=np.array(window), fref=fref, step=step, time=time, vcp=wave["v(xcore.vcp)"],
@@ -197,7 +230,7 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
 
         # Ripple at the reference rate, lock voltage and PFD overlap in the judged window
         inside = (time >= window[0]) & (time <= window[1])
-        ripple = tone_amplitude(time, wave["v(xcore.vtune)"], fref, window)
+        reference_tone = tone_amplitude(time, wave["v(xcore.vtune)"], fref, window)
         vtune_lock = np.trapezoid(wave["v(xcore.vtune)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
         widths = []
         for name in ("v(xcore.up)", "v(xcore.dn)"):
@@ -209,9 +242,26 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
         trace["failure"] = str(failure)
         return figures, trace
 
-    trace.update(vtune_lock=float(vtune_lock), reset=min(widths), kvco=kvco, vtune_ref=ripple)
-    figures.update(vtune_lock_v=vtune_lock, kvco_mhz_per_v=kvco * 1e-6, vtune_ref_mv=ripple * 1e3,
+    trace.update(vtune_lock=float(vtune_lock), reset=min(widths), kvco=kvco, vtune_ref=reference_tone)
+    figures.update(vtune_lock_v=vtune_lock, kvco_mhz_per_v=kvco * 1e-6, vtune_ref_mv=reference_tone * 1e3,
                    reset_ps=min(widths) * 1e12)
+
+    # Read the output's time deviation under the ripple, each edge against an ideal clock
+    if ripple is not None:
+        try:
+            edges = crossings(time, wave["v(outp)"] - wave["v(outn)"], 0.0, "rise")
+            _, deviation, amplitude, _ = time_deviation(edges, *read, ripple_hz)
+            held, held_worst, _ = lock_verdict(ref_all, fb, time, wave["v(outp)"] - wave["v(outn)"], fref,
+                                               RATIO, read)
+            figures.update(ripple_dj_pp_ps=2 * amplitude * 1e12,
+                           ripple_tie_pp_ps=float(np.ptp(deviation)) * 1e12,
+                           ripple_locked=int(held), ripple_worst_edge_ps=held_worst * 1e12,
+                           ripple_vtune_mv=tone_amplitude(time, wave["v(xcore.vtune)"], ripple_hz, read) * 1e3)
+            report(f"under ripple: {figures['ripple_dj_pp_ps']:.2f} ps pk-pk at {ripple_hz * 1e-6:.0f} MHz, "
+                   f"{figures['ripple_tie_pp_ps']:.2f} ps raw pk-pk, locked {int(held)}")
+        except ValueError as failure:
+            trace["failure"] = f"ripple window: {failure}"
+
     return figures, trace
 
 

@@ -183,3 +183,31 @@ def effective_current(errors, charges):
     if np.ptp(errors) < 20e-12:
         raise ValueError("the phase error spans too little for a slope")
     return float(np.polyfit(errors, charges, 1)[0])
+
+
+def time_deviation(edges, start, stop, frequency, per_period=20):
+    """Deviation of the edges in [start, stop] from a least-squares ideal clock, and the sine at
+    frequency in it.
+
+    Edge time against edge count is fitted with a line and a sine together, and only the line is
+    taken out, because a line fitted alone over a few periods of the sine tilts it. The window
+    must hold two periods of the sine or more, with per_period edges or more in each. Returns the
+    edge times, their deviations, and the sine's peak amplitude and phase (a sin(2 pi f t + phase)).
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a finite one-dimensional array")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges are not in increasing order")
+    periods = (stop - start) * frequency if frequency > 0 else 0.0
+    if periods < 2 - 1e-6:
+        raise ValueError(f"the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns holds less than two periods")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < per_period * periods:
+        raise ValueError(f"only {inside.size} edges in {periods:.1f} periods of the sine")
+    count = np.arange(inside.size, dtype=float)
+    phase = 2 * np.pi * frequency * inside
+    basis = np.column_stack([np.ones_like(count), count, np.cos(phase), np.sin(phase)])
+    weights, *_ = np.linalg.lstsq(basis, inside - inside[0], rcond=None)
+    deviation = inside - inside[0] - (weights[0] + weights[1] * count)
+    return inside, deviation, float(np.hypot(weights[2], weights[3])), float(np.arctan2(weights[2], weights[3]))

@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from loopdeck import filter_elements
+from loopdeck import RIPPLE_POINTS, filter_elements, loop_deck, supply_source
 from loopmeasure import (lock_verdict, mean_power, phase_error, pulse_widths, reference_edges,
-                         ripple_spur_dbc, settle_time, startup_time, step_difference, tone_amplitude,
-                         tuning_gain, pump_charges, effective_current)
+                         ripple_spur_dbc, settle_time, startup_time, step_difference, time_deviation,
+                         tone_amplitude, tuning_gain, pump_charges, effective_current)
 
 FREF = 150e6
 PERIOD = 1 / FREF
@@ -257,3 +257,82 @@ def test_effective_current_slope(order):
 def test_effective_current_needs_a_span():
     with pytest.raises(ValueError):
         effective_current(np.full(6, 1e-12), np.zeros(6))
+
+
+def rippled_edges(amplitude, phase=0.3, drift=1e-4, count=2400, start=1.9e-6):
+    """Rising edges of a 4.8 GHz clock 100 ppm slow, offset, moved by a 10 MHz sine."""
+    ideal = start + np.arange(count) / 4.8e9 * (1 + drift)
+    return ideal + amplitude * np.sin(2 * np.pi * 10e6 * ideal + phase)
+
+
+def test_time_deviation_of_a_known_sine():
+    # 0.5 ps amplitude is 1 ps peak-to-peak, over two whole periods or two and a half
+    for stop in (2.1e-6, 2.15e-6):
+        times, deviation, amplitude, phase = time_deviation(rippled_edges(0.5e-12), 1.9e-6, stop, 10e6)
+        assert amplitude == pytest.approx(0.5e-12, rel=0.01)
+        assert phase == pytest.approx(0.3, abs=0.01)
+        assert np.ptp(deviation) == pytest.approx(1e-12, rel=0.01)
+        assert times[0] >= 1.9e-6 and times[-1] <= stop
+
+
+def test_time_deviation_phase_and_sign():
+    _, _, _, phase = time_deviation(rippled_edges(0.5e-12, phase=-2.0), 1.9e-6, 2.1e-6, 10e6)
+    assert phase == pytest.approx(-2.0, abs=0.01)
+    _, _, amplitude, phase = time_deviation(rippled_edges(-0.5e-12, phase=0.3), 1.9e-6, 2.1e-6, 10e6)
+    assert amplitude == pytest.approx(0.5e-12, rel=0.01)
+    assert phase == pytest.approx(0.3 - np.pi, abs=0.01)
+
+
+def test_time_deviation_doubles_with_the_sine():
+    _, _, small, _ = time_deviation(rippled_edges(0.5e-12), 1.9e-6, 2.1e-6, 10e6)
+    _, _, large, _ = time_deviation(rippled_edges(1.0e-12), 1.9e-6, 2.1e-6, 10e6)
+    assert large / small == pytest.approx(2.0, rel=0.01)
+
+
+def test_linear_drift_stays_out_of_the_sine():
+    for drift in (1e-4, -3e-3):
+        _, deviation, amplitude, _ = time_deviation(rippled_edges(0.0, drift=drift), 1.9e-6, 2.1e-6, 10e6)
+        assert amplitude < 1e-16
+        assert np.ptp(deviation) < 1e-16
+
+
+def test_time_deviation_needs_two_periods_and_enough_edges():
+    edges = rippled_edges(0.5e-12)
+    with pytest.raises(ValueError, match="two periods"):
+        time_deviation(edges, 1.9e-6, 2.05e-6, 10e6)
+    with pytest.raises(ValueError, match="edges"):
+        time_deviation(edges[::40], 1.9e-6, 2.1e-6, 10e6)
+
+
+def test_time_deviation_refuses_garbled_edges():
+    edges = rippled_edges(0.5e-12)
+    with pytest.raises(ValueError):
+        time_deviation(edges[::-1], 1.9e-6, 2.1e-6, 10e6)
+    with pytest.raises(ValueError):
+        time_deviation(np.where(edges > 2.0e-6, np.nan, edges), 1.9e-6, 2.1e-6, 10e6)
+    with pytest.raises(ValueError):
+        time_deviation(edges[:0], 1.9e-6, 2.1e-6, 10e6)
+
+
+def test_supply_ripple_is_one_repeated_period_of_the_supply():
+    line = supply_source(50e-9, (1.76e-6, 10e6, 20e-3))
+    assert line.startswith("vdd vdd 0 pwl(0 0 5.000e-08 {vdd} 1.760000000e-06 {vdd} ")
+    assert line.endswith(" 1.860000000e-06 {vdd} r=1.760000000e-06)")
+    levels = [float(field[4:-1]) for field in line.split() if field.startswith("{vdd") and len(field) > 5]
+    assert len(levels) == RIPPLE_POINTS - 2
+    assert max(levels) == pytest.approx(10e-3) and min(levels) == pytest.approx(-10e-3)
+    assert supply_source(50e-9) == "vdd vdd 0 pwl(0 0 5.000e-08 {vdd})"
+    with pytest.raises(ValueError):
+        supply_source(50e-9, (40e-9, 10e6, 20e-3))
+
+
+def test_loop_deck_saves_what_it_writes():
+    deck = loop_deck(title="* t", includes=[], core="pll_core", band=9, trim=3, vtune=0.8, fref=150e6,
+                     first_edge=6e-9, enable_time=300e-9, step_time=500e-9, step=100e-12, stop=2e-6,
+                     ripple=(1.76e-6, 10e6, 20e-3))
+    saved = [line for line in deck.splitlines() if line.startswith(".save ")]
+    written = [line for line in deck.splitlines() if line.startswith("write ")]
+    assert len(saved) == 1 and len(written) == 1
+    assert saved[0].split()[1:] == written[0].split()[2:]
+    assert "i(vdd)" in saved[0] and "v(xcore.fb)" in saved[0]
+    assert deck.count("\nvdd vdd 0 pwl(") == 1 and "r=1.760000000e-06" in deck

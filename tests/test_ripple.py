@@ -20,7 +20,6 @@ def load(name, path):
 
 
 bench = load("ripple_bench", "benches/ripple.py")
-closed = load("ripple_loop_bench", "benches/ripple_loop.py")
 
 LOOP = LoopParameters(fref_hz=150e6, ratio=32, icp_up_a=455e-6, icp_dn_a=455e-6, kvco_hz_per_v=260e6,
                       r1_ohm=6.5e3, c1_f=60e-12, c2_f=0.5e-12, r3_ohm=1e3, c3_f=1e-12)
@@ -127,46 +126,6 @@ def test_lock_vtunes_refuses_a_falling_band():
     falling = Curve(vtune, 5.0e9 - 0.3e9 * vtune, np.full(11, 1e-12))
     with pytest.raises(bench.MeasureError):
         bench.lock_vtunes(falling, (4.8e9, 4.9e9), 0.4, 1.4)
-
-
-# ---------------------------------------------------------------- closed-loop edges
-
-def edges_with_ripple(amplitude, drift=1e-4, count=20000):
-    period = 1 / 4.8e9
-    k = np.arange(count)
-    ideal = 1e-6 + k * period * (1 + drift)
-    return ideal + amplitude * np.sin(2 * math.pi * 10e6 * (ideal - 1e-6) + 0.3)
-
-
-def test_edge_deviation_of_known_sine():
-    # 0.5 ps amplitude is 1 ps peak-to-peak, over two whole ripple periods or one and a half
-    for stop in (1.3e-6, 1.25e-6):
-        times, deviation, tone = closed.edge_deviation(edges_with_ripple(0.5e-12), 1.1e-6, stop, 10e6)
-        assert closed.peak_to_peak(deviation) == pytest.approx(1e-12, rel=0.01)
-        assert tone == pytest.approx(1e-12, rel=0.01)
-    times, deviation, tone = closed.edge_deviation(edges_with_ripple(0.0), 1.1e-6, 1.3e-6, 10e6)
-    assert closed.peak_to_peak(deviation) < 1e-16
-
-
-def test_edge_deviation_refuses_garbled_edges():
-    edges = edges_with_ripple(0.5e-12)
-    with pytest.raises(ValueError):
-        closed.edge_deviation(edges[::-1], 1.1e-6, 1.3e-6, 10e6)
-    with pytest.raises(ValueError):
-        closed.edge_deviation(np.where(edges > 1.2e-6, np.nan, edges), 1.1e-6, 1.3e-6, 10e6)
-    with pytest.raises(ValueError):
-        closed.edge_deviation(edges, 1.1e-6, 1.101e-6, 10e6)
-    with pytest.raises(ValueError):
-        closed.peak_to_peak([1e-12])
-
-
-def test_ripple_goes_in_series_with_the_supply():
-    deck = "* t\nvdd vdd 0 pwl(0 0 5.000e-08 {vdd})\n.end\n"
-    text = closed.with_ripple(deck, 5e-7)
-    assert "vdd vdd_dc 0 pwl(0 0 5.000e-08 {vdd})" in text
-    assert "vripple vdd vdd_dc sin(0 1.0000e-02 1.000000e+07 5.000000000e-07)" in text
-    with pytest.raises(RuntimeError):
-        closed.with_ripple(deck.replace("5.000e-08", "1.000e-07"), 5e-7)
 
 
 def test_predicted_range_from_a_scaled_curve():
