@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Start-up bench"""
 import os
+import re
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import numpy as np  # noqa: E402
 
 import ngspice  # noqa: E402
 from biascell import bias_cell  # noqa: E402
@@ -28,8 +27,12 @@ FIRST_RUN = 450e-9
 # A run this long can show a settle edge up to 500 ns after pd release with 200 ns behind it, so
 # a band that fails it has no settle edge within the specification's time.
 LONG_RUN = 760e-9
-MAX_STEP = 20e-12
+# At 20 ps ngspice rejects about a quarter of its steps on band 15 near 5.3 GHz, and the feedback
+# period then scatters by about 4 ps, most of the 0.1 %. At 14 ps it stays within 0.1 ps of a 10 ps
+# run for about the same CPU time.
+MAX_STEP = 14e-12
 END_SPAN = 20e-9
+RUNNING_V = 0.05
 FILTERED_CELLS = (("xvco", "vco"), ("xmil", "miller_core"))
 
 
@@ -37,11 +40,47 @@ def progress(text):
     print(f"startup: {text}", file=sys.stderr, flush=True)
 
 
-def startup_deck(*, header, cells, band, vtune, run, filtered, raw):
+def input_load(netlist, cell="pfd", pin="fb", name="fb_load"):
+    """A subcircuit (vdd vss in) that loads its input as the cell loads the pin: the cell's
+    devices whose gate is on the pin, and as their load, the devices whose gate they drive, each
+    with drain and source on its own bulk."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", netlist,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError(f"no {cell} subcircuit in the netlist")
+    ports = match.group(1).split()
+    if len(ports) < 3 or pin not in ports:
+        raise ValueError(f"{cell} has no port {pin}")
+    supply, ground = ports[0], ports[1]
+    devices = []
+    for line in re.sub(r"\n\+", " ", match.group(2)).splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and any(re.search(r"__[np]fet", field) for field in fields):
+            devices.append(fields)
+    first = [fields for fields in devices if fields[2] == pin]
+    if not first:
+        raise ValueError(f"no device of {cell} has its gate on {pin}")
+    driven = {net for fields in first for net in (fields[1], fields[3])} - set(ports)
+    second = [fields for fields in devices if fields[2] in driven]
+    if any(fields[4] not in (supply, ground) for fields in first + second):
+        raise ValueError(f"a device at the {pin} input of {cell} has its bulk off the supplies")
+
+    # Rename the cell's supplies and pin, and keep its other nets local
+    def net(node):
+        return {supply: "vdd", ground: "vss", pin: "in"}.get(node, node)
+
+    lines = [f".subckt {name} vdd vss in"]
+    lines += [" ".join([fields[0]] + [net(node) for node in fields[1:5]] + fields[5:]) for fields in first]
+    lines += [" ".join([f"{fields[0]}_load", net(fields[4]), net(fields[2]), net(fields[4]), net(fields[4])]
+                       + fields[5:]) for fields in second]
+    return "\n".join(lines + [f".ends {name}"])
+
+
+def startup_deck(*, header, cells, fb_load, band, vtune, run, filtered, raw):
     """Supply ramp with pd high, then pd released, on the oscillator and everything it drives."""
     trim = TRIM_MAP[band]
     stop = PD_RELEASE + run
-    saved = ["v(fb)", "v(vco_p)", "v(vco_n)", "v(outp)", "v(outn)"] + [f"v({net})" for net in filtered]
+    saved = ["v(fb)", "v(vco_p)", "v(vco_n)"] + [f"v({net})" for net in filtered]
     bias = "\n".join(bias_cell({name: name for name in ("ib_vco", "ib_mil", "ib_cml", "ib_c2c", "ib_ob")},
                                vdd="vdd", vss="0", pd="pd", pchg="pchg"))
     return f"""* WISKA start-up, band {band}
@@ -49,6 +88,7 @@ def startup_deck(*, header, cells, band, vtune, run, filtered, raw):
 .include {cells}
 .include {ROOT / 'spice' / 'ind_vco.spice'}
 .include {ROOT / 'spice' / 'ind_mil.spice'}
+{fb_load}
 
 * supply, pd and codes
 vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})
@@ -65,16 +105,16 @@ xlvco vco_p vco_n ind_vco
 xmil vdd 0 vco_p vco_n mil_p mil_n trim2 trim1 trim0 ib_mil pchg miller_core
 xlmil mil_p mil_n vdd ind_mil
 
-* feedback dividers, loaded as in the core
+* feedback dividers
 xcml vdd 0 mil_p mil_n cml_p cml_n ib_cml cml_div2
 xc2c vdd 0 cml_p cml_n clk_hs ib_c2c cml2cmos
 xdiv8 vdd 0 clk_hs fb tspc_div8
+
+* fb loads as in the core. With no reference the PFD beyond its fb input stage is static, and
+* in full it would double the CPU time, so only that stage and the gates that it drives are placed.
 xdivfb vdd 0 fb clk_cnt tspc_div4
 ccnt clk_cnt 0 5f
-vref refsrc 0 0
-rref refsrc ref 50
-xpfd vdd 0 ref fb up upb dn dnb wide_pulse pfd
-cwide wide_pulse 0 5f
+xpfdfb vdd 0 fb fb_load
 
 * output buffer into its load
 xob vdd 0 vco_p vco_n outp outn ib_ob outbuf
@@ -91,11 +131,10 @@ write {raw} {' '.join(saved)}
 """
 
 
-def run_case(workdir, header, cells, band, vtune, vdd, filtered, run):
-    """One transient; returns its settle edge (or the reason that it has none) and end figures."""
+def run_case(workdir, deck_parts, band, vtune, vdd, filtered, run):
+    """One transient, with its settle edge or the reason that it has none, and its end figures."""
     name = f"startup_b{band:02d}_{int(round(run * 1e9))}"
-    deck = startup_deck(header=header, cells=cells, band=band, vtune=vtune, run=run, filtered=filtered,
-                        raw=f"{name}.raw")
+    deck = startup_deck(**deck_parts, band=band, vtune=vtune, run=run, filtered=filtered, raw=f"{name}.raw")
     ngspice.run(deck, workdir, name)
     wave = ngspice.read_raw(Path(workdir) / f"{name}.raw")
     t = wave["time"]
@@ -105,21 +144,43 @@ def run_case(workdir, header, cells, band, vtune, vdd, filtered, run):
     osc = crossings(t, diff, 0.0, "rise")
     result = dict(run=run, fb_edges=fb.size)
 
-    # Settle edge
+    # Find the settle edge
     try:
         result["settle"] = settle_edge(fb, osc, stop, RATIO, TOLERANCE, HOLD) - PD_RELEASE
     except SettleError as reason:
         result["reason"] = str(reason)
 
-    # Oscillator and filtered nodes at the end
+    # Read the oscillator and the filtered nodes at the end
     end = t >= stop - END_SPAN
-    try:
-        result["frequency"] = mean_frequency(t, diff, start=stop - END_SPAN)
-    except ValueError:
-        result["frequency"] = 0.0
     result["swing"] = 0.5 * (diff[end].max() - diff[end].min())
+    result["running"] = result["swing"] >= RUNNING_V
+    if result["running"]:
+        result["frequency"] = mean_frequency(t, diff, start=stop - END_SPAN)
     result["filtered"] = {net: end_change(t, wave[f"v({net})"], HOLD) for net in filtered}
     return result
+
+
+def report_case(band, result):
+    """Figures of one band, and its settle time or the reason that it has none."""
+    print(f"b{band:02d}_swing_mv = {result['swing'] * 1e3:.6g}")
+    if result["running"]:
+        print(f"b{band:02d}_f_end_ghz = {result['frequency'] * 1e-9:.6g}")
+    print(f"b{band:02d}_run_ns = {result['run'] * 1e9:.6g}")
+    for net, (final, change) in result["filtered"].items():
+        label = net.replace(".", "_")
+        print(f"b{band:02d}_{label}_v = {final:.6g}")
+        print(f"b{band:02d}_{label}_change_mv = {change * 1e3:.6g}")
+    state = (f"{result['frequency'] * 1e-9:.4f} GHz, {result['swing'] * 1e3:.0f} mV peak" if result["running"]
+             else f"not oscillating ({result['swing'] * 1e3:.3g} mV peak)")
+    if "settle" in result:
+        print(f"b{band:02d}_settle_ns = {result['settle'] * 1e9:.6g}")
+        progress(f"band {band}: settled {result['settle'] * 1e9:.1f} ns after pd release, {state}, "
+                 f"{cpu_seconds():.0f} CPU seconds")
+        return None
+    failure = (f"band {band}: {result['reason']} ({result['fb_edges']} feedback edges in "
+               f"{result['run'] * 1e9:.0f} ns, {state})")
+    progress(failure)
+    return failure
 
 
 def main():
@@ -129,14 +190,15 @@ def main():
     header_text = ngspice.header()
     vdd = vdd_of(header_text)
     if "SIGNOFF_VDD" in os.environ and abs(float(os.environ["SIGNOFF_VDD"]) - vdd) > 1e-6:
-        raise SettleError(f"the header's vdd {vdd} V differs from SIGNOFF_VDD {os.environ['SIGNOFF_VDD']}")
+        raise ValueError(f"the header's vdd {vdd} V differs from SIGNOFF_VDD {os.environ['SIGNOFF_VDD']} V")
     header = workdir / "header.spice"
     cells = workdir / "cells.spice"
     header.write_text(header_text)
     cells_text = included_text(ngspice.netlist())
     cells.write_text(cells_text)
+    deck_parts = dict(header=header, cells=cells, fb_load=input_load(cells_text))
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', 'local')}, vdd {vdd} V, "
-             f"temperature {os.environ.get('SIGNOFF_TEMP', 'from the header')}")
+             f"temperature {os.environ.get('SIGNOFF_TEMP', 'from the header')} C, {MAX_STEP * 1e12:.0f} ps steps")
 
     # Find the filtered nodes
     filtered = [f"{instance}.{net}" for instance, cell in FILTERED_CELLS for net in filtered_nets(cells_text, cell)]
@@ -145,39 +207,29 @@ def main():
     else:
         progress("no flt_* nets in vco or miller_core, so no filtered node is printed")
 
-    # Run each band, once more and longer where the first run shows no settle edge
+    # Run each band. One whose oscillator runs but shows no settle edge runs once more for longer,
+    # while one whose oscillator has not started by the end of the first run cannot give a steady
+    # feedback clock in time and is not run again.
     settles, failures = {}, []
     for band, side in CASES:
         vtune = WINDOW_MARGIN_V if side == "low" else vdd - WINDOW_MARGIN_V
         progress(f"band {band}, trim {TRIM_MAP[band]}, vtune {vtune:.3f} V, {FIRST_RUN * 1e9:.0f} ns "
                  f"from pd release")
-        result = run_case(workdir, header, cells, band, vtune, vdd, filtered, FIRST_RUN)
-        if "settle" not in result:
-            progress(f"band {band}: {result['reason']}; running {LONG_RUN * 1e9:.0f} ns")
-            result = run_case(workdir, header, cells, band, vtune, vdd, filtered, LONG_RUN)
-        print(f"b{band:02d}_f_end_ghz = {result['frequency'] * 1e-9:.6g}")
-        print(f"b{band:02d}_swing_mv = {result['swing'] * 1e3:.6g}")
-        print(f"b{band:02d}_run_ns = {result['run'] * 1e9:.6g}")
-        for net, (final, change) in result["filtered"].items():
-            label = net.replace(".", "_")
-            print(f"b{band:02d}_{label}_v = {final:.6g}")
-            print(f"b{band:02d}_{label}_change_mv = {change * 1e3:.6g}")
-        if "settle" in result:
-            settles[band] = result["settle"]
-            print(f"b{band:02d}_settle_ns = {result['settle'] * 1e9:.6g}")
-            progress(f"band {band}: settled {result['settle'] * 1e9:.1f} ns after pd release, "
-                     f"{result['frequency'] * 1e-9:.4f} GHz, {result['swing'] * 1e3:.0f} mV peak, "
-                     f"{cpu_seconds():.0f} CPU seconds")
+        result = run_case(workdir, deck_parts, band, vtune, vdd, filtered, FIRST_RUN)
+        if "settle" not in result and result["running"]:
+            progress(f"band {band}: {result['reason']}, so it runs again for {LONG_RUN * 1e9:.0f} ns")
+            result = run_case(workdir, deck_parts, band, vtune, vdd, filtered, LONG_RUN)
+        failure = report_case(band, result)
+        if failure:
+            failures.append(failure)
         else:
-            failures.append(f"band {band}: {result['reason']} ({result['fb_edges']} feedback edges in "
-                            f"{result['run'] * 1e9:.0f} ns)")
-            progress(failures[-1])
+            settles[band] = result["settle"]
 
     # Report the later band, or why there is none
     print(f"wall_s = {time.time() - start:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if failures:
-        progress("no settle figure: " + "; ".join(failures))
+        progress("no settle figure. " + ". ".join(failures))
         return 1
     band, settle = latest(settles)
     print(f"settle_ns = {settle * 1e9:.6g}")
