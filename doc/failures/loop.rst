@@ -178,6 +178,27 @@ process and its ngspice runs.
 progress lines to ``build/progress/loop_CORNER.txt``, which ``make lock`` follows while the bench
 runs.
 
+Every node kept in memory
+-------------------------
+
+The loop deck wrote twelve vectors, but its transient ran without ``.save``, so ngspice kept every
+node and branch current of the core at every time point until the run ended. The deck now names in
+``.save`` exactly the vectors that it writes. In the run of the loop bench at tt on commit a667a44
+the loop deck's ngspice held at most 330 MB.
+
+Supply ripple window
+--------------------
+
+After the judged microsecond the bench ripples the supply (``doc/failures/ripple.rst``, section
+Ripple read on the loop bench) in the same run, which then ends at 2.16 us instead of 1.76 us. The
+lock verdict, the step comparison and every other figure still come from the windows before the
+ripple, and they read the same as in a run without it. The window adds 20 % to the time points of
+the bench's two loop runs (58,800 to 293,700). The bench took 3140 CPU seconds at tt with the window, on commit
+a667a44, and 2424 without it, on commit 3d61199, on eight cores shared with other simulations whose
+load varied between the runs. A short deck of the oscillator and dividers needed 0.5 % more Newton
+iterations over 200 ns with 100 ns of ripple than without, so the ripple adds no solver work beyond
+its time points, and at equal load the window costs the 20 %.
+
 Cold starts settling in the varactor knee
 -----------------------------------------
 

@@ -48,3 +48,47 @@ pushing. An open-loop transient of the oscillator with the ripple itself gave 15
 carried 13.6 mV peak-to-peak at 10 MHz, about three times what the oscillator's pushing alone
 would ask of the loop, which points to the dividers, the PFD and the pump on the same supply.
 Their share has not been measured by block. Until it is, the model figure is a lower bound.
+
+Ripple read on the loop bench
+-----------------------------
+
+The closed transistor loop under ripple first ran as its own make target outside CI, at 1.04 ps
+steps, and read two periods from 150 ns after the ripple's onset. The onset excites the loop's own
+time constants (about 64 and 330 ns), and 150 ns leaves a part of that transient in the reading
+(design review, AR-15).
+
+The loop bench now ripples its supply after the judged microsecond, in the same run. The supply
+source carries one period of a 10 MHz sine of 20 mV peak-to-peak as 48 PWL points, repeated to the
+end of the run. The bench waits 200 ns and then reads two periods. It fits the zero crossings of
+outp - outn over the read window with an ideal clock (a line against the edge count) and a 10 MHz
+sine together, and takes only the line out, as in the section above. ``loop.ripple_dj_pp_ps``,
+twice the sine's amplitude, is the figure of the stretch row, and ``loop.ripple_tie_pp_ps`` is the
+peak-to-peak of the deviation. ``make ripple`` runs the loop bench at tt and prints these figures.
+
+The ripple bench keeps its model figure at every corner, so that the oscillator's share can be told
+from the rest. The table gives both at tt, on commit a667a44, with the schematic cells and the
+extracted Miller core. The loop locked on band 9 at vtune 0.824 V and held lock under the ripple.
+The model figure at that lock point comes from the ripple bench's own sweep of band 9 (pushing
+178 MHz/V, abs(E) 1.20), outside the bench's printed figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Value
+   * - Closed transistor loop, 10 MHz sine fit (``loop.ripple_dj_pp_ps``)
+     - 15.1 ps pk-pk
+   * - Closed transistor loop, raw peak-to-peak (``loop.ripple_tie_pp_ps``)
+     - 15.3 ps
+   * - vtune at 10 MHz under the ripple (``loop.ripple_vtune_mv``)
+     - 3.4 mV peak
+   * - Model at the loop's lock point (band 9, 0.824 V)
+     - 14.2 ps pk-pk
+   * - Model at the worst lock point (``ripple.dj_pp_ps``, band 9, 1.233 V)
+     - 22.5 ps pk-pk
+
+The transistor loop reads 1.07 times the model at its own lock point, so the oscillator's pushing
+accounts for nearly all of the response, and the dividers, the PFD and the pump add little. The
+earlier 22.4 ps came from older cells (commit 13b19c4, before the PFD's reset pull-ups were widened
+and the oscillator's tail current was made V/R) and a shorter wait, so it does not compare directly.
+The row is missed by 7.6 times on the loop and 11 times at the model's worst lock point.

@@ -1,0 +1,109 @@
+Start-up bench failures
+=======================
+
+The ``startup`` bench ramps the supply in 20 ns with pd high, releases pd at 25 ns and lets the
+oscillator start on its own, with no kick. It holds the bias cell, the oscillator and its coil, the
+extracted Miller core and its coil, the CML divider, the converter, tspc_div8 with fb loaded as in
+the core, and the output buffer into 100 fF per side. Band 0 runs at vtune 0.40 V and band 15 at
+vdd - 0.40 V, each with its mapped trim code, for 450 ns after pd release. A band whose oscillator
+runs but shows no settle edge runs once more for 760 ns. You run one point with
+``signoff sim signoff/wiska.toml startup --corner ss_hot --at temp=-40 --at vdd=1.71``.
+
+Feedback period scattered by the time step
+------------------------------------------
+
+The first runs used 20 ps steps. At ff_cold, 1.71 V and -40 C band 15 runs near 5.4 GHz, and
+ngspice rejected about a quarter of its time points there. The accepted points fell unevenly, and
+the feedback period scattered by about 4 ps (0.07 %) from one period to the next, so no edge
+qualified even in the 760 ns run. A run at 10 ps showed a smooth period. At 14 ps 13 % of the
+points were rejected, the period was as smooth as at 10 ps, and the run took about 15 % more CPU
+time than at 20 ps. The bench now runs both bands at 14 ps.
+
+The criterion compares the feedback with the oscillator of the same run, so trap's frequency
+warping cancels. At 10 and 20 ps the oscillator cycles in each feedback period read 32 within
+0.06 once the feedback ran (ss and ff, 1.71 V, 105 C), so both dividers divide at the coarser step.
+
+PFD doubling the run time
+-------------------------
+
+With the whole PFD on fb and its reference held low, a run took twice as long as without it, at
+the same number of time points and iterations. With no reference edge the PFD beyond its fb input
+stage is static. The bench now places that stage alone, copied from the PFD's netlist with the
+gates that it drives as its load (``input_load`` in the bench). At ss_hot, 1.71 V and 105 C on
+band 15 the feedback periods of the two runs agree within 0.1 ps, and the run takes half the CPU
+time. The clk_cnt divider stays on fb as in the core.
+
+Feedback period alternating
+---------------------------
+
+At every point the feedback period alternates between two values 0.05 to 0.08 % apart. The
+tspc_div4 that makes clk_cnt loads fb differently in its two states, and without it the
+alternation is gone (ss_hot, 1.71 V, 105 C, band 15). The core has the same load, so the bench
+keeps it. It leaves 0.02 to 0.05 % of the 0.1 % for drift, so the bench sees the end of the bias
+cell's settling, which still moves band 15's period by about 0.1 % at 100 ns after pd release.
+
+Oscillator not starting at 1.71 V and -40 C
+-------------------------------------------
+
+At tt, 1.71 V and -40 C the oscillator on band 0 does not start, and at ss with resistors and MIM
+high it starts on neither band. The differential signal that the supply ramp leaves decays from
+about 1 uV, and a kick of 62 mV at tt on band 0 dies within 5 ns, so the loop gain is below one
+and no longer run can help. The pairs need more headroom at the cold end (design review, AR-2).
+This is a change to the oscillator and is not made here. The row stays listed in
+``signoff/pending`` until the oscillator starts at these points.
+
+Results
+-------
+
+The table gives one run of the bench at each point of the row, on commit a667a44, with the
+schematic cells and the extracted Miller core. A dash marks a band whose oscillator does not
+start. CPU is the whole point, both bands, on eight cores shared with other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and passives
+     - Temperature (C)
+     - Band 0 settle (ns)
+     - Band 15 settle (ns)
+     - Band 15 at the end (GHz)
+     - CPU (s)
+   * - tt
+     - -40
+     - \-
+     - 95.2
+     - 5.275
+     - 299
+   * - tt
+     - 105
+     - 82.2
+     - 144.4
+     - 5.233
+     - 349
+   * - ss, high
+     - -40
+     - \-
+     - \-
+     - \-
+     - 196
+   * - ss, high
+     - 105
+     - 124.5
+     - 163.5
+     - 5.115
+     - 280
+   * - ff, low
+     - -40
+     - 68.4
+     - 119.0
+     - 5.412
+     - 332
+   * - ff, low
+     - 105
+     - 66.3
+     - 66.0
+     - 5.349
+     - 339
+
+The loop bench took 2424 CPU seconds at tt on the same machine and day, so a point costs at most
+0.15 of it, within the budget of a sixth.

@@ -75,8 +75,7 @@ the netlist that every bench holding the core simulates, and `make layout-plot` 
 and reset test), `make behav` (the loop with behavioural blocks, about 95 s),
 `make sim BENCH=vco CORNER=ss_hot` (one bench at one corner), `make flow` (the controller through
 the OpenROAD flow, about 6 CPU-minutes), `make plots`, `make coldstart`, `make crossings`, and
-`make ripple` (the closed transistor loop at tt under supply ripple, about 52 CPU-minutes, outside
-CI).
+`make ripple` (the loop bench at tt, whose run ends under supply ripple, and its ripple figures).
 
 ## Benches
 
@@ -86,7 +85,8 @@ CI).
 | `miller` | command | band edges of the loaded oscillator in one transient, each trim code's division edges by bisection with the CML divider and its converter as load, the least margin (not resolved beyond 9 %), and CML edges in 500 ns wherever the Miller divider cannot divide or its input is quiet | 174 to 274 s (4 min) |
 | `pfdcp` | command | Kvco and the vtune load at the end of the settled vtune range where the pump is worse, then the PFD, pump (biased by the bias cell) and filter on transistors closed through a phase integrator of that gain, once for each of 30 mismatch samples | 10 to 20 s a sample, 5.8 to 8.6 min for 30 (6 min) |
 | `model` | command | every band at mid-rail, the bands in use over the rail, pump, PFD overlap, filter, start-up and the Miller codes in use, then the loop fit where the cold starts settle, the jitter estimate at tt and the controller's cold starts around the plant | 206 to 313 s (6 min) |
-| `loop` | command | the pump current and Kvco that the comparison needs, then the whole transistor loop from a supply ramp and pd release, free-running to 300 ns, closed, a 100 ps reference step 200 ns later, settling and a judged microsecond, compared with the model's step response | 1000 to 1064 s (16 min) |
+| `loop` | command | the pump current and Kvco that the comparison needs, then the whole transistor loop from a supply ramp and pd release, free-running to 300 ns, closed, a 100 ps reference step 200 ns later, settling and a judged microsecond, compared with the model's step response, then 20 mV pk-pk of 10 MHz supply ripple, read from 200 ns after its onset for two periods as the output's time deviation | 1000 to 1064 s (16 min) before the ripple window, which adds 20 % of its time points |
+| `startup` | command, at 1.71 V and -40 and 105 C at each corner | a natural start from pd release with the bias cell, the oscillator, the Miller core, the divider chain and the output buffer, on band 0 at vtune 0.40 V and band 15 at vdd - 0.40 V, to the feedback's settle edge | 196 to 349 s a point on a day when the loop bench took 2424 s at tt (a sixth of the loop bench) |
 | `ripple` | command | the bands that the search lands on, the supply pushing over their lock points from two oscillator copies at vdd - 10 mV and vdd + 10 mV, Kvco, pump and filter, and the deterministic jitter through the model's error transfer | 58 to 71 s (2 min) |
 | `overrides` | command | the controller's RTL in Icarus inside ngspice with clk_logic at 2 GHz: every band code written through the register port against the same codes driven directly, then each trim code on a band that it serves, and trim 0 on band 15 and trim 7 on band 0, against COUNT and STATUS | 473 to 562 s (5 min) |
 | `flow` | command, no corners | the controller through the stock OpenROAD flow scripts on sky130hd at the slow and fast corners, with slack, router DRC, antenna and open nets read from the flow's reports | 404 s (10 min) |
