@@ -4,9 +4,9 @@ K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -420 -220 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} -420 220 0 1 {name=p2 lab=vss}
-C {devices/ipin.sym} -420 0 0 0 {name=p3 lab=clk}
+C {devices/iopin.sym} -820 -220 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -820 220 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -820 0 0 0 {name=p3 lab=clk}
 C {devices/opin.sym} 2820 0 0 0 {name=p4 lab=out}
 N -420 -220 20 -220 {}
 N -420 0 -20 0 {}
@@ -207,9 +207,9 @@ C {devices/lab_pin.sym} 1220 140 0 1 {name=l4 lab=a1}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l5 lab=q1}
 C {devices/lab_pin.sym} -20 140 0 0 {name=l6 lab=q1}
 C {devices/lab_pin.sym} 500 -140 0 0 {name=l7 lab=q1}
-C {devices/lab_pin.sym} 280 -140 0 0 {name=l8 lab=clk}
-C {devices/lab_pin.sym} 280 140 0 0 {name=l9 lab=clk}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=clk}
+C {devices/lab_pin.sym} 280 -140 0 0 {name=l8 lab=ck}
+C {devices/lab_pin.sym} 280 140 0 0 {name=l9 lab=ck}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=ck}
 C {devices/lab_wire.sym} 20 -70 0 0 {name=l11 lab=m1}
 C {devices/lab_wire.sym} 320 70 0 0 {name=l12 lab=c1}
 C {devices/lab_wire.sym} 820 70 0 0 {name=l13 lab=e1}
@@ -251,3 +251,47 @@ T {output clock, drives the next clock} 2310 26 0 0 0.15 0.15 {}
 T {pull-down, drives the next clock} 2310 166 0 0 0.15 0.15 {}
 T {weak keeper: q static with clock low} 2650 -114 0 1 0.15 0.15 {}
 T {weak keeper: q static with clock low} 2650 166 0 1 0.15 0.15 {}
+N -820 -220 -680 -220 {}
+N -680 -220 -520 -220 {}
+N -520 -220 -420 -220 {}
+N -820 220 -680 220 {}
+N -680 220 -520 220 {}
+N -520 220 -420 220 {}
+C {sky130_fd_pr/pfet3_01v8.sym} -700 -80 0 0 {name=MB1 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} -700 80 0 0 {name=MB2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=vss
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet3_01v8.sym} -540 -80 0 0 {name=MB3 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} -540 80 0 0 {name=MB4 L=0.15 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=vss
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N -680 -110 -680 -220 {}
+N -680 110 -680 220 {}
+N -520 -110 -520 -220 {}
+N -520 110 -520 220 {}
+N -820 0 -720 0 {}
+N -720 -80 -720 0 {}
+N -720 0 -720 80 {}
+N -680 -50 -680 0 {}
+N -680 0 -680 50 {}
+N -680 0 -560 0 {}
+N -560 -80 -560 0 {}
+N -560 0 -560 80 {}
+N -520 -50 -520 0 {}
+N -520 0 -520 50 {}
+N -520 0 -420 0 {}
+C {devices/lab_wire.sym} -300 0 0 0 {name=l40 lab=ck}
+T {input buffer: the source sees one
+inverter whatever the divider's state} -800 -300 0 0 0.2 0.2 {}
+T {small, so the
+load is light} -665 -40 0 0 0.2 0.2 {}
+T {drives the
+clocked gates} -505 -40 0 0 0.2 0.2 {}

@@ -20,3 +20,17 @@ whichever level the clock stops at, and the same start-up gives no edges.
 The keepers fight the output stage for part of each cycle. At 1.2 GHz and
 typical conditions, the divide-by-8 supply current rose from 34 uA to 70 uA,
 and its output duty cycle moved from 50.7 % to 51.7 %.
+
+Feedback period that alternated
+-------------------------------
+
+The feedback divide-by-4 (clk_cnt) hung its TSPC clock gates straight on fb. Their capacitance
+depends on the stage's state, which repeats every second fb cycle, so the divide-by-8's output edge
+came early and late in turn. In the startup bench at tt, 1.71 V, 105 C the fb period alternated by
+0.05 to 0.08 %, most of the 0.1 % within which the startup row asks every period to lie, and the
+alternation disappeared without the divide-by-4.
+
+tspc_div4 now takes its clock through two inverters (MB1 to MB4), so fb and ref see one small
+inverter whatever the divider's state. The same startup run on commit 1c552f0 with the buffer gives
+0.0009 % between the last 20 fb periods on band 15 and 0.0004 % on band 0, and the bands settle
+95 and 77 ns after pd release instead of 144 and 82.
