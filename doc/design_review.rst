@@ -247,3 +247,131 @@ next work was read against the specification and the plan. The table keeps what 
        slack of both domains, and a failure on any unconstrained endpoint.
      - ``flow`` bench: the Gray bus is timed against its 22.2 ns bound in its own path group, and
        check_setup finds no unconstrained endpoint.
+
+Review of the signed-off loop
+-----------------------------
+
+The loop signed off at the three corners was read again as netlists, waveforms, RTL, model and
+documents, and run from a clean clone. Each fault below was checked against the netlists, the
+run's own figures or a short simulation. The revised plan was then reviewed once more, which added
+AR-13 to AR-17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 40 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - AR-1
+     - every crossing result
+     - The block benches fed every block an ideal 20 uA. The bias cell gives 19.7 to 19.9 uA at the
+       three corners but 12.5 uA at ss, 1.71 V, -40 C with high resistors and 33.1 uA at ff, 1.71 V,
+       105 C with low ones, so the crossing runs used the wrong currents.
+     - Every bench instantiates the bias cell. The oscillator tail and the output buffer take a V/R
+       current referred to the core diode, which does not follow vdd.
+     - ``tests/test_biascell.py`` fails on an ideal current source at a bias input of any bench
+       (now). ``make crossings`` with the bias cell (now).
+   * - AR-2
+     - start-up
+     - The oscillator does not start at ss, 1.71 V, -40 C, where an NMOS and a PMOS threshold add to
+       about the supply.
+     - Low-threshold pairs, a tail that stays saturated at 1.71 V and -40 C, bands re-centred.
+     - ``startup`` row at the low supply end and both temperature ends of every corner (now).
+   * - AR-3
+     - start-up, jitter
+     - No tank-loss budget. Bank switch Q is about 16 at 4.3 GHz, and the vco bench kicks the tank,
+       so no bench sees a natural start.
+     - Switches sized for a Q of 30 or more, and the loaded Q of every band measured.
+     - ``tankq`` deck, the loaded Q of every band in the datasheet, and the ``startup`` row (now).
+   * - AR-4
+     - supply_ripple
+     - Supply pushing of 144 to 325 MHz/V against about 24 MHz/V for the stretch row, from
+       varactor gates and bank nodes biased from vdd and a tail in triode.
+     - Varactor gates, bank off-state nodes and the Miller biases from nodes filtered near 100 kHz,
+       a saturated tail on a current that does not follow vdd.
+     - ``loop.ripple_dj_pp_ps`` on the closed transistor loop at every corner, and the pushing per
+       band from the ``ripple`` bench beside it (now).
+   * - AR-5
+     - miller_margin
+     - 0.75 % of slack at ss_hot, while the extraction leaves out the gate resistance of the RF
+       pair and quad (about -0.9 %) and the wire load on mil_p and mil_n (about -0.4 %).
+     - Wire-load estimates between the cells, and the tank re-centred for 4.5 % or more at ss_hot.
+       Gate contacts at both ends come with the next layout.
+     - ``miller`` bench at every corner (now).
+   * - AR-6
+     - bandwidth
+     - Row 6 is judged with the static pump current, but the PFD and pump deliver 1.10 to 1.14 times
+       it near lock, which puts the greatest bandwidth near 4.6 MHz.
+     - The model takes the near-lock slope, and the loop is centred at 3.0 MHz with it.
+     - ``model`` bench, rows 6 (later).
+   * - AR-7
+     - step_agreement
+     - The step comparison starts from a loop closed at zero error while its equilibrium is the
+       pump's static offset, and the slow zero has not settled.
+     - Start the reference at the measured equilibrium offset, or settle longer.
+     - ``step_agreement`` (later).
+   * - AR-8
+     - overrides
+     - Overrides are ignored while the loop is closed and not yet locked.
+     - Overrides take effect at the next edge in every state.
+     - ``logic`` bench cases (later).
+   * - AR-9
+     - hangs the product
+     - A stopped reference during a count window steers the search off target, and the closed state
+       then waits for ever with the pump on and no flag.
+     - A close timeout with one recalibration, then cal_fail, and a retried implausible count.
+     - ``logic`` bench cases (later).
+   * - AR-10
+     - logic
+     - COUNT stale under open_loop after cal_fail, recal dropped during power-up, the Gray counter
+       unknown without a clk_cnt edge, the trim not mapped on a band override in lock.
+     - Each mended in the controller.
+     - ``logic`` bench and reset test (later).
+   * - AR-11
+     - documents
+     - The documents give different figures for the same quantity, and the datasheet does not name
+       its bandwidth.
+     - One figure from one named run, and the bandwidth's definition stated.
+     - Read at the next review (later).
+   * - AR-12
+     - documents
+     - The README narrates history, and bench helpers are repeated across the benches.
+     - A user's guide, and one bench utility module.
+     - Read at the next review (later).
+   * - AR-13
+     - lock_corners, lock_time
+     - A bias filtered near 100 kHz settles in about 1.6 us, so it drifts the oscillator through
+       the band search and the lock.
+     - Each filtered node is pre-charged while pd is high and for about 200 ns after (``pchg`` from
+       the bias cell).
+     - ``startup`` and ``lock_corners``, with the filtered nodes printed at the end of each run
+       (now).
+   * - AR-14
+     - CI time
+     - The start-up grid, the rippled window and the drawn oscillator's configuration take the
+       whole run past its budget.
+     - 230 CPU-minutes as the benches print them on a machine where the loop bench takes about
+       1000 CPU-s, the start-up grid at the low supply end only, the loop deck saving only what it
+       writes.
+     - CI output and the README's bench table (now).
+   * - AR-15
+     - supply_ripple
+     - Ripple read from its onset includes the closed loop's transient.
+     - 200 ns of ripple before the reading, then two periods or more, by a sine fit at 10 MHz and as
+       peak-to-peak.
+     - ``loop.ripple_dj_pp_ps`` (now).
+   * - AR-16
+     - logic
+     - The controller text contradicted itself on the close timer under trim_override and on when
+       an override takes effect.
+     - The close timer runs from every close, and an override waits for the next trial only in the
+       band search.
+     - ``logic`` bench (later).
+   * - AR-17
+     - miller_margin
+     - The Miller core's range was judged at a 612 mV LO, above the oscillator's 600 mV swing floor.
+     - Judge the range at 600 mV.
+     - ``milcore`` bench (now).

@@ -31,6 +31,6 @@ came early and late in turn. In the startup bench at tt, 1.71 V, 105 C the fb pe
 alternation disappeared without the divide-by-4.
 
 tspc_div4 now takes its clock through two inverters (MB1 to MB4), so fb and ref see one small
-inverter whatever the divider's state. The same startup run on commit 1c552f0 with the buffer gives
+inverter whatever the divider's state. The startup bench with the buffer (commit d600470) gives
 0.0009 % between the last 20 fb periods on band 15 and 0.0004 % on band 0, and the bands settle
 95 and 77 ns after pd release instead of 144 and 82.
