@@ -85,8 +85,8 @@ edge came from the kick that starts every bench run. The Miller output rang at
 36 mV and died within 50 ns, and the CML divider followed it for its first 8 ns. Counting now
 starts 20 ns after the kick.
 
-Results
--------
+Results of the schematic redesign
+---------------------------------
 
 The redesigned core, with the divider of the cml_div2 notes, gives these figures on the schematic
 netlists (``signoff sim signoff/wiska.toml miller --corner CORNER``, one run a corner).
@@ -123,8 +123,8 @@ The bench does not resolve a margin beyond 9 %, so at tt and ff_cold the figure 
 bias is an ideal 20 uA, while the bias cell delivers about 21.4 uA at every corner, so the core
 draws about 7 % more in the loop.
 
-Crossings
----------
+Crossings of the schematic redesign
+-----------------------------------
 
 The bench was also run once outside CI at the crossings of the specification's ranges. Each
 model header was the nearest corner's, edited by hand for temperature, supply and the resistor
@@ -168,4 +168,132 @@ Margin lost on the extracted tank
 On the first extraction of the layout the tank ran 1 to 2 % lower than on the schematic, and code 0
 divided only 1.31 % above its highest band at ss_hot against the 3 % that row 2 needs. CT was cut
 from 12.59 um to 12.04 um in both views, which gave 3.75 %. The layout's own failures (DRC, the
-simulation cost of the extracted fingers) are kept in Miller core layout, section Design failures.
+simulation cost of the extracted fingers, the filters' drawing) are kept in Miller core layout,
+section Design failures.
+
+Range too narrow on the bias cell and the loaded oscillator
+-----------------------------------------------------------
+
+Once the benches took their currents from the bias cell, the loaded oscillator gave only 515 to
+575 mV of differential LO on bands 0 to 5 at ss_hot, and code 0 failed 3 % beyond its bands on
+both sides (``signoff sim signoff/wiska.toml miller --corner ss_hot``, extracted core before the
+filters). On its own, code 0 divided from 3.976 to 4.532 GHz at a 600 mV LO, a range of 13.1 %,
+where a code that serves three bands needs 15.6 % for 4.5 % of margin. The feedback capacitors
+were the limit. CFP and CFN (11.87 um) against the RF gates passed only about 0.6 of the tank
+swing to the RF pair.
+
+Larger feedback capacitors widened the range of code 0 at ss_hot as follows. The edges were found
+by the miller bench's own search (``code_edges``) on the extraction, with the two capacitors
+edited in the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CFP and CFN (um)
+     - Range at 600 mV LO (%)
+     - Range at 520 mV LO (%)
+   * - 11.87
+     - 13.1
+     - not run
+   * - 16.8
+     - 19.6
+     - 14.8
+   * - 20
+     - 21.8
+     - 17.0
+   * - 22
+     - not run
+     - 18.1
+   * - 24
+     - 23.5
+     - not run
+
+The capacitors are now 22 um, which passes about 0.8 of the tank swing. They add capacitance to
+the tank, so CT and the bank were fitted again to the band centres at ss_hot from the loaded
+tank's peak of each code. A first least-squares fit put code 4 below code 3, because the map's
+steps shrink towards the top while a binary bank's steps grow. The fit was repeated with every
+code at least 0.8 % above the one below, which gave CT 11.52 um and bits of 6.33, 8.69 and 11.25
+um.
+
+Filter bypass too weak at the slow, cold crossing
+-------------------------------------------------
+
+The first bypass switches were standard devices of 2 um, a pfet for ``flt_lo`` and a transmission
+gate for ``flt_rf``, with the divider at its old 30 uA. At ss, 1.71 V and -40 C, with pd released
+60 ns after the supply ramp, ``flt_lo`` was still 174 mV and ``flt_rf`` 100 mV below their taps
+20 ns after pchg fell, in a deck of the extracted core and the bias cell outside the benches. Both bypass devices sit near
+their threshold there. At mid-rail the nfet's gate drive is only 0.77 V, and the pfets see the
+body effect of a well at vdd. The taps were also slow, because 9.4 and 14.5 kohm of divider drove
+3 to 4 pF of filter and bias feeds.
+
+The bypass pfets are now low-threshold devices of two 4 um fingers at 0.35 um, each in a well of
+its own tied to its tap, and the divider runs at a third of its resistance (91 uA). The
+transmission gate keeps its 2 um nfet for the fast corners. The milcore bench now reads the nodes
+within 1.0 mV and 4.1 mV of their taps at release at ss, 1.71 V, -40 C, and within 5.3 mV at every
+corner (Miller core layout, section Bias filters).
+
+Port order lost in the redraw
+-----------------------------
+
+The first drawing of the filters placed the vdd and vss pins again, and xschem then wrote them
+after the other ports, so LVS failed on the port order. The pins are now moved in place, which
+keeps their position in the file and the order vdd, vss first.
+
+Results on the filtered core
+----------------------------
+
+With the bias filters, the feedback capacitors of 22 um and the trim fitted again, the miller
+bench meets row 2 with 5.81 % at ss_hot and 9 % or more at tt and ff_cold, and ``divider_silent``
+reads 0 at every corner (commit 42ee078, extracted core, bias cell and wire loads, figures in
+Miller core layout, section Bench results). The same bench was run at the crossings on commit
+6361853, on the configuration that ``scripts/crossings.py`` generates with the extracted core
+added to it (``signoff sim build/crossings/crossings_ext.toml miller``), because the generated
+configuration holds the schematic core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``margin_pct`` (%)
+     - ``silent_edges``
+     - Least LO swing (mV)
+     - Core and coil power (mW)
+   * - ss_cold (ss, 1.71 V, -40 C, high)
+     - not measured
+     - not measured
+     - none
+     - not measured
+   * - ff_hot (ff, 1.71 V, 105 C, low)
+     - 9 or more
+     - 0
+     - 964
+     - 12.46
+   * - ss_rc_low (ss, 1.71 V, 105 C, low)
+     - 9 or more
+     - 0
+     - 951
+     - 11.33
+   * - ff_rc_high (ff, 1.89 V, -40 C, high)
+     - 9 or more
+     - 0
+     - 661
+     - 5.68
+
+At ss_cold the oscillator of commit 42ee078 does not start, so the bench stops on the band edges.
+The milcore bench covers the core alone at that point (``signoff sim signoff/miller_core.toml
+milcore --corner ss_hot --at temp=-40``), where the bias cell gives 12.6 uA. There the narrowest
+range of the eight codes is 27.7 % at a 600 mV LO, wider than at ss_hot (23.3 %), because the
+cold devices give more gm for the current. At ff, 1.71 V, 105 C with resistors and MIM low, where
+the bias cell gives 33 uA, it is 21.8 %.
+
+Two swapped trim bits no longer fail row 2
+------------------------------------------
+
+The planted fault trim_swap swaps trim bits 0 and 2 in the schematic and the layout, so codes 1
+and 4 trade tanks, as do codes 3 and 6. With the wider ranges every band still divides at its
+mapped code, and the miller bench read 3.19 % at ss_hot with the fault (the copy's own ``signoff
+sim signoff/wiska.toml miller --corner ss_hot``), against 5.81 % without it. Row 2 holds, so the
+fault is no bug by that row. The ranges were not narrowed to catch it. The fault now targets the
+row ``tank_order`` of the Miller core's own configuration, which asks every code to raise the
+loaded tank's peak by 0.3 % or more over the code below, as the controller's outward trim search
+assumes. With the fault the least step is -12.6 % at ss_hot.
