@@ -60,6 +60,7 @@ def vco_deck(header, cells, band, vtune_source, stop, raw, saved="v(vp) v(vn)"):
 .include {cells}
 .include {ROOT / 'spice' / 'ind_vco.spice'}
 .include {ROOT / 'spice' / 'ind_mil.spice'}
+.include {ROOT / 'spice' / 'wire_loads.spice'}
 vdd vdd 0 {{vdd}}
 vtune vtune 0 {vtune_source}
 {bits}
@@ -69,8 +70,10 @@ xloadd ibd ibd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
 xloadp ibp ibp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
 xvco vdd 0 vtune band3 band2 band1 band0 vp vn ibv pchg vco
 xlvco vp vn ind_vco
+xwtank vp vn wire_tank
 xmil vdd 0 vp vn mp mn trim2 trim1 trim0 ibm pchg miller_core
 xlmil mp mn vdd ind_mil
+xwmil mp mn wire_mil
 xob vdd 0 vp vn op on ibo outbuf
 cop op 0 100f
 con on 0 100f

@@ -29,7 +29,11 @@ def core_variant(behavioural, name="pll_core_mix"):
     lines = []
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0].lower().startswith("x") and fields[-1] in behavioural:
+
+        # Point a relative include at the spice folder, since the variant is written elsewhere
+        if len(fields) == 2 and fields[0].lower() == ".include" and not Path(fields[1]).is_absolute():
+            line = f".include {ROOT / 'spice' / fields[1]}"
+        elif fields and fields[0].lower().startswith("x") and fields[-1] in behavioural:
             fields[-1] += "_behav"
             line = " ".join(fields)
         elif fields and fields[0].lower().startswith("x") and COIL_OF.get(fields[-1]) in behavioural:

@@ -165,9 +165,12 @@ def oscillator_lines(band, trim, vtune):
         "xbias vdd 0 pd ib_vco ib_mil ib_cml ib_c2c ib_cp ib_ob pchg bias",
         "xvco vdd 0 vtune band3 band2 band1 band0 vco_p vco_n ib_vco pchg vco",
         "xlvco vco_p vco_n ind_vco",
+        "xwtank vco_p vco_n wire_tank",
         "xmil vdd 0 vco_p vco_n mil_p mil_n trim2 trim1 trim0 ib_mil pchg miller_core",
         "xlmil mil_p mil_n vdd ind_mil",
+        "xwmil mil_p mil_n wire_mil",
         "xcml vdd 0 mil_p mil_n cml_p cml_n ib_cml cml_div2",
+        "xwcml cml_p cml_n wire_cml",
         "xob vdd 0 vco_p vco_n outp outn ib_ob outbuf",
         "cop outp 0 100f",
         "con outn 0 100f",
@@ -176,7 +179,8 @@ def oscillator_lines(band, trim, vtune):
 
 def includes(workdir):
     return "\n".join([f".include {Path(workdir) / 'header.spice'}", f".include {Path(workdir) / 'cells.spice'}",
-                      f".include {ROOT / 'spice' / 'ind_vco.spice'}", f".include {ROOT / 'spice' / 'ind_mil.spice'}"])
+                      f".include {ROOT / 'spice' / 'ind_vco.spice'}", f".include {ROOT / 'spice' / 'ind_mil.spice'}",
+                      f".include {ROOT / 'spice' / 'wire_loads.spice'}"])
 
 
 def isf_deck(workdir, band, trim, vtune, period_s, kicked=True):

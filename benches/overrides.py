@@ -285,17 +285,20 @@ def analog_core(header, netlist, vdd, dividers):
     lines = [header, netlist,
              f".include {ROOT / 'spice' / 'ind_vco.spice'}",
              f".include {ROOT / 'spice' / 'ind_mil.spice'}",
+             f".include {ROOT / 'spice' / 'wire_loads.spice'}",
              f"vdd vdd 0 {vdd}", "vss vss 0 0", "vpd pd 0 0",
              "xbias vdd vss pd ib_vco ib_mil ib_cml ib_c2c ib_cp ib_ob pchg bias",
 
              "* oscillator, kicked because a transient holds no noise",
              "xvco vdd vss vtune band3 band2 band1 band0 vco_p vco_n ib_vco pchg vco",
              "xlvco vco_p vco_n ind_vco",
+             "xwtank vco_p vco_n wire_tank",
              f"ikick 0 vco_p {VCO_KICK}",
 
              "* Miller divider and output buffer",
              "xmil vdd vss vco_p vco_n mil_p mil_n trim2 trim1 trim0 ib_mil pchg miller_core",
              "xlmil mil_p mil_n vdd ind_mil",
+             "xwmil mil_p mil_n wire_mil",
              "xob vdd vss vco_p vco_n outp outn ib_ob outbuf",
              f"cobp outp 0 {OUTBUF_LOAD}", f"cobn outn 0 {OUTBUF_LOAD}",
 
@@ -306,8 +309,11 @@ def analog_core(header, netlist, vdd, dividers):
     if dividers:
         lines += ["* feedback dividers",
                   "xcml vdd vss mil_p mil_n cml_p cml_n ib_cml cml_div2",
+                  "xwcml cml_p cml_n wire_cml",
                   "xc2c vdd vss cml_p cml_n clk_hs ib_c2c cml2cmos",
+                  "xwclk clk_hs wire_clk",
                   "xdiv8 vdd vss clk_hs fb tspc_div8",
+                  "xwfb fb wire_fb",
                   "xdivfb vdd vss fb clk_cnt tspc_div4",
                   f"ccnt clk_cnt 0 {LOGIC_LOAD}",
                   "* PFD as the fb load, its reference held low through the drive's impedance",

@@ -261,6 +261,7 @@ def vco_deck(header, netlist, band, vtune, raw, probe=False):
     lines = ["* WISKA pfdcp oscillator gain", header, netlist,
              f".include {ROOT / 'spice' / 'ind_vco.spice'}",
              f".include {ROOT / 'spice' / 'ind_mil.spice'}",
+             f".include {ROOT / 'spice' / 'wire_loads.spice'}",
              "vdd vdd 0 {vdd}",
              f"vtune vtune 0 pwl(0 {low:.4f} {' '.join(f'{t:.4e} {v:.4f}' for t, v in corners)})"]
     lines += [f"vband{bit} band{bit} 0 {{{'vdd' if (band >> bit) & 1 else 0}}}" for bit in range(4)]
@@ -272,8 +273,10 @@ def vco_deck(header, netlist, band, vtune, raw, probe=False):
         "xloadp ibp ibp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1",
         "xvco vdd 0 vtune band3 band2 band1 band0 vp vn ibv pchg vco",
         "xlvco vp vn ind_vco",
+        "xwtank vp vn wire_tank",
         "xmil vdd 0 vp vn mp mn trim2 trim1 trim0 ibm pchg miller_core",
         "xlmil mp mn vdd ind_mil",
+        "xwmil mp mn wire_mil",
         "xob vdd 0 vp vn op on ibo outbuf",
         "cop op 0 100f",
         "con on 0 100f",

@@ -84,8 +84,10 @@ def oscillator_copy(index, band, supply, vtune_source):
         f"vsinkp{k} ibp{k} 0 {SINK_V}",
         f"xvco{k} vdd{k} 0 vtune{k} band3_{k} band2_{k} band1_{k} band0_{k} vp{k} vn{k} ibv{k} pchg{k} vco",
         f"xlvco{k} vp{k} vn{k} ind_vco",
+        f"xwtank{k} vp{k} vn{k} wire_tank",
         f"xmil{k} vdd{k} 0 vp{k} vn{k} mp{k} mn{k} trim2_{k} trim1_{k} trim0_{k} ibm{k} pchg{k} miller_core",
         f"xlmil{k} mp{k} mn{k} vdd{k} ind_mil",
+        f"xwmil{k} mp{k} mn{k} wire_mil",
         f"xob{k} vdd{k} 0 vp{k} vn{k} op{k} on{k} ibo{k} outbuf",
         f"cop{k} op{k} 0 100f",
         f"con{k} on{k} 0 100f",
@@ -95,7 +97,8 @@ def oscillator_copy(index, band, supply, vtune_source):
 
 def pushing_deck(header, cells, band, supplies, vtune_source, stop, raw):
     lines = [f"* WISKA supply pushing, band {band}", f".include {header}", f".include {cells}",
-             f".include {ROOT / 'spice' / 'ind_vco.spice'}", f".include {ROOT / 'spice' / 'ind_mil.spice'}"]
+             f".include {ROOT / 'spice' / 'ind_vco.spice'}", f".include {ROOT / 'spice' / 'ind_mil.spice'}",
+             f".include {ROOT / 'spice' / 'wire_loads.spice'}"]
     saved = []
     for index, supply in enumerate(supplies):
         lines += oscillator_copy(index, band, supply, vtune_source)

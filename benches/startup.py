@@ -88,6 +88,7 @@ def startup_deck(*, header, cells, fb_load, band, vtune, run, filtered, raw):
 .include {cells}
 .include {ROOT / 'spice' / 'ind_vco.spice'}
 .include {ROOT / 'spice' / 'ind_mil.spice'}
+.include {ROOT / 'spice' / 'wire_loads.spice'}
 {fb_load}
 
 * supply, pd and codes
@@ -102,13 +103,18 @@ vtune vtune 0 pwl(0 0 {RAMP:.3e} {vtune:.4f})
 * oscillator, Miller divider and their coils
 xvco vdd 0 vtune band3 band2 band1 band0 vco_p vco_n ib_vco pchg vco
 xlvco vco_p vco_n ind_vco
+xwtank vco_p vco_n wire_tank
 xmil vdd 0 vco_p vco_n mil_p mil_n trim2 trim1 trim0 ib_mil pchg miller_core
 xlmil mil_p mil_n vdd ind_mil
+xwmil mil_p mil_n wire_mil
 
 * feedback dividers
 xcml vdd 0 mil_p mil_n cml_p cml_n ib_cml cml_div2
+xwcml cml_p cml_n wire_cml
 xc2c vdd 0 cml_p cml_n clk_hs ib_c2c cml2cmos
+xwclk clk_hs wire_clk
 xdiv8 vdd 0 clk_hs fb tspc_div8
+xwfb fb wire_fb
 
 * fb loads as in the core. With no reference the PFD beyond its fb input stage is static, and
 * in full it would double the CPU time, so only that stage and the gates that it drives are placed.

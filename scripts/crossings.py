@@ -92,6 +92,8 @@ def crossing_config(config, corners, benches):
     for section in ("vars", "models", "library", "spice"):
         if section in config:
             parts.append(table(section, config[section]))
+    for cell in config.get("cell", []):
+        parts.append(array_table("cell", cell))
     for corner in corners:
         parts.append(array_table("corner", {key: value for key, value in corner.items() if key != "about"}))
 
