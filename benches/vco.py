@@ -17,18 +17,19 @@ from loopdeck import TRIM_MAP  # noqa: E402
 
 BANDS = 16
 STEP_V = 0.025
-FLOOR_HZ = 3.6e9
+FLOOR_HZ = 3.8e9
 FLOOR_STEP = 1.0095
-# A kick this large starts the tank close to its full swing, so start-up settles within 16 ns.
-SETTLE_S = 16e-9
+# A kick this large starts the tank close to its full swing, and the bias cell starts with pd
+# low, so the tank and every filtered bias node are settled 8 ns into the run.
+SETTLE_S = 8e-9
 KICK_A = 3e-3
-MAX_STEP_S = 4e-12
+MAX_STEP_S = 6e-12
 WINDOW_MARGIN_V = 0.40
 KVCO_OFFSET_V = 0.30
 KVCO_HALF_SPAN_V = 0.05
-# The varactor gates lag vtune through their bias resistors, by about 20 mV at this ramp rate.
-# Fewer cycles a point would ramp faster and read the curve later still.
-MIN_CYCLES = 6
+# vtune drives the varactor wells directly, so the ramp reads the curve without lag, and two
+# cycles a point are enough once each count is read at the vtune of its own cycles.
+MIN_CYCLES = 2
 MID_BAND = 8
 OUTBUF_LOAD = "100f"
 SAVED = ("v(outp)", "v(outn)", "v(vtune)", "i(vtune)", "i(vsupply)")
@@ -44,7 +45,9 @@ def point_frequencies(time_s, diff, vtune, edges_v, start_s=0.0):
     """Frequency, mean vtune and cycle window of each vtune interval [edges_v[k], edges_v[k+1]).
 
     Rising zero crossings of the differential output after start_s are counted between the first
-    and the last crossing inside the interval, so only whole cycles count.
+    and the last crossing inside the interval, so only whole cycles count. Those cycles cover only
+    part of the interval, so each count is read at the vtune of its own cycles, and the curve
+    through the counts is then taken at the centre of every interval.
     """
     time_s = np.asarray(time_s, dtype=float)
     diff = np.asarray(diff, dtype=float)
@@ -58,15 +61,30 @@ def point_frequencies(time_s, diff, vtune, edges_v, start_s=0.0):
     edges = measure.crossings(time_s, diff, 0.0, "rise")
     edges = edges[edges >= start_s]
     ramp_v = np.interp(edges, time_s, vtune)
-    frequencies, centres, windows = [], [], []
+    counts, read_at, centres, windows = [], [], [], []
     for low, high in zip(edges_v[:-1], edges_v[1:]):
         inside = edges[(ramp_v >= low) & (ramp_v < high)]
         if inside.size < MIN_CYCLES + 1:
             raise MeasureError(f"only {max(inside.size - 1, 0)} cycles between vtune {low:.3f} and {high:.3f} V")
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        counts.append((inside.size - 1) / (inside[-1] - inside[0]))
+        read_at.append(mean_over(time_s, vtune, inside[0], inside[-1]))
         centres.append(0.5 * (low + high))
         windows.append((inside[0], inside[-1]))
-    return np.array(frequencies), np.array(centres), windows
+    return at_centres(read_at, counts, centres), np.array(centres), windows
+
+
+def at_centres(read_at, values, centres):
+    """Values read at read_at, taken at centres on the straight lines between neighbouring reads."""
+    read_at = np.asarray(read_at, dtype=float)
+    values = np.asarray(values, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    if read_at.size < 2 or read_at.shape != values.shape:
+        raise MeasureError("need two or more reads, each with its value")
+    if np.any(np.diff(read_at) <= 0):
+        raise MeasureError("the reads do not follow the ramp")
+    index = np.clip(np.searchsorted(read_at, centres) - 1, 0, read_at.size - 2)
+    weight = (centres - read_at[index]) / (read_at[index + 1] - read_at[index])
+    return values[index] + weight * (values[index + 1] - values[index])
 
 
 def mean_over(time_s, signal, start, stop):
@@ -207,7 +225,7 @@ def deck(band, vdd, header, netlist, root):
         f"Cobn obn 0 {OUTBUF_LOAD}",
     ]
     lines += [
-        ".options method=trap",
+        ".options method=trap klu",
         f".save {' '.join(SAVED)}",
         f".tran {MAX_STEP_S:g} {stop_s:g} 0 {MAX_STEP_S:g}",
         ".control",

@@ -105,27 +105,37 @@ as the four-terminal ones, and they remove a body label from each transistor.
 VCO
 ---
 
-The two tank lines run across the whole drawing, outp above and outn below, and end at the output
-pins on the right. The cross-coupled pairs sit at the right end with MP1 and MP2 above the lines,
-MN1 and MN2 below them and the tail source MPT on the axis at the top. The two halves are mirrored
-about that axis. The gates of each side share a vertical run that joins the opposite tank line.
-Each tank line therefore has one joint in the core and crosses the other runs without a dot. The
-wire-load estimates CWP and CWN hang from the tank lines next to the output pins.
+The two tank lines run across the right half of the drawing, outp above and outn below, and end
+at the output pins on the right. The core sits at the right end, with MP1 and MP2 above the lines,
+MN1 and MN2 below them and the tail MPT on the axis at the top. Each drain joins its own tank line,
+and the gates of each side share a vertical run that joins the opposite line, so each run crosses
+the other line without a dot. The wire-load estimates CWP and CWN hang from the tank lines next to
+the output pins.
 
-Between the tank lines every differential element is a column, with its outp half hanging from the
-upper line and its outn half mirrored below it. From left to right these are varactor sections 0
-and 1, bank bits 3 to 0 and the fixed capacitor CF. In a varactor column the coupling capacitor
-feeds the varactor gate and its bias resistor, and the source, drain and body of each varactor are
-tied on its right to the vtune line. The vgate divider (RD1 and RD2) is placed left of section 0,
-while the bias resistors of section 1 return to vdd. In a bank column the band pin drives both pull
-resistors and the inverter, and the inverter drives the gate of the switch MS on the right of the
-column.
+The bias chain is on the left. The ib input feeds RBC and the diode MNB, whose gate line runs
+along the bottom to the mirrors MNM and MNM2. Their cascodes MNMC and MNMC2 take their gates from
+ib above RBC. The tail reference (MPD over MPDC) and the generator reference (MPD2 over RLS) stand
+above them, and the generator MPG, its cascode MPGC and the ladder RL0 to RL2 form the next column.
+The ladder's taps feed the filters and the gate of MPDC. The pchg inverter is at the top left.
 
-The tail mirror (MNB, MNM and MPD) is placed top left, above the outp line, and pbias runs along the
-top to MPT. The tags pbias, tail, vgate, gate0p, gate0n, gate1p, gate1n, bank0p to bank3n and
-band0_b to band3_b keep every internal net name of the old netlist. Note that the drawing is wide,
-and xschem leaves out junction dots when it plots the whole of it to SVG. Zoom in before you judge
-a crossing.
+The four filters follow, each a column of its resistor over its capacitor to vss, with the
+precharge switches beside the resistor. Their gates carry pchg and pchgb labels. The filtered
+nodes va, vb, vbank and vddf are long runs and reach their users through labels.
+
+Two varactor columns come next, section 0 on va and section 1 on vb. In each, the coupling
+capacitor, the varactor gate and the gate resistor hang from outp and are mirrored below outn,
+and the two gate resistors meet at the column's bias label. The varactors use the three-terminal
+symbol with vtune as the body property, so the vtune pin at the bottom names their wells.
+
+The bank bits 3 to 0 follow as columns. Each band pin drives the switch driver (MIkP and MIkN,
+on vddf), whose output runs right along the middle of the column to the gate of the switch MSk.
+The off-level driver (MJkP on vbank and MJkN) stands above that line and feeds both pull resistors.
+The switch stands between the bank nodes, and the two MIM capacitors join those nodes to the
+tank lines.
+
+The tags tail, pbias, ydrain, ibd, vcas, va_raw, vb_raw, va, vb, vbank, vddf, pchgb, gate0p to
+gate1n, bank0p to bank3n, band0_b to band3_b and band0_f to band3_f name the internal nets. The
+tank Q deck probes bank0p to bank3n by these names.
 
 CML divide-by-2
 ---------------
@@ -294,9 +304,11 @@ Each comparison below was run once, when the drawing replaced the grid, and comp
 netlists only. For the Miller core this was before the design changes that followed the layout
 (the finger plan above and CT cut from 12.59 um to 12.04 um), and its old netlist had already lost
 the eight estimated wire-load capacitors, which leave the schematic once the core is extracted.
-For the ten other cells the new netlist is identical to the old one byte for byte, with the same
-device order, net names, wire-load capacitors and junction areas. No bench was rerun for a redraw
-itself, and the benches of the whole run that follows simulate the new netlists.
+For nine of the other cells the new netlist is identical to the old one byte for byte, with the
+same device order, net names, wire-load capacitors and junction areas. No bench was rerun for a
+redraw itself, and the benches of the whole run that follows simulate the new netlists. The
+oscillator was redesigned later, and its row compares its drawing with the design netlist that it
+was drawn from.
 
 .. list-table::
    :header-rows: 1
@@ -321,11 +333,11 @@ itself, and the benches of the whole run that follows simulate the new netlists.
        The new netlist is identical to the old one byte for byte. No bench was rerun.
 
    * - vco
-     - ``netgen -batch lvs "build/netlist_old/vco.spice vco" "build/netlist/vco.spice vco"
+     - ``netgen -batch lvs "design.spice vco" "build/netlist/vco.spice vco"
        $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl build/netgen_vco.out``
-     - Circuits match uniquely. 53 devices and 29 nets in each, no property errors, ports
-       vdd vss vtune band3 band2 band1 band0 outp outn ib in both. The new netlist is identical
-       to the old one byte for byte. No bench was rerun.
+     - The redesigned cell, drawn from its design netlist and compared with it. Circuits match
+       uniquely, 87 devices and 48 nets in each, no property errors, ports vdd vss vtune band3
+       band2 band1 band0 outp outn ib pchg in both.
 
    * - cml_div2
      - ``netgen -batch lvs "build/netlist_old/cml_div2.spice cml_div2"

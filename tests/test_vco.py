@@ -48,6 +48,29 @@ def test_point_frequencies_skips_start_up():
     assert counted[0] < 4.4e9
 
 
+def test_point_frequencies_reads_each_count_at_its_own_vtune():
+    # Six cycles a point of a steep law: a count read at the interval's centre would be off by up
+    # to half a cycle of ramp, about 0.4 %.
+    law = lambda v: 4.0e9 + 1.0e9 * v
+    time_s, diff, vtune = ramp_sine(law, points=8, cycles_per_point=6, point_s=1.3e-9)
+    edges = np.linspace(0, 1.8, 9)
+    edges[-1] += 1e-9
+    frequencies, centres, _ = vco.point_frequencies(time_s, diff, vtune, edges)
+    assert frequencies == pytest.approx(law(centres), rel=2e-4)
+
+
+def test_at_centres_follows_the_lines_between_reads_and_past_the_ends():
+    values = vco.at_centres([0.1, 0.2, 0.3], [1.0, 2.0, 4.0], [0.05, 0.15, 0.35])
+    assert values == pytest.approx([0.5, 1.5, 5.0])
+
+
+def test_at_centres_rejects_reads_out_of_order_or_too_few():
+    with pytest.raises(vco.MeasureError):
+        vco.at_centres([0.2, 0.1], [1.0, 2.0], [0.15])
+    with pytest.raises(vco.MeasureError):
+        vco.at_centres([0.2], [1.0], [0.2])
+
+
 def test_point_frequencies_rejects_too_few_cycles():
     time_s, diff, vtune = ramp_sine(lambda v: (vco.MIN_CYCLES - 1) / 5e-9 + 0 * v, points=4, point_s=5e-9)
     with pytest.raises(vco.MeasureError):

@@ -83,7 +83,8 @@ deep triode, and the core draws 0.47 mA at its DC point against 1.92 mA at tt. A
 ss corner, the gate-source voltages of the NMOS and PMOS pairs stacked in series add up to more
 than the 1.71 V supply at the design current. With
 vtune fixed, the kick rings down in bands 0 and 8 at vtune 0, 0.9 V and 1.71 V, and in band 15 at
-0 and 0.9 V. Only band 15 at the top of the rail keeps oscillating. This is not mended yet.
+0 and 0.9 V. Only band 15 at the top of the rail keeps oscillating. The redesign below mends it
+with low-threshold pairs and a tail whose reference copies its drain voltage.
 
 Turn at the top of the rail when fast and hot at low supply
 -----------------------------------------------------------
@@ -94,4 +95,114 @@ for rail monotonicity fails there. It looks like the turn that ss_hot showed bef
 varactor section's divider moved to 0.57 vdd, where the lower section reaches inversion near the
 rail at 105 C. The lower threshold of the ff pfet_01v8 probably moves it down by more than the
 35 mV that the divider gained. The old bench settings (13 cycles a point, 25 ns of settling) show
-the same turn, slightly larger, so the bench change did not cause it. This is not mended yet.
+the same turn, slightly larger, so the bench change did not cause it. The redesign mends it by
+taking the varactors' source and drain off vtune (attempt 2 below).
+
+Redesign for the whole range
+----------------------------
+
+The oscillator was redesigned to start at every point of the range, to lose less in its bank
+switches, and to keep its bands and biases from following vdd. The pairs are low-threshold
+devices (nfet_01v8_lvt 135/0.15 and pfet_01v8_lvt 150/0.35), the tail is 4800 um wide and its
+reference holds the tail's drain voltage, the varactor gates and the bank's off-state level come
+from a ladder fed by a copy of ib, and every one of those nodes is filtered near 100 kHz and
+pre-charged while pchg is high. The notes below are the attempts that missed a limit on the way.
+
+Attempt 1: bands that follow temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first low-threshold core had a pfet_01v8_lvt pair of 200/0.35 um. Its large gate moves the
+tank capacitance with threshold voltage, so every band fell by 6 % from -40 to 105 C and lay lower
+at ff than at ss. Band 15 then missed its 3 % margin above 4.90 GHz at ff_hot. The PMOS pair was
+cut to 150 um and the NMOS pair widened, which keeps the headroom at ss, 1.71 V, -40 C and brings
+the drift of band 15 to about 1.4 % over the temperature range. The NMOS pair ended at 135 um,
+once the other attempts had settled the tank's fixed capacitance.
+
+Attempt 2: varactors that invert at the top of the rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With source and drain on vtune, a pfet_01v8 varactor inverts once vtune rises about 0.5 V above
+its gate, and its capacitance rises again. With gate biases that do not follow vdd, the lower
+section inverted near the rail at ff_cold, and every band fell by 4 to 6 MHz a step over the last
+0.2 V. Holding one section's gate at a filtered copy of vdd mended the rail but gave up to
+120 MHz/V of supply pushing at the lock points. The source and drain of every varactor now go to
+vss and only the well is on vtune. The gate then never falls below the source, so the channel
+cannot invert, the capacitance falls monotonically over the whole rail at every corner, and both
+gate biases can come from the ladder (0.65 V and 1.25 V at tt).
+
+Attempt 3: supply pushing through the bias chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ladder hung from a PMOS mirror whose drain voltage followed vdd, and the tail's diode
+did not see the tail's drain voltage. Channel-length modulation moved the ladder and tail currents
+by 10 to 15 %/V, and the pushing read -95 to -246 MHz/V at tt. The NMOS legs are now cascoded,
+the tail reference MPD holds its drain near the tail's through MPDC, and the generator MPG is
+cascoded by MPGC from a reference of its own. With the bias cell on a fixed supply, the cell now
+pushes by less than 1 MHz/V at tt and by about -9 MHz/V at ss_hot, mostly through the tail
+reference, whose cascode MPDC has little drain voltage to spare when hot. The ripple bench reads 20 to 30, 28 to 46 and 17 to 24 MHz/V at the lock points at tt,
+ss_hot and ff_cold, so the aim of 24 MHz/V is met at ff_cold only. The rest comes from the bias
+cell's ib_vco, which moves by 3.3, 4.5 and 2.7 %/V with vdd at those corners, while the
+oscillator's frequency falls by 700 to 850 MHz for a unit change of ln ib, about two thirds of it
+through the tail current and the amplitude and one third through the ladder. Note that a
+two-copy bench at vdd +- 10 mV reads the static pushing, which the 100 kHz filters do not reduce.
+
+Attempt 4: filters that missed their pre-charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 175 uA ladder could not charge 4.5 pF filter capacitors and the varactor gate networks through
+the precharge switches before pchg fell: vb was 0.3 V short 220 ns after pd release, and the
+frequency kept drifting for microseconds. The ladder now carries 0.86 mA, so its taps settle the
+filters within about 150 ns. The generator also started late, about 90 ns after pd release,
+because ib had to charge 1.5 pF of long-channel mirror gates. The NMOS mirrors are now 1 um long
+and their cascodes 0.5 um, and the ladder starts about 50 ns after pd release at ss, 1.71 V,
+105 C, where pchg is shortest among the start-up points.
+
+Attempt 5: start-up charge that the filters hold for microseconds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tank's mean voltage falls by about 0.16 V when the oscillation builds up (0.64 V at the DC
+point, 0.48 V oscillating at tt). The coupling capacitors carry that step onto the varactor
+gates, and with 1 pF filters the gate networks pulled va and vb down by 48 and 90 mV, which the
+100 kHz filters restore only over microseconds. A natural start hides it, because the precharge
+is still on while the amplitude grows, but every bench that kicks the tank from its DC point
+read the bands 0.44 % high. The va and vb filters now hold 10 pF each, so the same step moves
+them by about 6 and 23 mV and the kicked benches read about 0.1 % high. The filter resistors are
+shorter to keep the corner near 100 kHz.
+
+Note that the same coupling makes va and vb follow vtune a little: a fast change of vtune moves
+vb by about 5 % of the change and va by about 2 %, which the filters undo over about 1.6 us. Above
+100 kHz the oscillator's gain is therefore about 4 % below its static Kvco, and the vco bench,
+which ramps the whole rail in about 70 ns a band, reads the fast curve.
+
+Attempt 6: bank switches below Q 30
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Switches scaled from the old bank at twice the width gave a switch-branch Q of 26 to 29 at
+4.3 GHz at ss_hot. They are now 212, 106, 54 and 30 um, bit 0 a little wider than its share
+because the perimeter of its small MIM adds relatively more capacitance. The tankq deck reads 31
+or more at ss_hot and 45 or more at tt.
+
+Attempt 7: bands that cannot reach the next one above the preset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first biases (0.55 V and 1.15 V) gave a Kvco that was flat at mid-rail and fell towards the
+top of the window. The band search runs at the pump's preset, 1.00 V at ss_hot and 1.05 V at tt,
+not at mid-rail, so a band must reach the next band's preset frequency within the 0.31 V between
+the preset and vdd - 0.40 V. At ss_hot the bands reached only 0.9 to 1.3 % above their preset
+frequency against steps of up to 1.3 %, and the ripple bench stopped at ss_hot because band 8
+could not make 4.8035 GHz inside the window. The sections were moved up to 0.65 V and 1.25 V,
+section 1 with the larger share and the larger coupling capacitor, so Kvco now rises towards the
+top of the window. The bands reach 1.45 to 1.81 % above the preset at ss_hot and 1.3 to 1.5 % at
+ff_hot, and 1.8 % or more below it.
+
+Attempt 8: bench over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Taking ib from the bias cell doubled the cost of every time step, and the new cell adds its own
+bias chain, so the bench took 659 CPU seconds at tt with 5 ps steps and three cycles a point.
+Because vtune now drives the varactor wells directly, the ramp no longer lags, and two cycles a
+point are enough once each count is read at the mean vtune of its own cycles rather than at the
+middle of its interval, which also halves the point-to-point scatter. The bench now runs at 6 ps
+with the KLU solver and takes 435 to 493 CPU seconds at the three corners, on a machine where the
+old bench with ideal bias currents took 395 s. It stays over its 5-minute budget. Note that
+trapezoidal integration at 6 ps reads about 0.27 % low at 4.8 GHz, against 0.12 % at 4 ps.

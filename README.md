@@ -82,7 +82,7 @@ CI).
 
 | Bench | Kind | What it runs | CPU a corner (budget) |
 |---|---|---|---|
-| `vco` | command | every band over the whole rail at 25 mV with the Miller core and output buffer as load: range, overlap, Kvco sign and values, vtune capacitance | 264 to 290 s (5 min) |
+| `vco` | command | every band over the whole rail at 25 mV with the bias cell, the Miller core and output buffer as load: range, overlap, Kvco sign and values, vtune capacitance, swing and supply current | 435 to 493 s (5 min) |
 | `miller` | command | band edges of the loaded oscillator in one transient, each trim code's division edges by bisection with the CML divider and its converter as load, the least margin (not resolved beyond 9 %), and CML edges in 500 ns wherever the Miller divider cannot divide or its input is quiet | 174 to 274 s (4 min) |
 | `pfdcp` | command | Kvco and the vtune load at the end of the settled vtune range where the pump is worse, then the PFD, pump (biased by the bias cell) and filter on transistors closed through a phase integrator of that gain, once for each of 30 mismatch samples | 10 to 20 s a sample, 5.8 to 8.6 min for 30 (6 min) |
 | `model` | command | every band at mid-rail, the bands in use over the rail, pump, PFD overlap, filter, start-up and the Miller codes in use, then the loop fit where the cold starts settle, the jitter estimate at tt and the controller's cold starts around the plant | 206 to 313 s (6 min) |
@@ -93,6 +93,7 @@ CI).
 | `milcore` | command, in `signoff/miller_core.toml` | each trim code's division edges at 1 % resolution on the extracted core, from its loaded tank's peak and the previous code's edges, with the coil's pi model, a 612 mV LO through the oscillator's source impedance and the CML divider as load | 203 to 235 s (3 min) |
 | `logic` | command, no corners | the controller's 24 cocotb cases around the model plant and the Icarus reset test | 20 s (2 min) |
 | `outbuf` | deck | output swing into 100 fF per side at 4.9 GHz | under 1 s (1 min) |
+| `tankq` | deck | the loaded tank Q of every band at mid-rail, with the coil, the Miller core and the output buffer, and the Q of each closed bank switch branch at 4.3 GHz | about 13 s |
 | `pfdlock` | deck | the PFD driving the pump at fixed skews: pump mismatch, offset in lock, reset width, charge per cycle at 20 ps either side of lock, and wide_pulse in lock and at 300 ps either way | 142 to 220 s |
 | `bias` | deck | the bias outputs, the pump's V/R current against a copy of R1, start-up and pd | about 1 s |
 
@@ -107,7 +108,10 @@ faults and 9 for the Miller core's configuration). With the figures of the later
 those benches' older ones, a whole run comes to about 186 CPU-minutes, against the 200 allowed.
 Earlier whole runs show that the figures move by about a quarter with the machine's load. The
 pfdcp bench runs over its budget at tt (by up to 2.6 minutes), and the overrides bench over its
-own at every corner (by up to 4.4 minutes), which the whole run's total absorbs. The Miller core's
+own at every corner (by up to 4.4 minutes), which the whole run's total absorbs. The vco and tankq
+figures come from `signoff sim` at all three corners on the redesigned oscillator, which takes its
+bias from the bias cell. The vco bench runs over its budget by up to 3.2 minutes, on a machine
+where the earlier bench with ideal bias currents took 395 s at tt. The Miller core's
 extraction is simulated with its parallel fingers merged, without which the benches that hold it
 took two to ten times as long (Miller core layout, section Design failures).
 
