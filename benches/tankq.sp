@@ -2,6 +2,7 @@ WISKA oscillator tank Q of every band at mid-rail
 
 .include $ROOT/spice/ind_vco.spice
 .include $ROOT/spice/ind_mil.spice
+.include $ROOT/spice/wire_loads.spice
 
 * bias cell with pd low from the start, so pchg is low in the operating point
 xbias vdd vss vss ib_vco ib_mil ib_cml ib_c2c ib_cp ib_ob pchg bias
@@ -14,8 +15,10 @@ xvco vdd vss vtune band3 band2 band1 band0 tp tn ib_vco pchg vco
 vsp outp tp 0
 vsn outn tn 0
 xcoil outp outn ind_vco
+xwtank outp outn wire_tank
 xmil vdd vss outp outn milp miln trim2 trim1 trim0 ib_mil pchg miller_core
 xmilcoil milp miln vdd ind_mil
+xwmil milp miln wire_mil
 xob vdd vss outp outn obp obn ib_ob outbuf
 cobp obp vss 100f
 cobn obn vss 100f

@@ -196,7 +196,8 @@ def deck(band, vdd, header, netlist, root):
     trim = TRIM_MAP[band]
     lines = [f"* vco band {band:02d}", header, netlist,
              f".include {root / 'spice' / 'ind_vco.spice'}",
-             f".include {root / 'spice' / 'ind_mil.spice'}"]
+             f".include {root / 'spice' / 'ind_mil.spice'}",
+             f".include {root / 'spice' / 'wire_loads.spice'}"]
     lines += [
         "Vdd vdd 0 {vdd}",
         "Vsupply vdd vdd_vco 0",
@@ -213,6 +214,7 @@ def deck(band, vdd, header, netlist, root):
         f"Ikick 0 outp pulse(0 {KICK_A:g} 0.1n 20p 20p 200p)",
         "Xvco vdd_vco vss vtune band3 band2 band1 band0 outp outn ib_vco pchg vco",
         "Xcoil outp outn ind_vco",
+        "Xwtank outp outn wire_tank",
     ]
     # Load the tank with the Miller core and the output buffer
     for bit in range(3):
@@ -220,6 +222,7 @@ def deck(band, vdd, header, netlist, root):
     lines += [
         "Xmiller vdd vss outp outn milp miln trim2 trim1 trim0 ib_mil pchg miller_core",
         "Xmilcoil milp miln vdd ind_mil",
+        "Xwmil milp miln wire_mil",
         "Xoutbuf vdd vss outp outn obp obn ib_ob outbuf",
         f"Cobp obp 0 {OUTBUF_LOAD}",
         f"Cobn obn 0 {OUTBUF_LOAD}",

@@ -92,7 +92,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1180 -770 0 1 {name=l45 sig_type=std_logic lab=pchgb}
-C {devices/lab_wire.sym} 1060 -740 0 0 {name=l46 sig_type=std_logic lab=va}
+C {devices/lab_wire.sym} 1060 -740 0 0 {name=l46 sig_type=std_logic lab=flt_va}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -890 0 0 {name=RF1 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -890 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -770 0 0 {name=CF1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
@@ -106,7 +106,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1580 -890 0 1 {name=l53 sig_type=std_logic lab=pchgb}
-C {devices/lab_wire.sym} 1460 -860 0 0 {name=l54 sig_type=std_logic lab=vb}
+C {devices/lab_wire.sym} 1460 -860 0 0 {name=l54 sig_type=std_logic lab=flt_vb}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -890 0 0 {name=RF2 L=605 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1780 -890 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -770 0 0 {name=CF2 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
@@ -120,7 +120,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1980 -890 0 1 {name=l61 sig_type=std_logic lab=pchgb}
-C {devices/lab_wire.sym} 1860 -860 0 0 {name=l62 sig_type=std_logic lab=vbank}
+C {devices/lab_wire.sym} 1860 -860 0 0 {name=l62 sig_type=std_logic lab=flt_bank}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2150 -1150 0 0 {name=RF3 L=733 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2130 -1150 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 -1030 0 0 {name=CF3 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
@@ -129,7 +129,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2230 -1150 0 1 {name=l67 sig_type=std_logic lab=pchgb}
-C {devices/lab_wire.sym} 2210 -1120 0 0 {name=l68 sig_type=std_logic lab=vddf}
+C {devices/lab_wire.sym} 2210 -1120 0 0 {name=l68 sig_type=std_logic lab=flt_vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -730 0 0 {name=CC0P model=cap_mim_m3_1 W=10.02 L=10.02 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2500 -580 0 0 {name=RG0P W=1 L=10 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet3_01v8.sym} 2600 -660 0 0 {name=MV0P L=0.5 W=6.2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X body=vtune
@@ -148,7 +148,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2660 -190 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2480 -240 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 2500 -140 0 1 {name=l80 sig_type=std_logic lab=gate0n}
-C {devices/lab_pin.sym} 2450 -410 0 1 {name=l81 sig_type=std_logic lab=va}
+C {devices/lab_pin.sym} 2450 -410 0 1 {name=l81 sig_type=std_logic lab=flt_va}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -730 0 0 {name=CC1P model=cap_mim_m3_1 W=21.16 L=21.16 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2800 -580 0 0 {name=RG1P W=1 L=10 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet3_01v8.sym} 2900 -660 0 0 {name=MV1P L=0.5 W=15.8 nf=2 mult=4 model=pfet_01v8 spiceprefix=X body=vtune
@@ -167,7 +167,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 -190 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2780 -240 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 2800 -140 0 1 {name=l93 sig_type=std_logic lab=gate1n}
-C {devices/lab_pin.sym} 2750 -410 0 1 {name=l94 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 2750 -410 0 1 {name=l94 sig_type=std_logic lab=flt_vb}
 C {devices/lab_wire.sym} 2440 180 0 0 {name=l95 sig_type=std_logic lab=vtune}
 C {sky130_fd_pr/pfet3_01v8.sym} 5300 -480 0 0 {name=MI0P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vddf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -177,7 +177,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 5300 -340 0 0 {name=MI0N L=0.15 W=1 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5320 -510 0 0 {name=l98 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 5320 -510 0 0 {name=l98 sig_type=std_logic lab=flt_vdd}
 C {devices/lab_pin.sym} 5320 -310 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 5440 -680 0 0 {name=MJ0P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -187,7 +187,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 5440 -560 0 0 {name=MJ0N L=0.15 W=1 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5460 -710 0 0 {name=l102 sig_type=std_logic lab=vbank}
+C {devices/lab_pin.sym} 5460 -710 0 0 {name=l102 sig_type=std_logic lab=flt_bank}
 C {devices/lab_pin.sym} 5460 -530 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet3_01v8.sym} 5700 -410 0 0 {name=MS0 L=0.15 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -211,7 +211,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 4600 -340 0 0 {name=MI1N L=0.15 W=1 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4620 -510 0 0 {name=l117 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 4620 -510 0 0 {name=l117 sig_type=std_logic lab=flt_vdd}
 C {devices/lab_pin.sym} 4620 -310 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 4740 -680 0 0 {name=MJ1P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -221,7 +221,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 4740 -560 0 0 {name=MJ1N L=0.15 W=1 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4760 -710 0 0 {name=l121 sig_type=std_logic lab=vbank}
+C {devices/lab_pin.sym} 4760 -710 0 0 {name=l121 sig_type=std_logic lab=flt_bank}
 C {devices/lab_pin.sym} 4760 -530 0 0 {name=l122 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet3_01v8.sym} 5000 -410 0 0 {name=MS1 L=0.15 W=54 nf=6 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,7 +245,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 3900 -340 0 0 {name=MI2N L=0.15 W=1 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3920 -510 0 0 {name=l136 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 3920 -510 0 0 {name=l136 sig_type=std_logic lab=flt_vdd}
 C {devices/lab_pin.sym} 3920 -310 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 4040 -680 0 0 {name=MJ2P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -255,7 +255,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 4040 -560 0 0 {name=MJ2N L=0.15 W=1 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4060 -710 0 0 {name=l140 sig_type=std_logic lab=vbank}
+C {devices/lab_pin.sym} 4060 -710 0 0 {name=l140 sig_type=std_logic lab=flt_bank}
 C {devices/lab_pin.sym} 4060 -530 0 0 {name=l141 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet3_01v8.sym} 4300 -410 0 0 {name=MS2 L=0.15 W=106 nf=12 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -279,7 +279,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 3200 -340 0 0 {name=MI3N L=0.15 W=1 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3220 -510 0 0 {name=l155 sig_type=std_logic lab=vddf}
+C {devices/lab_pin.sym} 3220 -510 0 0 {name=l155 sig_type=std_logic lab=flt_vdd}
 C {devices/lab_pin.sym} 3220 -310 0 0 {name=l156 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 3340 -680 0 0 {name=MJ3P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -289,7 +289,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 3340 -560 0 0 {name=MJ3N L=0.15 W=1 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3360 -710 0 0 {name=l159 sig_type=std_logic lab=vbank}
+C {devices/lab_pin.sym} 3360 -710 0 0 {name=l159 sig_type=std_logic lab=flt_bank}
 C {devices/lab_pin.sym} 3360 -530 0 0 {name=l160 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet3_01v8.sym} 3600 -410 0 0 {name=MS3 L=0.15 W=212 nf=24 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -120,20 +120,20 @@ The ladder's taps feed the filters and the gate of MPDC. The pchg inverter is at
 
 The four filters follow, each a column of its resistor over its capacitor to vss, with the
 precharge switches beside the resistor. Their gates carry pchg and pchgb labels. The filtered
-nodes va, vb, vbank and vddf are long runs and reach their users through labels.
+nodes flt_va, flt_vb, flt_bank and flt_vdd are long runs and reach their users through labels.
 
-Two varactor columns come next, section 0 on va and section 1 on vb. In each, the coupling
+Two varactor columns come next, section 0 on flt_va and section 1 on flt_vb. In each, the coupling
 capacitor, the varactor gate and the gate resistor hang from outp and are mirrored below outn,
 and the two gate resistors meet at the column's bias label. The varactors use the three-terminal
 symbol with vtune as the body property, so the vtune pin at the bottom names their wells.
 
 The bank bits 3 to 0 follow as columns. Each band pin drives the switch driver (MIkP and MIkN,
-on vddf), whose output runs right along the middle of the column to the gate of the switch MSk.
-The off-level driver (MJkP on vbank and MJkN) stands above that line and feeds both pull resistors.
+on flt_vdd), whose output runs right along the middle of the column to the gate of the switch MSk.
+The off-level driver (MJkP on flt_bank and MJkN) stands above that line and feeds both pull resistors.
 The switch stands between the bank nodes, and the two MIM capacitors join those nodes to the
 tank lines.
 
-The tags tail, pbias, ydrain, ibd, vcas, va_raw, vb_raw, va, vb, vbank, vddf, pchgb, gate0p to
+The tags tail, pbias, ydrain, ibd, vcas, va_raw, vb_raw, flt_va, flt_vb, flt_bank, flt_vdd, pchgb, gate0p to
 gate1n, bank0p to bank3n, band0_b to band3_b and band0_f to band3_f name the internal nets. The
 tank Q deck probes bank0p to bank3n by these names.
 

@@ -150,7 +150,7 @@ Attempt 4: filters that missed their pre-charge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 175 uA ladder could not charge 4.5 pF filter capacitors and the varactor gate networks through
-the precharge switches before pchg fell: vb was 0.3 V short 220 ns after pd release, and the
+the precharge switches before pchg fell: flt_vb was 0.3 V short 220 ns after pd release, and the
 frequency kept drifting for microseconds. The ladder now carries 0.86 mA, so its taps settle the
 filters within about 150 ns. The generator also started late, about 90 ns after pd release,
 because ib had to charge 1.5 pF of long-channel mirror gates. The NMOS mirrors are now 1 um long
@@ -162,15 +162,15 @@ Attempt 5: start-up charge that the filters hold for microseconds
 
 The tank's mean voltage falls by about 0.16 V when the oscillation builds up (0.64 V at the DC
 point, 0.48 V oscillating at tt). The coupling capacitors carry that step onto the varactor
-gates, and with 1 pF filters the gate networks pulled va and vb down by 48 and 90 mV, which the
+gates, and with 1 pF filters the gate networks pulled flt_va and flt_vb down by 48 and 90 mV, which the
 100 kHz filters restore only over microseconds. A natural start hides it, because the precharge
 is still on while the amplitude grows, but every bench that kicks the tank from its DC point
-read the bands 0.44 % high. The va and vb filters now hold 10 pF each, so the same step moves
+read the bands 0.44 % high. The flt_va and flt_vb filters now hold 10 pF each, so the same step moves
 them by about 6 and 23 mV and the kicked benches read about 0.1 % high. The filter resistors are
 shorter to keep the corner near 100 kHz.
 
-Note that the same coupling makes va and vb follow vtune a little: a fast change of vtune moves
-vb by about 5 % of the change and va by about 2 %, which the filters undo over about 1.6 us. Above
+Note that the same coupling makes flt_va and flt_vb follow vtune a little: a fast change of vtune moves
+flt_vb by about 5 % of the change and flt_va by about 2 %, which the filters undo over about 1.6 us. Above
 100 kHz the oscillator's gain is therefore about 4 % below its static Kvco, and the vco bench,
 which ramps the whole rail in about 70 ns a band, reads the fast curve.
 
