@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "vco", "miller_core", "cml_div2", "cml2cmos", "tspc_div8", "tspc_div4",
          "pfd", "cp", "loop_filter", "outbuf"]
 RATIO = 32
-TRIM_MAP = [0, 0, 0, 1, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 7]
+TRIM_MAP = [0, 1, 1, 2, 2, 3, 3, 3, 4, 5, 5, 5, 6, 6, 7, 7]
 PD_RELEASE = 60e-9
 # 30 points a 4.8 GHz cycle: the loop's CPU time scales with it, and trap's frequency warping of
 # 0.4 % at this step is common to the band pick and the loop, which use the same step.

@@ -47,7 +47,7 @@ set swmin = 1e9
 * of the way.
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   * set the band and the trim code that the loop's trim map gives it
-  compose trimmap values 0 0 0 1 1 1 2 2 3 3 4 4 5 5 6 7
+  compose trimmap values 0 1 1 2 2 3 3 3 4 5 5 5 6 6 7 7
   let supply = @vdd[dc]
   let index = $band
   let code = index

@@ -175,7 +175,7 @@ oscillator to settle. It then searches the band by successive approximation from
 held at the preset. Each trial probes the feedback for 8 cycles, where a count of 0 means that the
 Miller divider has failed, and then counts 64 cycles (128 for the last bit). A trial bit is cleared
 only when the count exceeds the target. The Miller trim code is taken from the band through a fixed
-map (codes 0 to 7 serve 3, 3, 2, 2, 2, 2, 1 and 1 bands from band 0 up). A probe that counts 0
+map (codes 0 to 7 serve 1, 2, 2, 3, 1, 3, 2 and 2 bands from band 0 up). A probe that counts 0
 tries the codes outward from the mapped one, and the offset found is kept for the rest of the
 search. The controller then releases the preset, enables the pump and asserts lock after 64
 consecutive clk_logic cycles with wide_pulse low.

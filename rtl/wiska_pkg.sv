@@ -19,8 +19,8 @@ package wiska_pkg;
   localparam int COUNT_WIDTH = 9;
 
   // Map bands to trim codes, band 0 in the low bits
-  localparam logic [47:0] TRIM_MAP = {3'd7, 3'd6, 3'd5, 3'd5, 3'd4, 3'd4, 3'd3, 3'd3,
-                                      3'd2, 3'd2, 3'd1, 3'd1, 3'd1, 3'd0, 3'd0, 3'd0};
+  localparam logic [47:0] TRIM_MAP = {3'd7, 3'd7, 3'd6, 3'd6, 3'd5, 3'd5, 3'd5, 3'd4,
+                                      3'd3, 3'd3, 3'd3, 3'd2, 3'd2, 3'd1, 3'd1, 3'd0};
 
   function automatic logic [2:0] mapped_trim(input logic [3:0] band);
     return TRIM_MAP[3 * int'(band) +: 3];

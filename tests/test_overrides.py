@@ -267,7 +267,7 @@ def test_script_words_encode_read_write_address_and_data():
 
 
 def test_trim_map_reads_band_zero_first():
-    assert overrides.rtl_constants()["trim_map"] == [0, 0, 0, 1, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 7]
+    assert overrides.rtl_constants()["trim_map"] == [0, 1, 1, 2, 2, 3, 3, 3, 4, 5, 5, 5, 6, 6, 7, 7]
 
 
 def test_trim_script_lands_each_case_on_a_window_boundary():

@@ -15,7 +15,7 @@ def plant_params(**changes):
     params = {
         "vdd": 1.8, "fref_hz": FREF_HZ, "kvco_hz_per_v": 250e6,
         "band_mid_hz": [4.32e9 * 1.0147 ** band for band in range(16)],
-        "trim_map": [0, 0, 0, 1, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 7],
+        "trim_map": [0, 1, 1, 2, 2, 3, 3, 3, 4, 5, 5, 5, 6, 6, 7, 7],
         "icp_up_a": 380e-6, "icp_dn_a": 380e-6, "reset_s": 250e-12,
         "r1_ohm": 6.5e3, "c1_f": 60e-12, "c2_f": 0.5e-12, "r3_ohm": 1e3, "c3_f": 1e-12, "startup_s": 0.0,
         "preset_v": 0.9,
@@ -62,11 +62,11 @@ def test_oscillator_follows_kvco_and_curves():
 
 def test_default_miller_range_is_the_window_of_its_bands():
     model = Plant(plant_params())
-    low, high = model.ranges[0]
-    assert low == pytest.approx(model.band_mid[0] - 250e6 * 0.5)
+    low, high = model.ranges[1]
+    assert low == pytest.approx(model.band_mid[1] - 250e6 * 0.5)
     assert high == pytest.approx(model.band_mid[2] + 250e6 * 0.5)
-    assert model.divides(0, model.band_mid[1])
-    assert not model.divides(0, model.band_mid[5])
+    assert model.divides(1, model.band_mid[2])
+    assert not model.divides(1, model.band_mid[6])
 
 
 def test_slow_feedback_lags_each_period():

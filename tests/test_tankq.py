@@ -28,5 +28,5 @@ def test_a_deck_without_a_trim_map_fails():
 
 
 def test_a_changed_map_is_noticed():
-    text = DECK.read_text().replace("values 0 0 0 1 1 1", "values 0 0 1 1 1 1")
+    text = DECK.read_text().replace("values 0 1 1 2 2 3", "values 0 0 1 2 2 3")
     assert deck_trim_map(text) != list(TRIM_MAP)

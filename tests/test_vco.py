@@ -223,7 +223,7 @@ def test_subcircuits_are_found_through_includes(tmp_path):
 def test_deck_maps_band_to_trim_code():
     text, points = vco.deck(9, 1.8, "", ".subckt vco\n.ends", Path("/project"))
     assert points == 72
-    assert "Vtrim0 trim0 0 1.8" in text and "Vtrim1 trim1 0 1.8" in text and "Vtrim2 trim2 0 0" in text
+    assert "Vtrim0 trim0 0 1.8" in text and "Vtrim1 trim1 0 0" in text and "Vtrim2 trim2 0 1.8" in text
     assert "Vband0 band0 0 1.8" in text and "Vband3 band3 0 1.8" in text and "Vband1 band1 0 0" in text
     assert "miller_core" in text and "outbuf" in text
 

@@ -10,7 +10,7 @@ from model.lock_time import (ADDR_BAND_OVR, ADDR_CODES, ADDR_COUNT, ADDR_CTRL, A
                              RELOCK_ON_LOSS, TRIM_OVERRIDE, LoopHarness)
 from model.plant import RATIO, WINDOW_MARGIN_V
 
-TRIM_MAP = [0, 0, 0, 1, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 7]
+TRIM_MAP = [0, 1, 1, 2, 2, 3, 3, 3, 4, 5, 5, 5, 6, 6, 7, 7]
 LOCK_LIMIT_S = 20e-6
 LOSS_LIMIT_S = 2e-6
 LANDING_LIMIT = 0.016
