@@ -15,7 +15,9 @@ import ngspice  # noqa: E402
 from loopdeck import RATIO, ROOT, TRIM_MAP, reference_source  # noqa: E402
 
 KICKS = 20
-CYCLES_PER_KICK = 6
+# The phase that a kick leaves through the amplitude (AM to PM) decays by about 0.6 a cycle, so
+# ten cycles bring it below 2 % of the kick's own shift before the next kick.
+CYCLES_PER_KICK = 10
 KICK_CHARGE_C = 10e-15
 KICK_HALF_WIDTH_S = 2e-12
 SETTLE_S = 8e-9
