@@ -46,7 +46,9 @@ MAX_PHASE_SPREAD = 0.03
 LO_TOLERANCE = 0.03
 
 # margin search
-SEARCH_START_PCT = 3.0
+# Every edge is probed first at the cap, so an edge with margin to spare costs one probe. One that
+# fails there is searched downwards in SEARCH_STEP_PCT steps and then bisected.
+SEARCH_START_PCT = 9.0
 SEARCH_STEP_PCT = 6.0
 RESOLUTION_PCT = 0.25
 SEARCH_FLOOR_PCT = -15.0
@@ -668,7 +670,7 @@ def main():
             report("loaded_q_code0", q)
 
     # Bracket each code's division edges
-    progress("division edges, starting 3 % beyond each code's bands")
+    progress(f"division edges, starting {SEARCH_START_PCT:g} % beyond each code's bands")
     edges, margin = search_margins(prober, spans)
     for code in sorted(spans):
         low_edge, high_edge = (edge for edge in edges if edge.code == code)
