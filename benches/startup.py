@@ -23,7 +23,9 @@ WINDOW_MARGIN_V = 0.40
 CASES = ((0, "low"), (15, "high"))
 RAMP = 20e-9
 PD_RELEASE = 25e-9
-FIRST_RUN = 450e-9
+# The filtered bias nodes are pre-charged until up to 280 ns after pd release, so a first run of
+# 530 ns shows a settle edge up to 330 ns with 200 ns behind it, and most points need no second run.
+FIRST_RUN = 530e-9
 # A run this long can show a settle edge up to 500 ns after pd release with 200 ns behind it, so
 # a band that fails it has no settle edge within the specification's time.
 LONG_RUN = 760e-9

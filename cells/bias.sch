@@ -485,7 +485,7 @@ N 4920 -360 4920 -470 {}
 N 4920 -300 4920 50 {}
 N 4920 50 5040 50 {}
 N 4920 -470 5320 -470 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 5300 -330 0 0 {name=MPDC L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+C {sky130_fd_pr/pfet3_01v8.sym} 5300 -330 0 0 {name=MPDC L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -571,7 +571,10 @@ T {ib_vco, copy
 of MPV2} 4795 -420 0 0 0.2 0.2 {}
 T {ib_ob, as
 MPO0} 4935 -420 0 0 0.2 0.2 {}
-T {pd: charges dly} 5335 -300 0 0 0.2 0.2 {}
+T {pd: charges 1 pF on dly
+within a few ns, so a
+short pd still gives
+the whole delay} 5335 -300 0 0 0.2 0.2 {}
 T {with CDL about 200 ns
 after pd falls} 5335 40 0 0 0.2 0.2 {}
 T {opens with pd

@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 2780 -240 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 2800 -140 0 1 {name=l93 sig_type=std_logic lab=gate1n}
 C {devices/lab_pin.sym} 2750 -410 0 1 {name=l94 sig_type=std_logic lab=flt_vb}
 C {devices/lab_wire.sym} 2440 180 0 0 {name=l95 sig_type=std_logic lab=vtune}
-C {sky130_fd_pr/pfet3_01v8.sym} 5300 -480 0 0 {name=MI0P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vddf
+C {sky130_fd_pr/pfet3_01v8.sym} 5300 -480 0 0 {name=MI0P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=flt_vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -203,7 +203,7 @@ C {devices/lab_wire.sym} 5520 -410 0 0 {name=l111 sig_type=std_logic lab=band0_b
 C {devices/lab_wire.sym} 5520 -620 0 0 {name=l112 sig_type=std_logic lab=band0_f}
 C {devices/lab_wire.sym} 5780 -700 0 0 {name=l113 sig_type=std_logic lab=bank0p}
 C {devices/lab_wire.sym} 5780 -120 0 0 {name=l114 sig_type=std_logic lab=bank0n}
-C {sky130_fd_pr/pfet3_01v8.sym} 4600 -480 0 0 {name=MI1P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vddf
+C {sky130_fd_pr/pfet3_01v8.sym} 4600 -480 0 0 {name=MI1P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=flt_vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -237,7 +237,7 @@ C {devices/lab_wire.sym} 4820 -410 0 0 {name=l130 sig_type=std_logic lab=band1_b
 C {devices/lab_wire.sym} 4820 -620 0 0 {name=l131 sig_type=std_logic lab=band1_f}
 C {devices/lab_wire.sym} 5080 -700 0 0 {name=l132 sig_type=std_logic lab=bank1p}
 C {devices/lab_wire.sym} 5080 -120 0 0 {name=l133 sig_type=std_logic lab=bank1n}
-C {sky130_fd_pr/pfet3_01v8.sym} 3900 -480 0 0 {name=MI2P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vddf
+C {sky130_fd_pr/pfet3_01v8.sym} 3900 -480 0 0 {name=MI2P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=flt_vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -271,7 +271,7 @@ C {devices/lab_wire.sym} 4120 -410 0 0 {name=l149 sig_type=std_logic lab=band2_b
 C {devices/lab_wire.sym} 4120 -620 0 0 {name=l150 sig_type=std_logic lab=band2_f}
 C {devices/lab_wire.sym} 4380 -700 0 0 {name=l151 sig_type=std_logic lab=bank2p}
 C {devices/lab_wire.sym} 4380 -120 0 0 {name=l152 sig_type=std_logic lab=bank2n}
-C {sky130_fd_pr/pfet3_01v8.sym} 3200 -480 0 0 {name=MI3P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vddf
+C {sky130_fd_pr/pfet3_01v8.sym} 3200 -480 0 0 {name=MI3P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=flt_vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
