@@ -223,3 +223,18 @@ the first with L 1 um so that it draws little current while the ramp crosses its
 is off while pd is high, so the timer draws no current in power-down. pchg falls 207, 252 and 164 ns
 after pd at tt, ss_hot and ff_cold, and 152 to 279 ns at the crossings, because the resistor, the
 MIM and the inverter threshold all move with the corner. It rises again 11 to 15 ns after pd.
+
+Precharge cut short by a short pd
+---------------------------------
+
+MPDC was first 1 um wide. The start-up bench ramps the supply in 20 ns with pd high and releases
+pd 5 ns after the ramp. pdb falls only once vdd passes about 1 V, and in the 11 ns left MPDC
+charged dly to 0.79 V instead of vdd at ss, 1.71 V, -40 C with resistors and MIM high. pchg then
+fell 87 ns after pd release instead of about 275 ns, before the oscillator had built up its
+swing, and the varactor bias flt_vb sat 0.5 V below its tap and crept towards it over
+microseconds. The feedback period kept moving by more than 0.1 % to 557 ns, and the start-up row
+was missed at that point (start-up bench on commit eef92c3, ``signoff sim
+signoff/wiska.toml startup --corner ss_hot``). MPDC is now 8 um wide in two fingers and brings dly
+to vdd within about 4 ns of pdb falling, so pchg falls 279 ns after pd release at that point, as in
+the bias deck with a long pd (a design run of the bias cell alone with the start-up bench's supply
+and pd, not kept).
