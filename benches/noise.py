@@ -26,7 +26,9 @@ ISF_HARMONICS = 3
 BIAS_POINTS = 24
 SETTLED_FRACTION = 0.02
 DIVIDER_STEP_S = 3e-12
-DIVIDER_STOP_S = 12.5e-9
+# Two feedback periods and the dividers' start, so that two feedback edges fall in the run
+# whatever state the divide-by-8 starts in.
+DIVIDER_STOP_S = 16e-9
 DIVIDER_SOURCE_OHM = 100
 NOISE_SWEEP = "dec 3 1e3 1e10"
 WHITE_HZ = 1e9

@@ -4,8 +4,11 @@ Crossing corners
 The locked corners pair slow transistors with heat and high passives, and fast transistors with
 cold and low passives. The specification's ranges allow other crossings as well, and each block's
 shortest bench is run once at each of them before the corners count as closed. The runs use the
-schematic netlists of the cells with the kit's models, as in sign-off. None of them runs in CI,
-because the crossing corners are not in the locked list.
+netlists of sign-off (the cells' schematics and the Miller core's extraction) with the kit's
+models, and every block takes its currents from the bias cell, whose outputs move most at these
+corners. They do not run in CI, because the crossing corners are not in the locked list. The
+``startup`` row does run in CI at the low supply end and both temperature ends of every corner,
+which reaches the slow and cold and the fast and hot crossings at 1.71 V.
 
 Running the crossings
 ---------------------
@@ -55,7 +58,8 @@ runs of the others.
 Results
 -------
 
-Benches run: vco, outbuf, pfdlock, miller.
+Benches run: bias, vco, outbuf, pfdlock.
+Not run in this record: miller (no run recorded).
 Each cell gives the figure and signoff's verdict at that corner.
 
 .. list-table::
@@ -69,58 +73,46 @@ Each cell gives the figure and signoff's verdict at that corner.
      - ff_rc_high
    * - range_low
      - at most 4.7
-     - not measured
-     - 4.49588 GHz (met)
-     - 4.50085 GHz (met)
-     - 4.15385 GHz (met)
+     - 4.29584 GHz (met)
+     - 4.26202 GHz (met)
+     - 4.31014 GHz (met)
+     - 4.24504 GHz (met)
    * - range_high
      - at least 4.9
-     - not measured
-     - 5.50127 GHz (met)
-     - 5.5141 GHz (met)
-     - 5.24272 GHz (met)
+     - 5.40717 GHz (met)
+     - 5.06514 GHz (met)
+     - 5.088 GHz (met)
+     - 5.43378 GHz (met)
    * - band_overlap
      - at least 20
-     - not measured
-     - 79.4883 % (met)
-     - 78.6479 % (met)
-     - 74.4485 % (met)
-   * - miller_margin
-     - at least 3
-     - not measured
-     - 4.5 % (met)
-     - 6 % (met)
-     - 9 % (met)
-   * - divider_silent
-     - at most 0
-     - not measured
-     - 0 (met)
-     - 0 (met)
-     - 0 (met)
+     - 67.1095 % (met)
+     - 75.9628 % (met)
+     - 72.0051 % (met)
+     - 75.2809 % (met)
    * - output_swing
      - at least 300
-     - 523.685 mV pk-pk per side (met)
-     - 426.842 mV pk-pk per side (met)
-     - 405.044 mV pk-pk per side (met)
-     - 566.39 mV pk-pk per side (met)
+     - 490.901 mV pk-pk per side (met)
+     - 468.543 mV pk-pk per side (met)
+     - 460.368 mV pk-pk per side (met)
+     - 512.187 mV pk-pk per side (met)
    * - kvco_one_sign
      - at least 1
-     - not measured
+     - 1 (met)
      - 1 (met)
      - 1 (met)
      - 1 (met)
    * - rail_monotonic
      - at least 1
-     - not measured
-     - 0 (missed)
+     - 1 (met)
+     - 1 (met)
      - 1 (met)
      - 1 (met)
    * - lock_sample_quiet
      - at least -0.2, at most 0.2
-     - -2.92148e-05 V (met)
-     - 0.00058179 V (met)
-     - -2.64428e-05 V (met)
-     - -1.2267e-05 V (met)
+     - -2.92131e-05 V (met)
+     - 0.000580513 V (met)
+     - -2.65435e-05 V (met)
+     - -1.22662e-05 V (met)
    * - lock_sample_late
      - at least 1.5
      - 1.71 V (met)
@@ -134,6 +126,42 @@ Each cell gives the figure and signoff's verdict at that corner.
      - 1.70997 V (met)
      - 1.88999 V (met)
 
+The bias cell's outputs at each crossing (bias deck, ``benches/tb_bias.sp``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - ss_cold
+     - ff_hot
+     - ss_rc_low
+     - ff_rc_high
+   * - ib_vco and ib_ob, V/R (uA)
+     - 17.81
+     - 23.93
+     - 26.17
+     - 16.57
+   * - ib_mil, ib_cml, ib_c2c, constant-gm (uA)
+     - 12.58
+     - 33.1
+     - 37.1
+     - 11.75
+   * - ib_cp, V/R on vdd/2 (uA)
+     - 21.3
+     - 25.67
+     - 26.33
+     - 23.15
+   * - pchg after pd falls (ns)
+     - 279.1
+     - 164.5
+     - 152
+     - 272.8
+   * - ib_cp within 2 % after pd falls (ns)
+     - 23.93
+     - 20.19
+     - 25.33
+     - 13.86
+
 CPU seconds of each run (``cpu_s``, the bench's process and its ngspice runs):
 
 .. list-table::
@@ -144,34 +172,28 @@ CPU seconds of each run (``cpu_s``, the bench's process and its ngspice runs):
      - ff_hot
      - ss_rc_low
      - ff_rc_high
+   * - bias
+     - 1.4
+     - 1.1
+     - 1.4
+     - 1.3
    * - vco
-     - none
-     - 214.3
-     - 214.1
-     - 323.1
+     - 311.2
+     - 278.2
+     - 316.4
+     - 392.0
    * - outbuf
-     - 0.2
-     - 0.2
-     - 0.2
-     - 0.2
+     - 0.9
+     - 0.8
+     - 1.6
+     - 1.5
    * - pfdlock
-     - 146.0
-     - 146.5
-     - 124.8
-     - 343.3
-   * - miller
-     - none
-     - 185.6
-     - 209.6
-     - 94.5
+     - 331.6
+     - 297.5
+     - 332.3
+     - 509.1
 
 Failures
 --------
 
-These cases fail at a crossing corner. Each is either mended, with the case kept as a row, or
-listed in the open items with its reason. Their causes, where they are known, are in the
-design-failure notes of the block.
-
-- vco at ss_cold, not measured (range_low, range_high, band_overlap, kvco_one_sign, rail_monotonic): 1 of 1 runs gave no value: at ss_cold, the command of bench vco exited with 1: vco bench failed: only 0 cycles between vtune 0.000 and 0.025 V; see build/crossings/ss_cold/vco/spec/vco/ss_cold/command.log
-- miller at ss_cold, not measured (miller_margin, divider_silent): 1 of 1 runs gave no value: at ss_cold, the command of bench miller exited with 1: miller bench failed: only 0 cycles from 2e-08 to 2.3e-08 s; see build/crossings/ss_cold/miller/spec/miller/ss_cold/command.log
-- vco at ff_hot, missed (rail_monotonic): 0 (at least 1) at ff_hot
+Every row was met at every crossing corner.

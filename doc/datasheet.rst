@@ -23,10 +23,14 @@ Block diagram
                            │           band, trim, cp_en, preset   miller_core + ind_mil (trim[2:0])
              clk_cnt ◄── tspc_div4 ◄──┬── fb (150 MHz)                      ║ 2.4 GHz
                                       └── tspc_div8 ◄── cml2cmos ◄── cml_div2 ◄╝ 1.2 GHz
-   bias (beta multiplier and a V/R pump reference) ──► every analog block
+   bias (beta multiplier, V/R references, precharge timer) ──► every analog block
 
-The oscillator is a complementary cross-coupled LC pair with a PMOS tail, a 4-bit binary MIM band
-bank and pfet_01v8 varactors AC-coupled to the tank. The divider chain is the Miller divider, a CML
+The oscillator is a complementary cross-coupled LC pair of low-threshold devices (nfet_01v8_lvt,
+and pfet_01v8_lvt at L = 0.35 um) over a PMOS tail that mirrors a V/R current of the bias cell,
+with a 4-bit binary MIM band bank and two sections of pfet_01v8 varactors AC-coupled to the tank.
+The varactor gates, the bank's off level and the bank drivers' supply come from nodes filtered near
+100 kHz (res_high_po and MIM), which are pre-charged while the bias cell's pchg output is high, and
+the Miller core's bias dividers are filtered in the same way. The divider chain is the Miller divider, a CML
 master-slave divider, a CML-to-CMOS converter and three TSPC stages. The NAND-based tristate PFD
 drives a current-steering pump into a passive third-order filter of cap_mim_m3_1 and res_high_po.
 Both coils are pi models with a Q of 10 outside the drawn cells.

@@ -16,7 +16,7 @@ ref ──┬──────────────► pfd ──up/dn──
                         │           band, trim, cp_en, preset   miller_core + ind_mil (trim[2:0])
           clk_cnt ◄── tspc_div4 ◄──┬── fb (150 MHz)                      ║ 2.4 GHz
                                    └── tspc_div8 ◄── cml2cmos ◄── cml_div2 ◄╝ 1.2 GHz
-bias (beta multiplier and a V/R pump reference) ──► every analog block
+bias (beta multiplier, V/R references, precharge timer) ──► every analog block
 ```
 
 ## Results
