@@ -144,7 +144,7 @@ def rst_table(header, rows):
     return "\n".join(lines)
 
 
-def write_doc(path, corners, benches, left_out, rows, results, cpu, figures):
+def write_doc(path, corners, benches, left_out, rows, results, cpu, figures, commits):
     names = [corner["name"] for corner in corners]
     failures = {}
     for name, bench in rows:
@@ -173,7 +173,9 @@ def write_doc(path, corners, benches, left_out, rows, results, cpu, figures):
                       [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c["res"], c["about"]]
                        for c in corners]), "",
             "Results", "-------", "",
-            f"Benches run: {', '.join(benches)}."]
+            f"Benches run: {', '.join(benches)}.", "",
+            "Each bench ran on these commits (``signoff sim`` at each crossing corner):", "",
+            rst_table(["Bench", "Commit"], [[bench, ", ".join(sorted(commits.get(bench, {"not recorded"})))] for bench in benches]), ""]
     if left_out:
         text.append("Not run in this record: " + ", ".join(f"{name} ({why})" for name, why in left_out.items()) + ".")
     text += ["Each cell gives the figure and signoff's verdict at that corner.", "",
@@ -212,6 +214,10 @@ def run_bench(config_path, bench, corner, work):
     command = ["signoff", "sim", str(config_path.relative_to(ROOT)), bench, "--corner", corner, "-j", "1",
                "--out", str(out.relative_to(ROOT))]
     print(f"crossings: {bench} at {corner} started", flush=True)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, stdout=subprocess.PIPE, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, stdout=subprocess.PIPE, text=True)
+    (work / f"{corner}.{bench}.commit").write_text(
+        (commit.stdout.strip() or "unknown") + (" with uncommitted changes" if dirty.stdout.strip() else "") + "\n")
     result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
     verdicts = ", ".join(f"{name} {status}" for name, status, _ in ROW.findall(result.stdout)) or "no verdict"
@@ -278,7 +284,12 @@ def main():
             cpu[bench, corner["name"]] = figures[bench, corner["name"]].get("cpu_s")
 
     # Write the page
-    failures = write_doc(Path(arguments.doc), corners, recorded, left_out, row_benches, results, cpu, figures)
+    commits = {}
+    for bench in recorded:
+        for corner in corners:
+            marker = work / f"{corner['name']}.{bench}.commit"
+            commits.setdefault(bench, set()).add(marker.read_text().strip() if marker.is_file() else "not recorded")
+    failures = write_doc(Path(arguments.doc), corners, recorded, left_out, row_benches, results, cpu, figures, commits)
     print(f"crossings: wrote {arguments.doc}, {len(failures)} failing cases", flush=True)
     return 1 if failures or failed_runs else 0
 
