@@ -40,9 +40,9 @@ PUMP_STEP_V = 0.05
 PUMP_BIAS_V = 0.6
 PFD_STEP_S = 2e-12
 PFD_CYCLES = 3
-# The filtered bias nodes are pre-charged until about 200 ns after pd release, and the feedback
-# clock needs a few periods after that to be called steady.
-STARTUP_WINDOW_S = 400e-9
+# The oscillator starts up to about 130 ns after pd release, and the feedback clock needs a few
+# periods after that to be called steady within 1 %.
+STARTUP_WINDOW_S = 300e-9
 STARTUP_STEP_S = 10e-12
 MILLER_RESOLUTION = 0.01
 MILLER_MARGIN = 0.03
