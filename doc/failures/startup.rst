@@ -5,7 +5,7 @@ The ``startup`` bench ramps the supply in 20 ns with pd high, releases pd at 25 
 oscillator start on its own, with no kick. It holds the bias cell, the oscillator and its coil, the
 extracted Miller core and its coil, the CML divider, the converter, tspc_div8 with fb loaded as in
 the core, and the output buffer into 100 fF per side. Band 0 runs at vtune 0.40 V and band 15 at
-vdd - 0.40 V, each with its mapped trim code, for 450 ns after pd release. A band whose oscillator
+vdd - 0.40 V, each with its mapped trim code, for 530 ns after pd release. A band whose oscillator
 runs but shows no settle edge runs once more for 760 ns. You run one point with
 ``signoff sim signoff/wiska.toml startup --corner ss_hot --at temp=-40 --at vdd=1.71``.
 
@@ -45,12 +45,26 @@ cell's settling, which still moves band 15's period by about 0.1 % at 100 ns aft
 Oscillator not starting at 1.71 V and -40 C
 -------------------------------------------
 
-At tt, 1.71 V and -40 C the oscillator on band 0 does not start, and at ss with resistors and MIM
-high it starts on neither band. The differential signal that the supply ramp leaves decays from
-about 1 uV, and a kick of 62 mV at tt on band 0 dies within 5 ns, so the loop gain is below one
-and no longer run can help. The pairs need more headroom at the cold end (design review, AR-2).
-This is a change to the oscillator and is not made here. The row stays listed in
-``signoff/pending`` until the oscillator starts at these points.
+At tt, 1.71 V and -40 C the first oscillator did not start on band 0, and at ss with resistors and
+MIM high it started on neither band. The differential signal that the supply ramp leaves decayed
+from about 1 uV, and a kick of 62 mV at tt on band 0 died within 5 ns, so the loop gain was below
+one (commit a667a44). The oscillator was then redesigned with low-threshold pairs and a tail that
+stays saturated at 1.71 V and -40 C (oscillator notes, design review AR-2), and it now starts at all
+six points.
+
+Filtered bias that missed its precharge
+---------------------------------------
+
+With the redesigned oscillator, ss with resistors and MIM high at 1.71 V and -40 C first settled
+only 557 ns after pd release, in the 760 ns run (commit eef92c3). Band 0 started within 100 ns,
+but the varactor bias flt_vb sat 0.5 V below its tap and crept towards it at about 0.27 V a
+microsecond, which moved the feedback period by more than 0.1 % to the end of the first run. The
+bias cell's precharge timer had been cut short: the bench holds pd high for only 5 ns after the
+supply ramp, its charging device could not fill the timer's capacitor in that time, and pchg fell
+87 ns after pd release instead of about 275 ns (bias notes, section Precharge cut short by a short
+pd). With the timer mended the same point settles in about 315 ns. The filtered nodes are now held
+until up to 280 ns after pd release, so the first run is 530 ns long, which shows a settle edge up
+to 330 ns with 200 ns behind it.
 
 Results
 -------

@@ -206,3 +206,22 @@ middle of its interval, which also halves the point-to-point scatter. The bench 
 with the KLU solver and takes 435 to 493 CPU seconds at the three corners, on a machine where the
 old bench with ideal bias currents took 395 s. It stays over its 5-minute budget. Note that
 trapezoidal integration at 6 ps reads about 0.27 % low at 4.8 GHz, against 0.12 % at 4 ps.
+
+Bank driver wells on a net of their own
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filtered nodes were renamed flt_va, flt_vb, flt_bank and flt_vdd so that the start-up bench
+finds and prints them. The labels moved, but the body property of the four bank driver PMOS
+(MIkP) still named the old supply net, so their wells sat on a net that nothing else touched. The
+netlist then held a floating well under each driver. Every oscillator bench from commit 139bae0 to ff661d5 ran
+that way. The bodies now name flt_vdd, the drivers' own source.
+
+Kick response slower than the noise bench allowed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench reads the impulse sensitivity from charge kicks six cycles apart and fails when a
+kick still moves the phase by more than 2 % of the largest shift when the next one comes. After a
+kick the redesigned oscillator's phase keeps moving by about 0.6 of the previous cycle's step for
+several cycles, the amplitude settling back through AM-to-PM conversion, and 25.7 fs a cycle was
+left at the next kick (model bench at tt on commit 139bae0). The kicks are now ten cycles apart,
+which leaves 4.75 fs (model bench at tt on commit 92ea787).
