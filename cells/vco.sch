@@ -626,21 +626,21 @@ T {gate drop that sets MPG Vds} 625 -1030 0 0 0.16 0.16 {}
 T {cascode} 625 -455 0 0 0.16 0.16 {}
 T {10x the diode} 625 25 0 0 0.16 0.16 {}
 T {generator, 5x MPD2, cascoded by MPGC} 825 -1160 0 0 0.16 0.16 {}
-T {ladder: vb, va and vcas in proportion to ib} 825 -1010 0 0 0.16 0.16 {}
-T {va, 100 kHz, 10 pF against the gates' charge} 1045 -1030 0 0 0.16 0.16 {}
+T {ladder: vb_raw, va_raw and vcas in proportion to ib} 825 -1010 0 0 0.16 0.16 {}
+T {flt_va, 100 kHz, 10 pF against the gates' charge} 1045 -1030 0 0 0.16 0.16 {}
 T {precharge switches, on while pchg is high} 1045 -1000 0 0 0.16 0.16 {}
-T {vb, 100 kHz, 10 pF against the gates' charge} 1445 -1030 0 0 0.16 0.16 {}
-T {vbank, 100 kHz with the bank nodes} 1845 -1030 0 0 0.16 0.16 {}
-T {vddf, supply of the switch drivers} 2195 -1250 0 0 0.16 0.16 {}
+T {flt_vb, 100 kHz, 10 pF against the gates' charge} 1445 -1030 0 0 0.16 0.16 {}
+T {flt_bank, 100 kHz with the bank nodes} 1845 -1030 0 0 0.16 0.16 {}
+T {flt_vdd, supply of the switch drivers} 2195 -1250 0 0 0.16 0.16 {}
 T {couples section 0 to the tank, small for a sharp C-V} 2515 -735 0 0 0.16 0.16 {}
 T {section 0, gate near 0.65 V covers the low window} 2635 -665 0 0 0.16 0.16 {}
-T {gate bias from va} 2515 -560 0 0 0.16 0.16 {}
+T {gate bias from flt_va} 2515 -560 0 0 0.16 0.16 {}
 T {matches CC0P} 2515 -80 0 0 0.16 0.16 {}
 T {matches MV0P} 2635 -165 0 0 0.16 0.16 {}
 T {matches RG0P} 2515 -245 0 0 0.16 0.16 {}
 T {couples section 1, large for a wide C-V} 2815 -735 0 0 0.16 0.16 {}
 T {section 1, gate near 1.25 V covers the high window} 2935 -665 0 0 0.16 0.16 {}
-T {gate bias from vb} 2815 -560 0 0 0.16 0.16 {}
+T {gate bias from flt_vb} 2815 -560 0 0 0.16 0.16 {}
 T {matches CC1P} 2815 -80 0 0 0.16 0.16 {}
 T {matches MV1P} 2935 -165 0 0 0.16 0.16 {}
 T {matches RG1P} 2815 -245 0 0 0.16 0.16 {}
@@ -648,29 +648,29 @@ T {varactor wells on vtune (body), source and drain on vss} 2360 230 0 0 0.16 0.
 T {bit 0, 1x the unit} 5835 -735 0 0 0.16 0.16 {}
 T {matches CB0P} 5835 -80 0 0 0.16 0.16 {}
 T {switch, Q 30 at 4.3 GHz} 5725 -365 0 0 0.16 0.16 {}
-T {gate drive from vddf} 5325 -280 0 0 0.16 0.16 {}
-T {off level from vbank} 5465 -730 0 0 0.16 0.16 {}
+T {gate drive from flt_vdd} 5325 -280 0 0 0.16 0.16 {}
+T {off level from flt_bank} 5465 -730 0 0 0.16 0.16 {}
 T {holds the switch nodes} 5595 -660 0 0 0.16 0.16 {}
 T {matches RB0P} 5595 -145 0 0 0.16 0.16 {}
 T {bit 1, 2x the unit} 5135 -735 0 0 0.16 0.16 {}
 T {matches CB1P} 5135 -80 0 0 0.16 0.16 {}
 T {switch, Q 30 at 4.3 GHz} 5025 -365 0 0 0.16 0.16 {}
-T {gate drive from vddf} 4625 -280 0 0 0.16 0.16 {}
-T {off level from vbank} 4765 -730 0 0 0.16 0.16 {}
+T {gate drive from flt_vdd} 4625 -280 0 0 0.16 0.16 {}
+T {off level from flt_bank} 4765 -730 0 0 0.16 0.16 {}
 T {holds the switch nodes} 4895 -660 0 0 0.16 0.16 {}
 T {matches RB1P} 4895 -145 0 0 0.16 0.16 {}
 T {bit 2, 4x the unit} 4435 -735 0 0 0.16 0.16 {}
 T {matches CB2P} 4435 -80 0 0 0.16 0.16 {}
 T {switch, Q 30 at 4.3 GHz} 4325 -365 0 0 0.16 0.16 {}
-T {gate drive from vddf} 3925 -280 0 0 0.16 0.16 {}
-T {off level from vbank} 4065 -730 0 0 0.16 0.16 {}
+T {gate drive from flt_vdd} 3925 -280 0 0 0.16 0.16 {}
+T {off level from flt_bank} 4065 -730 0 0 0.16 0.16 {}
 T {holds the switch nodes} 4195 -660 0 0 0.16 0.16 {}
 T {matches RB2P} 4195 -145 0 0 0.16 0.16 {}
 T {bit 3, 8x the unit} 3735 -735 0 0 0.16 0.16 {}
 T {matches CB3P} 3735 -80 0 0 0.16 0.16 {}
 T {switch, Q 30 at 4.3 GHz} 3625 -365 0 0 0.16 0.16 {}
-T {gate drive from vddf} 3225 -280 0 0 0.16 0.16 {}
-T {off level from vbank} 3365 -730 0 0 0.16 0.16 {}
+T {gate drive from flt_vdd} 3225 -280 0 0 0.16 0.16 {}
+T {off level from flt_bank} 3365 -730 0 0 0.16 0.16 {}
 T {holds the switch nodes} 3495 -660 0 0 0.16 0.16 {}
 T {matches RB3P} 3495 -145 0 0 0.16 0.16 {}
 T {tail, wide so it stays saturated at ss, 1.71 V, -40 C} 6265 -1150 0 0 0.16 0.16 {}
