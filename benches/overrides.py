@@ -354,12 +354,13 @@ def pwl(points):
 
 def direct_lines(vdd, segments):
     """Band and trim pins from sources that step at the given (time, band, trim) points, the
-    band one clk_logic cycle ahead of the trim code as the register writes land."""
+    band one clk_logic cycle ahead of the trim code as the register writes land. A segment with a
+    fourth item False moves band and trim together, as the reset state does."""
     lines = ["* codes driven directly"]
     for index, pin in enumerate(PINS[:7]):
         points = []
-        for start, band, trim in segments:
-            if index < 4 and start > 0:
+        for start, band, trim, *lead in segments:
+            if index < 4 and start > 0 and (not lead or lead[0]):
                 start -= LOGIC_PERIOD
             level = vdd * (((band << 3 | trim) >> (6 - index)) & 1)
             if not points:
@@ -452,6 +453,15 @@ def code_segments(time_s, raw, vdd, expected):
     return starts[1:]
 
 
+def initial_code(raw, vdd):
+    """The (band, trim) pair on the pins at the first time point."""
+    levels = [raw[f"v({pin})"][0] for pin in PINS[:7]]
+    if not all(level > 0.9 * vdd or level < 0.1 * vdd for level in levels):
+        raise MeasureError("the band and trim pins start between the rails")
+    code = int("".join("1" if level > 0.5 * vdd else "0" for level in levels), 2)
+    return code >> 3, code & 7
+
+
 def band_sweep(header, netlist, vdd, workdir, image, constants, preset, zero_node):
     script, _, stop_word = band_script(constants)
     stop = (stop_word + 1) * LOGIC_PERIOD
@@ -474,10 +484,14 @@ def band_sweep(header, netlist, vdd, workdir, image, constants, preset, zero_nod
     progress(f"band codes reached the pins from {starts[0] * 1e9:.1f} to {starts[-1] * 1e9:.1f} ns,"
              f" {cpu_seconds():.0f} s")
 
-    # Run the same codes driven directly at the same times
+    # Run the same codes driven directly at the same times, from the code that the pins held at
+    # the start of the run. A bank bit recharges its nodes for tens of ns and the preset holds vtune
+    # through the filter, so both runs need the same history, the reset code's arrival included.
     folder = workdir / "bands_direct"
     folder.mkdir(parents=True, exist_ok=True)
-    segments = [(0.0, *reset)]
+    initial = initial_code(rtl, vdd)
+    reset_start = code_segments(rtl["time"], rtl, vdd, [initial, reset])[0]
+    segments = [(0.0, *initial), (reset_start - DRIVE_EDGE, *reset, False)]
     segments += [(start - DRIVE_EDGE, band, trim_map[band]) for band, start in enumerate(starts)]
     deck = (["* Overrides bench: bands driven directly"]
             + analog_core(header, netlist, vdd, dividers=False) + direct_lines(vdd, segments)

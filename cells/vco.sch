@@ -107,9 +107,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1580 -890 0 1 {name=l53 sig_type=std_logic lab=pchgb}
 C {devices/lab_wire.sym} 1460 -860 0 0 {name=l54 sig_type=std_logic lab=flt_vb}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -890 0 0 {name=RF2 L=605 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -890 0 0 {name=RF2 L=130 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1780 -890 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -770 0 0 {name=CF2 model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -770 0 0 {name=CF2 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1900 -890 0 0 {name=MNC2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -630,7 +630,8 @@ T {ladder: vb_raw, va_raw and vcas in proportion to ib} 825 -1010 0 0 0.16 0.16 
 T {flt_va, 100 kHz, 10 pF against the gates' charge} 1045 -1030 0 0 0.16 0.16 {}
 T {precharge switches, on while pchg is high} 1045 -1000 0 0 0.16 0.16 {}
 T {flt_vb, 100 kHz, 10 pF against the gates' charge} 1445 -1030 0 0 0.16 0.16 {}
-T {flt_bank, 100 kHz with the bank nodes} 1845 -1030 0 0 0.16 0.16 {}
+T {flt_bank, 100 kHz, 7 pF so that a bank bit
+charging its nodes moves it by 50 mV or less} 1845 -1030 0 0 0.16 0.16 {}
 T {flt_vdd, supply of the switch drivers} 2195 -1250 0 0 0.16 0.16 {}
 T {couples section 0 to the tank, small for a sharp C-V} 2515 -735 0 0 0.16 0.16 {}
 T {section 0, gate near 0.65 V covers the low window} 2635 -665 0 0 0.16 0.16 {}

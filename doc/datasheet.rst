@@ -721,7 +721,9 @@ describes the floorplan and wiring.
 
 The RF-pair and quad gates are contacted at one end only, because the kit's generator does so at
 L = 0.15 um. The gate resistance is not extracted (capacitance only), and the estimated gate RC of
-about 13 ps is not simulated.
+about 13 ps is not simulated. It is estimated to narrow each code's division range by about 0.9 %
+(``doc/layout.rst``), so every Miller margin in this datasheet is about 0.9 % larger than the
+drawn core will give until its gates are contacted at both ends.
 
 .. image:: plots/miller_layout.png
    :alt: Miller core layout

@@ -325,3 +325,18 @@ def test_counted_edges_reject_garbled_input():
         overrides.counted_edges([3e-9, 2e-9, 4e-9], 0.0)
     with pytest.raises(overrides.MeasureError):
         overrides.counted_edges([1e-9, float("nan")], 0.0)
+
+
+def test_initial_code_reads_the_pins_at_the_first_point():
+    codes = np.array([0b1000100, 0b0000000])
+    raw = {f"v({pin})": VDD * ((codes >> (6 - index)) & 1) for index, pin in enumerate(overrides.PINS[:7])}
+    assert overrides.initial_code(raw, VDD) == (8, 4)
+
+
+def test_direct_lines_move_band_and_trim_together_for_the_reset_state():
+    lines = overrides.direct_lines(VDD, [(0.0, 0, 0), (0.2e-9, 8, 4, False), (20e-9, 9, 5)])
+    band3 = next(line for line in lines if line.startswith("vband3 "))
+    trim2 = next(line for line in lines if line.startswith("vtrim2 "))
+    print("overrides: direct band3", band3, "trim2", trim2)
+    assert band3.split("(")[1].split()[:6] == ["0.000000e+00", "0", "2.000000e-10", "0", "3.000000e-10", "1.8"]
+    assert band3.split("(")[1].split()[:6] == trim2.split("(")[1].split()[:6]
