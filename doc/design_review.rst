@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before the blocks were designed, by reading the specification and the
-plan and by hand arithmetic. No circuit was simulated during either review. The tables below keep
+plan and by hand arithmetic. No circuit was simulated during either review. A third review read
+the loop as signed off at the three corners, and its findings (AR-1 to AR-17) close the page. The tables below keep
 each fault that held, with its failing case, severity, fix and the test or run that covers it. A
 test marked *later* belongs to a part that is not built yet, and its case stands in
 ``signoff/pending`` until it exists.
@@ -88,9 +89,9 @@ First review
        transistor loop adds 36 to 90 more.
      - Ripple from the VCO's pushing and the model's error transfer. Every bench prints its wall
        time.
-     - ``vco.wall_s`` and ``loop.wall_s``, and every bench's ``cpu_s``. The ``ripple`` bench takes
-       about a minute a corner. ``make ripple`` runs the closed transistor loop under ripple
-       outside CI in about 52 CPU-minutes.
+     - ``vco.wall_s`` and ``loop.wall_s``, and every bench's ``cpu_s``. The ``ripple`` bench gives
+       the model figure at every corner. The loop bench now ends each run under ripple, inside CI
+       (AR-15), and ``make ripple`` runs it at tt alone.
    * - DR-10
      - plan figure
      - MIM moves about +-13 % about nominal, not 11 % between corners.
