@@ -82,12 +82,12 @@ C {devices/lab_wire.sym} 700 -680 0 0 {name=l38 sig_type=std_logic lab=vcas}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -770 0 0 {name=RF0 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 -770 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -650 0 0 {name=CF0 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 -770 0 0 {name=MNC0 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=vss
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 -770 0 0 {name=MNC0 L=0.15 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1080 -770 0 1 {name=l43 sig_type=std_logic lab=pchg}
-C {sky130_fd_pr/pfet3_01v8.sym} 1200 -770 0 0 {name=MPC0 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 -770 0 0 {name=MPC0 L=0.15 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -96,12 +96,12 @@ C {devices/lab_wire.sym} 1060 -740 0 0 {name=l46 sig_type=std_logic lab=flt_va}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -890 0 0 {name=RF1 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -890 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -770 0 0 {name=CF1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 -890 0 0 {name=MNC1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=vss
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 -890 0 0 {name=MNC1 L=0.15 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 -890 0 1 {name=l51 sig_type=std_logic lab=pchg}
-C {sky130_fd_pr/pfet3_01v8.sym} 1600 -890 0 0 {name=MPC1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+C {sky130_fd_pr/pfet3_01v8.sym} 1600 -890 0 0 {name=MPC1 L=0.15 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,12 +110,12 @@ C {devices/lab_wire.sym} 1460 -860 0 0 {name=l54 sig_type=std_logic lab=flt_vb}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -890 0 0 {name=RF2 L=130 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1780 -890 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -770 0 0 {name=CF2 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1900 -890 0 0 {name=MNC2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=vss
+C {sky130_fd_pr/nfet3_01v8.sym} 1900 -890 0 0 {name=MNC2 L=0.15 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1880 -890 0 1 {name=l59 sig_type=std_logic lab=pchg}
-C {sky130_fd_pr/pfet3_01v8.sym} 2000 -890 0 0 {name=MPC2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+C {sky130_fd_pr/pfet3_01v8.sym} 2000 -890 0 0 {name=MPC2 L=0.15 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -124,7 +124,7 @@ C {devices/lab_wire.sym} 1860 -860 0 0 {name=l62 sig_type=std_logic lab=flt_bank
 C {sky130_fd_pr/res_high_po_0p35.sym} 2150 -1150 0 0 {name=RF3 L=733 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2130 -1150 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 -1030 0 0 {name=CF3 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2250 -1150 0 0 {name=MPC3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+C {sky130_fd_pr/pfet3_01v8.sym} 2250 -1150 0 0 {name=MPC3 L=0.15 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -628,7 +628,8 @@ T {10x the diode} 625 25 0 0 0.16 0.16 {}
 T {generator, 5x MPD2, cascoded by MPGC} 825 -1160 0 0 0.16 0.16 {}
 T {ladder: vb_raw, va_raw and vcas in proportion to ib} 825 -1010 0 0 0.16 0.16 {}
 T {flt_va, 100 kHz, 10 pF against the gates' charge} 1045 -1030 0 0 0.16 0.16 {}
-T {precharge switches, on while pchg is high} 1045 -1000 0 0 0.16 0.16 {}
+T {precharge switches, on while pchg is high, 20 um
+so each node follows the rising ladder within a few ns} 1045 -1000 0 0 0.16 0.16 {}
 T {flt_vb, 100 kHz, 10 pF against the gates' charge} 1445 -1030 0 0 0.16 0.16 {}
 T {flt_bank, 100 kHz, 7 pF so that a bank bit
 charging its nodes moves it by 50 mV or less} 1845 -1030 0 0 0.16 0.16 {}

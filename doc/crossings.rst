@@ -58,8 +58,26 @@ runs of the others.
 Results
 -------
 
-Benches run: bias, vco, outbuf, pfdlock.
-Not run in this record: miller (no run recorded).
+Benches run: bias, vco, outbuf, pfdlock, miller.
+
+Each bench ran on these commits (``signoff sim`` at each crossing corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Commit
+   * - bias
+     - adce354, fb96c93
+   * - vco
+     - adce354, fb96c93
+   * - outbuf
+     - adce354, fb96c93
+   * - pfdlock
+     - adce354, fb96c93
+   * - miller
+     - 9ccc469 with uncommitted changes, adce354, fb96c93
+
 Each cell gives the figure and signoff's verdict at that corner.
 
 .. list-table::
@@ -73,10 +91,10 @@ Each cell gives the figure and signoff's verdict at that corner.
      - ff_rc_high
    * - range_low
      - at most 4.7
-     - 4.29584 GHz (met)
-     - 4.26202 GHz (met)
-     - 4.31014 GHz (met)
-     - 4.24504 GHz (met)
+     - 4.29583 GHz (met)
+     - 4.26201 GHz (met)
+     - 4.31013 GHz (met)
+     - 4.24503 GHz (met)
    * - range_high
      - at least 4.9
      - 5.40717 GHz (met)
@@ -85,10 +103,22 @@ Each cell gives the figure and signoff's verdict at that corner.
      - 5.43378 GHz (met)
    * - band_overlap
      - at least 20
-     - 67.1095 % (met)
-     - 75.9628 % (met)
-     - 72.0051 % (met)
+     - 67.1088 % (met)
+     - 75.956 % (met)
+     - 72.0086 % (met)
      - 75.2809 % (met)
+   * - miller_margin
+     - at least 3
+     - 9 % (met)
+     - 8.8125 % (met)
+     - 9 % (met)
+     - 9 % (met)
+   * - divider_silent
+     - at most 0
+     - 0 (met)
+     - 0 (met)
+     - 0 (met)
+     - 207 (missed)
    * - output_swing
      - at least 300
      - 490.901 mV pk-pk per side (met)
@@ -137,30 +167,30 @@ The bias cell's outputs at each crossing (bias deck, ``benches/tb_bias.sp``):
      - ss_rc_low
      - ff_rc_high
    * - ib_vco and ib_ob, V/R (uA)
-     - 17.81
+     - 17.83
      - 23.93
-     - 26.17
+     - 26.18
      - 16.57
    * - ib_mil, ib_cml, ib_c2c, constant-gm (uA)
-     - 12.58
-     - 33.1
-     - 37.1
-     - 11.75
+     - 12.53
+     - 33.09
+     - 37.11
+     - 11.76
    * - ib_cp, V/R on vdd/2 (uA)
-     - 21.3
-     - 25.67
+     - 21.2
+     - 25.66
      - 26.33
-     - 23.15
+     - 23.11
    * - pchg after pd falls (ns)
-     - 279.1
-     - 164.5
-     - 152
-     - 272.8
+     - 280.2
+     - 166.6
+     - 152.9
+     - 273.9
    * - ib_cp within 2 % after pd falls (ns)
      - 23.93
      - 20.19
-     - 25.33
-     - 13.86
+     - 25.32
+     - 13.84
 
 CPU seconds of each run (``cpu_s``, the bench's process and its ngspice runs):
 
@@ -174,26 +204,35 @@ CPU seconds of each run (``cpu_s``, the bench's process and its ngspice runs):
      - ff_rc_high
    * - bias
      - 1.4
-     - 1.1
      - 1.4
-     - 1.3
+     - 1.2
+     - 2.1
    * - vco
-     - 311.2
-     - 278.2
-     - 316.4
-     - 392.0
+     - 294.0
+     - 283.8
+     - 306.5
+     - 314.5
    * - outbuf
      - 0.9
+     - 1.0
      - 0.8
-     - 1.6
-     - 1.5
+     - 1.2
    * - pfdlock
-     - 331.6
-     - 297.5
-     - 332.3
-     - 509.1
+     - 318.6
+     - 312.3
+     - 339.8
+     - 373.0
+   * - miller
+     - 516.7
+     - 450.8
+     - 377.2
+     - 495.0
 
 Failures
 --------
 
-Every row was met at every crossing corner.
+These cases fail at a crossing corner. Each is either mended, with the case kept as a row, or
+listed in the open items with its reason. Their causes, where they are known, are in the
+design-failure notes of the block.
+
+- miller at ff_rc_high, missed (divider_silent): 207 (at most 0) at ff_rc_high

@@ -225,3 +225,20 @@ kick the redesigned oscillator's phase keeps moving by about 0.6 of the previous
 several cycles, the amplitude settling back through AM-to-PM conversion, and 25.7 fs a cycle was
 left at the next kick (model bench at tt on commit 139bae0). The kicks are now ten cycles apart,
 which leaves 4.75 fs (model bench at tt on commit 92ea787).
+
+Filtered nodes that lagged the ladder at release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench releases pd 10 ns after its supply ramp and closes the loop at 300 ns. At ss_hot it
+then tracked a falling oscillator for the whole run: vtune rose by about 43 mV a microsecond, the
+phase error sat near +50 ps and still moved, and the bench read locked 0 and a step difference of
+22.3 % (loop bench at ss_hot on commit adce354, with the bias timer mended). The ladder's taps
+still rise until about 290 ns after pd release, because the bias cell's V/R output is still
+settling, and the 4 um precharge switches let the 10 pF filter nodes lag the rising taps by about
+15 to 25 mV when pchg fell. Those nodes then crept up over microseconds, and the band moved down by
+about 5.8 MHz in the next microsecond (a design run of the oscillator and bias cell alone at
+ss_hot, band 10, vtune 0.99 V, not kept). With 20 um switches the nodes follow the taps within
+2 mV before release, and the switches' own turn-off leaves 7 to 10 mV, so the band moves by about
+1.2 MHz in the same microsecond. The same run showed that flt_bank on 7 pF lags more than on
+1.55 pF, since the ladder charges it too, and that the bank's off level needs the larger capacitor
+only against the charge of switching bits.
