@@ -88,7 +88,9 @@ band, trim, cp_en and preset inputs.
      - CMOS reference
    * - pd
      - in
-     - power-down, active high. It stops the bias and holds the controller in power-up.
+     - power-down, active high. It stops the bias and holds the controller in power-up. While it is
+       high and for 150 to 280 ns after it falls, the bias cell's pchg output pre-charges the
+       oscillator's and the Miller core's filtered bias nodes.
    * - band[3:0]
      - in
      - VCO band, band 15 is the highest frequency
@@ -188,20 +190,236 @@ Loss of lock is 4 cycles with wide_pulse high in any 16, or a window that counts
 relock_on_loss set, a loss starts a new calibration. A reference beyond the oscillator's reach
 sets cal_fail, turns the pump off and parks vtune at the preset.
 
+Bias
+----
+
+The bias cell feeds every analog block, in every bench as in the core. The pump, the oscillator
+tail and the output buffer take V/R currents referred to the core diode, which do not follow vdd,
+and the Miller core, the CML divider and the converter take constant-gm currents. The table gives
+the bias deck's outputs (``benches/tb_bias.sp``) at the three corners, from ``signoff sim`` on commit 9d84ad4, and at the four
+crossings of ``make crossings`` (``doc/crossings.rst``), where the outputs move most: ss_cold is ss
+at 1.71 V and -40 C with high passives, ff_hot ff at 1.71 V and 105 C with low passives, ss_rc_low ss
+at 1.71 V and 105 C with low passives, and ff_rc_high ff at 1.89 V and -40 C with high passives.
+Every block's shortest bench was run at those crossings with these currents.
+
+.. list-table:: Bias cell outputs (bias deck: corners from ``signoff sim`` on commit 9d84ad4, crossings from ``make crossings``)
+   :header-rows: 1
+
+   * - Output
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+     - ss_rc_low
+     - ff_rc_high
+   * - ib_vco and ib_ob, V/R (uA)
+     - 20.0
+     - 17.2
+     - 23.7
+     - 17.8
+     - 23.9
+     - 26.2
+     - 16.6
+   * - ib_mil, ib_cml and ib_c2c, constant-gm (uA)
+     - 19.8
+     - 19.9
+     - 19.7
+     - 12.5
+     - 33.1
+     - 37.1
+     - 11.8
+   * - ib_cp, V/R (uA)
+     - 24.5
+     - 19.8
+     - 30.8
+     - 21.2
+     - 25.7
+     - 26.3
+     - 23.1
+   * - start-up from pd release (ns)
+     - 19
+     - 27
+     - 13
+     - 24
+     - 20
+     - 25
+     - 14
+   * - pchg falls after pd (ns)
+     - 208
+     - 253
+     - 164
+     - 280
+     - 167
+     - 153
+     - 274
+   * - power (mW)
+     - 0.409
+     - 0.353
+     - 0.483
+     - 0.294
+     - 0.532
+     - 0.576
+     - 0.331
+
+
+Oscillator tank
+---------------
+
+The ``tankq`` deck drives a unit AC current into the tank of the oscillator with its coil, the
+Miller core and the output buffer attached, at mid-rail and with each band's mapped trim code, and
+gives the loaded Q of every band at its resonance, with the core's own negative conductance left
+out. It also gives the Q of each closed bank switch branch at 4.3 GHz, which the plan asks to be
+30 or more. Schematic oscillator, extracted Miller core.
+
+.. list-table:: Loaded tank at mid-rail: resonance and Q of every band (tankq deck, ``signoff sim`` on commit 9d84ad4)
+   :header-rows: 1
+
+   * - Band
+     - tt: GHz, Q
+     - ss_hot: GHz, Q
+     - ff_cold: GHz, Q
+   * - 0
+     - 4.324, 7.36
+     - 4.226, 7.05
+     - 4.425, 7.62
+   * - 1
+     - 4.366, 7.37
+     - 4.273, 7.08
+     - 4.463, 7.61
+   * - 2
+     - 4.413, 7.43
+     - 4.323, 7.16
+     - 4.506, 7.65
+   * - 3
+     - 4.458, 7.44
+     - 4.374, 7.19
+     - 4.546, 7.64
+   * - 4
+     - 4.509, 7.55
+     - 4.427, 7.30
+     - 4.594, 7.75
+   * - 5
+     - 4.558, 7.57
+     - 4.481, 7.35
+     - 4.637, 7.73
+   * - 6
+     - 4.611, 7.63
+     - 4.540, 7.43
+     - 4.685, 7.78
+   * - 7
+     - 4.663, 7.65
+     - 4.598, 7.48
+     - 4.731, 7.77
+   * - 8
+     - 4.719, 7.80
+     - 4.654, 7.61
+     - 4.786, 7.94
+   * - 9
+     - 4.774, 7.82
+     - 4.717, 7.66
+     - 4.834, 7.92
+   * - 10
+     - 4.835, 7.90
+     - 4.785, 7.77
+     - 4.889, 7.97
+   * - 11
+     - 4.895, 7.92
+     - 4.854, 7.83
+     - 4.940, 7.95
+   * - 12
+     - 4.962, 8.05
+     - 4.926, 7.99
+     - 5.002, 8.07
+   * - 13
+     - 5.026, 8.08
+     - 5.001, 8.06
+     - 5.057, 8.06
+   * - 14
+     - 5.098, 8.16
+     - 5.082, 8.19
+     - 5.120, 8.11
+   * - 15
+     - 5.168, 8.19
+     - 5.164, 8.28
+     - 5.179, 8.09
+   * - switch branches, least Q
+     - 47.4
+     - 31.3
+     - 87.1
+
+
+Start-up
+--------
+
+The ``startup`` bench starts the whole chain from pd release with no kick: the bias cell, the
+oscillator and its coil, the extracted Miller core, the CML divider, the converter, tspc_div8 with
+the feedback's load and the output buffer. Band 0 runs at vtune 0.40 V and band 15 at vdd - 0.40 V,
+each with its mapped trim code. ``startup.settle_ns`` is the later of the two bands' settle edges:
+from that feedback edge to the end of the run, at least 200 ns later, every feedback period lies
+within 0.1 % of the last one and of 32 oscillator periods. The row holds it to 500 ns at 1.71 V and
+at -40 and 105 C of every corner. CPU is the whole point, both bands; the loop bench took
+2323 s at tt in the same run, so a point stays within a sixth of it.
+
+.. list-table:: Start-up at 1.71 V (startup bench, CI run of commit 9d84ad4)
+   :header-rows: 1
+
+   * - Point
+     - Band 0 settle (ns)
+     - Band 15 settle (ns)
+     - startup.settle_ns
+     - CPU (s)
+     - Bands 0 and 15 at the end (GHz)
+   * - ff, low, -40 C
+     - 110.4
+     - 127.0
+     - 127.0
+     - 313.1
+     - 4.323, 5.159
+   * - ff, low, 105 C
+     - 111.2
+     - 122.6
+     - 122.6
+     - 291.4
+     - 4.225, 5.023
+   * - ss, high, -40 C
+     - 198.5
+     - 292.0
+     - 292.0
+     - 265.2
+     - 4.260, 5.357
+   * - ss, high, 105 C
+     - 157.5
+     - 195.3
+     - 195.3
+     - 252.8
+     - 4.158, 5.203
+   * - tt, -40 C
+     - 134.9
+     - 201.2
+     - 201.2
+     - 257.0
+     - 4.308, 5.274
+   * - tt, 105 C
+     - 123.5
+     - 145.8
+     - 145.8
+     - 228.7
+     - 4.200, 5.113
+
+
+The settle edge follows the fall of pchg, which releases the filtered bias nodes, and the ss corner
+at -40 C, where pchg falls last, is the slowest point.
+
+
 Performance
 -----------
 
 The table gives every row of the specification and the project's own rows on transistors. Min and
 Max are the least and greatest of the three corners, and Typ is tt. A row that the specification
-sets at tt alone has its figure under Typ. The figures come from two sets of runs on the same
-cells:
-
-- The release check ``signoff run --release`` of commit fa30095 on both configurations gives the
-  rows of the vco, pfdcp, pfdlock, outbuf, ripple, flow and logic benches. None of these benches
-  holds the CML-to-CMOS converter, the one cell changed after that commit.
-- ``signoff sim`` at all three corners on commit d156a63, after the converter was DC-coupled,
-  gives the rows of the miller, model, loop and overrides benches (``signoff/wiska.toml``) and of
-  the milcore bench (``signoff/miller_core.toml``).
+sets at tt alone has its figure under Typ. Every figure comes from one run on the same cells: the
+CI run of commit 9d84ad4 (``make test`` through ``.ci/run`` on a clean clone, which runs
+``signoff run`` whole on ``signoff/miller_core.toml`` and then on ``signoff/wiska.toml``).
 
 Schematic means the cells of ``cells/`` with junction areas and estimated wire loads, extracted
 means the Miller core's layout extraction (capacitance only), and model means the z-domain loop of
@@ -222,31 +440,47 @@ means the Miller core's layout extraction (capacitance only), and model means th
    * - 1
      - Lowest band at vtune 0.40 V (GHz)
      - at most 4.70
-     - 4.122
-     - 4.297
-     - 4.489
+     - 4.193
+     - 4.290
+     - 4.355
      - schematic (extracted core as load)
      - vco
    * - 1
      - Highest band at vdd - 0.40 V (GHz)
      - at least 4.90
-     - 5.173
-     - 5.336
-     - 5.514
+     - 5.238
+     - 5.272
+     - 5.272
      - schematic (extracted core as load)
      - vco
    * - 1
      - Least overlap of adjacent bands (%)
      - at least 20
-     - 75.4
-     - 77.9
-     - 78.0
+     - 71.7
+     - 75.5
+     - 78.7
+     - schematic
+     - vco
+   * - 1
+     - Kvco of one sign over the window in every band (1 = yes)
+     - 1
+     - 1
+     - 1
+     - 1
+     - schematic
+     - vco
+   * - 1
+     - Every band rising to the top of the rail (1 = yes)
+     - 1
+     - 1
+     - 1
+     - 1
      - schematic
      - vco
    * - 2
      - Least Miller margin beyond a band edge at its trim code (%)
      - at least 3
-     - 3.75
+     - 9 or more
      - 9 or more
      - 9 or more
      - extracted
@@ -260,74 +494,82 @@ means the Miller core's layout extraction (capacitance only), and model means th
      - extracted
      - miller
    * - 2
-     - Narrowest division range of the eight trim codes (%)
+     - Narrowest division range of the eight trim codes at a 600 mV LO (%)
      - at least 11
-     - 13.8
      - 23.3
-     - 39.2
+     - 34.2
+     - 55.9
+     - extracted
+     - milcore
+   * - 2
+     - Least rise of the loaded Miller tank from one trim code to the next (%)
+     - at least 0.3
+     - 1.17
+     - 1.23
+     - 1.23
      - extracted
      - milcore
    * - 3
      - Static phase error, worst of 30 mismatch samples (ps)
      - at most 30
-     - 12.0
-     - 16.9
-     - 27.5
+     - 11.4
+     - 17.8
+     - 27.8
      - schematic
      - pfdcp
    * - 4
      - Reference spur, worst of the same samples (dBc)
      - at most -42
-     - -62.8
-     - -57.4
-     - -55.5
+     - -60.9
+     - -57.3
+     - -54.9
      - schematic
      - pfdcp
    * - 5
      - Integrated jitter, 10 kHz to 40 MHz (ps rms, estimate)
      - at most 1.5 at tt (stretch 1.1)
      -
-     - 0.344
+     - 0.353
      -
      - model
      - model
    * - 6
      - Least bandwidth where the loop settles (MHz)
      - at least 2.0
-     - 3.26
-     - 3.58
-     - 3.58
+     - 2.75
+     - 2.98
+     - 3.30
      - model
      - model
    * - 6
      - Greatest bandwidth where the loop settles (MHz)
      - at most 4.5
-     - 4.13
-     - 4.13
-     - 4.20
+     - 3.73
+     - 3.85
+     - 3.98
      - model
      - model
    * - 6
      - Least phase margin (deg)
      - at least 55
-     - 65.3
-     - 65.7
-     - 65.9
+     - 68.6
+     - 69.7
+     - 69.7
      - model
      - model
    * - 7
      - Lock from cold start, worst over the reference sweep (us)
      - at most 20
-     - 14.27
-     - 14.27
-     - 14.52
+     - 14.31
+     - 14.31
+     - 14.41
      - model
      - model
    * - 8
      - Power in the closed loop, output buffer included (mW)
      - at most 36 at tt
      -
-     - 23.9
+     - 25.8
      -
      - schematic and extracted
      - loop
@@ -342,11 +584,19 @@ means the Miller core's layout extraction (capacitance only), and model means th
    * -
      - Model against transistors after a 100 ps step (% of the step)
      - at most 20
-     - 8.4
-     - 15.6
-     - 15.6
+     - 5.1
+     - 9.7
+     - 21.8
      - model, schematic and extracted
      - loop
+   * -
+     - Start-up from pd release to a steady feedback clock, worst of 1.71 V at -40 and 105 C (ns)
+     - at most 500
+     - 127
+     - 201
+     - 292
+     - schematic and extracted
+     - startup
    * -
      - Logic bench failing cases, unknown outputs after reset
      - 0, 0
@@ -359,7 +609,7 @@ means the Miller core's layout extraction (capacitance only), and model means th
      - Flow setup slack, worst of slow and fast and both clocks (ns)
      - at least 0
      -
-     - 10.81
+     - 10.52
      -
      - routed block
      - flow
@@ -367,7 +617,7 @@ means the Miller core's layout extraction (capacitance only), and model means th
      - Flow hold slack, worst of slow and fast and both clocks (ns)
      - at least 0
      -
-     - 0.136
+     - 0.086
      -
      - routed block
      - flow
@@ -390,31 +640,35 @@ means the Miller core's layout extraction (capacitance only), and model means th
    * -
      - Output swing per side into 100 fF at 4.9 GHz (mV)
      - at least 300
-     - 452.8
-     - 484.6
-     - 508.7
+     - 469.6
+     - 484.5
+     - 495.8
      - schematic
      - outbuf
    * -
      - Deterministic jitter, 20 mV pk-pk of 10 MHz supply ripple (ps pk-pk, stretch)
      - at most 2
-     - 21.7
-     - 23.2
-     - 26.6
-     - model, from schematic and extracted pushing
-     - ripple
+     - 11.9
+     - 11.9
+     - 12.4
+     - schematic and extracted
+     - loop
 
-Every binding row is met. The Miller margin is not resolved beyond 9 %, so 9 or more is
-given there. The bandwidth and phase margin are judged over every band and vtune where the
-controller's cold starts over the reference sweep leave the loop. Over the whole control window
-the least bandwidth is lower, because Kvco falls towards vtune 0.40 V, and the model bench prints
-it as ``bw_window_min_mhz``.
+Every binding row is met but one: ``step_agreement`` reads 21.8 % at ss_hot against 20. There the
+filtered bias nodes are still settling when the bench steps the reference, so the loop tracks a
+slow drift of the band and the step is compared from a moving level (``signoff/pending``, and the
+oscillator notes). The Miller margin is not resolved beyond 9 %, so 9 or more is given there; the
+layout's gate resistance, not yet in the extraction, is estimated to take about 0.9 % of it. The
+bandwidth and phase margin are judged over every band and vtune where the controller's cold starts
+over the reference sweep leave the loop. Over the whole control window the least bandwidth is
+lower, because Kvco falls towards vtune 0.40 V, and the model bench prints it as
+``bw_window_min_mhz``.
 
-The PFD and pump deliver 1.12 to 1.14 times the pump's static current per unit phase error near
-lock (``pfdlock.pump_gain_ratio``), and the loop bench's fit of the charge per cycle at a 100 ps
-step gives 0.97 to 0.98 times it, so the model's loop gain describes the transistors.
+The PFD and pump deliver 1.12 to 1.14 times the pump's static current per unit phase error near lock
+(``pfdlock.pump_gain_ratio``), and the loop bench's fit of the charge per cycle at a 100 ps step
+gives 0.97 to 1.03 times it.
 
-Other figures from the same runs:
+Other figures from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -427,7 +681,7 @@ Other figures from the same runs:
      - Bench
    * - Pump up and down current at mid-rail (uA)
      - 455, 458
-     - 369, 369
+     - 370, 369
      - 567, 575
      - model
    * - Preset voltage of vcp (V)
@@ -436,9 +690,14 @@ Other figures from the same runs:
      - 1.091
      - model
    * - Nominal bandwidth (MHz) and phase margin (deg)
-     - 3.76, 67.4
-     - 3.97, 65.9
-     - 3.78, 66.8
+     - 3.61, 70.1
+     - 3.75, 68.9
+     - 3.47, 69.7
+     - model
+   * - Kvco at the nominal point (MHz/V)
+     - 251
+     - 277
+     - 227
      - model
    * - PFD and pump charge per unit phase error near lock, times the static current
      - 1.12
@@ -451,50 +710,55 @@ Other figures from the same runs:
      - 223
      - pfdlock
    * - Largest vtune capacitance while oscillating (fF)
-     - 1039
-     - 999
-     - 1065
+     - 747
+     - 728
+     - 753
      - vco
    * - Miller core and coil power (mW)
-     - 9.65
-     - 8.63
-     - 9.43
+     - 9.67
+     - 8.54
+     - 9.38
      - miller
    * - Miller code 0, (2/pi) gm Rp
-     - 4.19
-     - 3.42
-     - 5.16
+     - 4.09
+     - 3.32
+     - 5.07
      - miller
    * - Loop: band, trim code and reference (MHz)
-     - 9, 3, 149.61
-     - 11, 4, 149.71
-     - 5, 1, 149.58
+     - 10, 5, 150.99
+     - 10, 5, 150.56
+     - 10, 5, 151.57
      - loop
    * - Loop: start-up from pd release to a steady feedback clock (ns)
-     - 60
-     - 77
-     - 56
+     - 107
+     - 130
+     - 86
      - loop
    * - Loop: settling to 10 ps after the 100 ps step (ns)
-     - 81
-     - 81
-     - 74
+     - 85
+     - 72
+     - 77
      - loop
    * - Loop: static phase error in the judged microsecond (ps)
-     - 14.9
-     - 7.3
-     - 12.5
+     - 4.8
+     - 39.3
+     - -1.9
      - loop
    * - Loop: reference-rate ripple on vtune (mV) and its spur (dBc)
-     - 1.43, -58.1
-     - 0.89, -61.6
-     - 1.15, -60.1
+     - 2.08, -56.1
+     - 4.67, -50.2
+     - 1.60, -58.1
      - loop
    * - Loop: power (mW)
-     - 23.9
-     - 22.0
-     - 24.8
+     - 25.8
+     - 22.4
+     - 28.7
      - loop
+
+The static phase error that the loop bench reads at ss_hot is larger than the pfdcp samples' because
+the loop there still tracks the filtered bias nodes' settling in its judged microsecond (see the
+paragraph above the table); the pfdcp bench closes its loop around a phase integrator on settled
+biases.
 
 Jitter and phase noise
 ----------------------
@@ -506,31 +770,32 @@ charge kicks in one transient. ``doc/model.rst`` describes the estimate. The ref
 falling onto a -155 dBc/Hz floor. The model then shapes each source by its transfer to the output
 and integrates from 10 kHz to 40 MHz.
 
-.. list-table:: Jitter estimate at tt, 10 kHz to 40 MHz (model bench on commit d156a63)
+.. list-table:: Jitter estimate at tt, 10 kHz to 40 MHz (model bench, CI run of commit 9d84ad4)
    :header-rows: 1
    :widths: 50 25
 
    * - Source
      - Share (fs rms)
    * - Feedback dividers
-     - 283
+     - 279
    * - Pump
-     - 151
-   * - Reference
-     - 83
-   * - PFD
-     - 81
-   * - R1
-     - 61
+     - 148
    * - Oscillator
-     - 52
+     - 89
+   * - Reference
+     - 81
+   * - PFD
+     - 80
+   * - R1
+     - 59
    * - R3
      - 24
    * - Total (root sum of squares)
-     - 351
+     - 353
 
-The free-running oscillator gives -115.9 dBc/Hz at 1 MHz offset from 4.8 GHz in the same
-estimate. Row 5 (1.5 ps rms) and the stretch row (1.1 ps rms) are met by this estimate.
+The free-running oscillator gives -111.6 dBc/Hz at 1 MHz offset from 4.8 GHz in the same
+estimate, with a flicker corner near 87 kHz. Row 5 (1.5 ps rms) and the stretch row (1.1 ps rms)
+are met by this estimate.
 
 .. image:: plots/phase_noise_tt.png
    :alt: phase noise at the output by source, tt
@@ -538,51 +803,54 @@ estimate. Row 5 (1.5 ps rms) and the stretch row (1.1 ps rms) are met by this es
 Supply ripple
 -------------
 
-Ripple on vdd reaches the output mainly through the oscillator. A change of vdd moves the
-oscillator's frequency (the supply pushing), and the phase modulation that follows passes the loop
-through its error transfer 1 / (1 + G), which is about 1.2 at 10 MHz. The stretch row asks for at
-most 2 ps peak-to-peak of deterministic jitter for 20 mV peak-to-peak of 10 MHz ripple.
+The stretch row asks for at most 2 ps peak-to-peak of deterministic jitter at the output for 20 mV
+peak-to-peak of 10 MHz ripple on vdd. The loop bench measures it on the closed transistor loop:
+after its judged microsecond it ripples the supply of every block, waits 200 ns for the onset's
+transient to decay, and fits the output's zero crossings over the next two periods with an ideal
+clock and a 10 MHz sine (``loop.ripple_dj_pp_ps``, twice the sine's amplitude, and
+``loop.ripple_tie_pp_ps``, the raw peak-to-peak). The ``ripple`` bench keeps the model figure
+beside it: the static pushing over the lock points of the bands in use, from two copies of the
+oscillator at vdd - 10 mV and vdd + 10 mV, through the model's error transfer at 10 MHz.
 
-The ``ripple`` bench measures the pushing on transistors at every corner, as the frequency
-difference between two copies of the oscillator (each with its own bias cell, Miller core and
-output buffer) at vdd - 10 mV and vdd + 10 mV, over the lock points of the bands that the band
-search lands on. It measures Kvco, the pump currents and the filter at the same corner, and gives
-the jitter as 2 x push x 10 mV / 10 MHz x abs(E(10 MHz)) / (2 pi f_out). ``make ripple`` runs the
-whole transistor loop at tt (1.04 ps steps) under the same ripple and measures the peak-to-peak
-deviation of the output's zero crossings from an ideal clock after the loop has settled.
-
-.. list-table:: Supply ripple, model figure at the worst lock point of the bands in use (ripple bench, release check of fa30095)
+.. list-table:: Supply ripple at every corner (loop bench: CI run of commit 9d84ad4; ripple bench: ``signoff sim`` on the same commit)
    :header-rows: 1
 
    * - Corner
-     - Worst pushing (MHz/V)
-     - abs(E) at 10 MHz
-     - Jitter (ps pk-pk)
+     - Closed transistor loop, 10 MHz fit (ps pk-pk)
+     - Closed transistor loop, raw (ps pk-pk)
+     - vtune at 10 MHz (mV peak)
+     - Model: worst static pushing (MHz/V) and lock point
+     - Model (ps pk-pk)
    * - tt
-     - 285 (band 8, vtune 1.31 V)
-     - 1.24
-     - 23.2
+     - 11.9
+     - 12.2
+     - 2.4
+     - 36 (band 9, 1.10 V)
+     - 2.8
    * - ss_hot
-     - 325 (band 12, vtune 1.08 V)
-     - 1.26
-     - 26.6
+     - 12.3
+     - 12.8
+     - 3.9
+     - 56 (band 10, 1.05 V)
+     - 4.5
    * - ff_cold
-     - 275 (band 6, vtune 1.24 V)
-     - 1.21
-     - 21.7
+     - 12.4
+     - 12.7
+     - 1.7
+     - 29 (band 11, 0.98 V)
+     - 2.3
 
-``make ripple`` was run once at tt before the PFD's reset pull-ups were widened (commit 13b19c4,
-schematic cells with the extracted Miller core). The loop locked on band 9 at vtune 0.831 V, and
-under the ripple the output's deterministic jitter was 22.4 ps peak-to-peak, of which 22.1 ps at
-10 MHz, against 0.62 ps before the ripple. The model gives 14.8 ps at the same band and vtune. The
-run took 3100 CPU seconds.
 
-The row is not met. The varactor gates are biased from vdd, so the supply moves the varactor
-voltage almost as much as vtune does, and the pushing is close to Kvco itself. In a scratch deck
-at tt, the gate bias on a clean node brought it from 205 to 31 MHz/V, which is still above the
-24 MHz/V that 2 ps allows. The closed transistor loop reads 1.5 times the model at the same lock
-point, because the dividers, the PFD and the pump share the supply and the model leaves them out,
-so the model figure is a lower bound (``doc/failures/ripple.rst``).
+The row is not met. The redesigned oscillator takes its varactor and bank biases from filtered
+nodes and its tail from a V/R current, which brought the static pushing from 144 to 325 MHz/V down
+to 29 to 56 MHz/V and the model figure from 21.7 to 26.6 ps down to 2.3 to 4.5 ps. The closed
+loop still reads 11.9 to 12.4 ps, three to five times the model. In the same loop runs the
+feedback's own deviation at 10 MHz reads 13.2, 21.0 and 8.7 ps (tt, ss_hot, ff_cold) against the
+output's 11.9, 12.3 and 12.4 ps, so the dividers' delay moves with the ripple as well and reaches
+the oscillator through the loop. The two-copy bench reads the pushing with every filtered node at
+its DC value; at 10 MHz the filters hold those nodes still, so the rest of the response comes from
+paths that act at speed and that the static bench cannot see. ``doc/failures/ripple.rst`` records
+the candidates, which are not yet separated.
 
 Register overrides
 ------------------
@@ -605,7 +873,7 @@ served code must divide (Miller output at half the oscillator, fb at a 32nd) wit
 clk_cnt edges in the window and STATUS at cal_done alone. A far code must either divide or read a
 zero count with STATUS at cal_done and divider_fail.
 
-.. list-table:: Overrides bench (``signoff sim signoff/wiska.toml overrides --corner tt,ss_hot,ff_cold`` on commit d156a63)
+.. list-table:: Overrides bench (CI run of commit 9d84ad4)
    :header-rows: 1
 
    * - Figure
@@ -617,29 +885,34 @@ zero count with STATUS at cal_done and divider_fail.
      - 0
      - 0
    * - Band 0 and band 15 at the preset (GHz)
-     - 4.419, 5.220
-     - 4.246, 5.082
-     - 4.602, 5.378
+     - 4.411, 5.130
+     - 4.313, 5.119
+     - 4.480, 5.118
    * - Largest difference from the direct sweep (%)
-     - 0.037
-     - 0.042
-     - 0.050
+     - 0.073
+     - 0.043
+     - 0.136
    * - Far cases that read a zero count with divider_fail (of 2)
-     - 2
-     - 2
+     - 0
+     - 1
      - 0
    * - CPU time (s)
-     - 519
-     - 473
-     - 562
+     - 1180
+     - 962
+     - 1340
 
-At ff_cold both far codes still divide their band, so no override reads a zero count at that
-corner. Trim 7 on band 0 at tt is the case that first failed. There the Miller divider settles to
-a weak division of 137 mV peak, the CML divider's master stays held, and its slave ripples at the
-clock rate without crossing zero. The converter's AC-coupled input turned that ripple into a full
-clock, so the feedback ran at twice its rate (1 case not followed at tt, commit 76c0abc). The
-converter is now DC-coupled, and the held divider parks it. ``doc/failures/cml_div2.rst`` records
-the attempts on the way.
+At tt and ff_cold both far codes still divide their band, and at ss_hot trim 0 on band 15 reads a
+zero count with divider_fail, so no override misleads the controller. The redesigned oscillator's
+bank takes tens of nanoseconds to settle after a bit changes, because the bank nodes recharge
+through their bias resistors, while the bench holds each band for 8 ns. The direct sweep therefore
+starts from the code that the pins hold at the start of the register run, so that both runs see
+the same history. Before that, the two runs differed by up to 0.22 % on one band, over the 0.2 %
+that separates a missed band bit. Trim 7 on band 0 at tt is the case that first failed, on an
+earlier converter. There the Miller divider settled to a weak division, the CML divider's master
+stayed held, and its slave rippled at the clock rate without crossing zero. The AC-coupled
+converter turned that ripple into a full clock, so the feedback ran at twice its rate (commit
+76c0abc). The converter is now DC-coupled, and ``doc/failures/cml_div2.rst`` records the attempts
+on the way.
 
 Controller implementation
 -------------------------
@@ -670,25 +943,24 @@ times the block at the slow and fast Liberty of sky130_fd_sc_hd (ss at 1.60 V an
    * - Gray bus into the synchroniser
      - at most one clk_cnt period, the only path between the two clocks
 
-.. list-table:: Flow results (flow bench, release check of fa30095; routed block with the flow's own extraction)
+.. list-table:: Flow results (flow bench, CI run of commit 9d84ad4; routed block with the flow's own extraction)
    :header-rows: 1
 
    * - Figure
      - Result
    * - Setup slack, worst of slow and fast and both clocks (ns)
-     - 10.81 (clk_logic, slow)
+     - 10.52
    * - Hold slack, worst of slow and fast and both clocks (ns)
-     - 0.136 (clk_logic, fast)
+     - 0.087
    * - Router DRC markers, antenna nets and open nets
      - 0
    * - Unconstrained endpoints
      - 0
-   * - Cells after synthesis (flip-flops)
-     - 852 (157)
-   * - Die area (um2)
-     - 16021
    * - CPU time of the flow bench (s)
-     - 404
+     - 610
+
+The cell count and die area were read from an earlier run (852 cells after synthesis, 157 of them
+flip-flops, on 16021 um2, release check of commit fa30095) and are not printed by the bench.
 
 Note that these are the flow's own timing and routing checks. The routed block is not checked
 in Magic, and its GDS is not committed.
@@ -696,12 +968,12 @@ in Magic, and its GDS is not committed.
 Layout
 ------
 
-The Miller core and its trim bank are drawn in Magic (``layout/miller_core.tcl``, 106 x 182.3 um)
+The Miller core and its trim bank are drawn in Magic (``layout/miller_core.tcl``, 106 x 189 um)
 from the kit's device generators. The RF pair is common-centroid, the quad interdigitated, and the
 two halves are mirror images. The coil stays a pi model outside the cell. ``doc/layout.rst``
 describes the floorplan and wiring.
 
-.. list-table:: Miller core layout (release check of signoff/miller_core.toml, fa30095)
+.. list-table:: Miller core layout (``signoff/miller_core.toml``, CI run of commit 9d84ad4)
    :header-rows: 1
 
    * - Check or figure
@@ -711,12 +983,12 @@ describes the floorplan and wiring.
    * - LVS against the schematic
      - match
    * - Area (um2)
-     - 19324
-   * - Extracted wiring capacitance (fF)
-     - 725
-   * - Narrowest trim-code division range, extracted (%)
-     - 13.8 (ss_hot), 23.3 (tt), 39.2 (ff_cold)
-   * - Release verdict
+     - 20066
+   * - Narrowest trim-code division range at a 600 mV LO, extracted (%)
+     - 23.3 (ss_hot), 34.2 (tt), 55.9 (ff_cold)
+   * - Least tank rise from one trim code to the next, extracted (%)
+     - 1.17 (ff_cold), 1.18 (ss_hot), 1.23 (tt)
+   * - Verdict
      - SIGNOFF PASS
 
 The RF-pair and quad gates are contacted at one end only, because the kit's generator does so at
@@ -731,10 +1003,10 @@ drawn core will give until its gates are contacted at both ends.
 Plots
 -----
 
-The tuning curves come from the vco bench of the release check of fa30095, the lock transient
-from the loop bench at tt on d156a63, and the cold start and the phase noise from the model bench
-at tt on d156a63. Each plot is written by a committed script from those runs' folders, and the make
-target in the table runs the bench again before it plots.
+The tuning curves come from the vco bench, the lock transient from the loop bench at tt, and the
+cold start and the phase noise from the model bench at tt, all of the CI run of commit 9d84ad4.
+Each plot is written by a committed script from that run's folders, and the make target in the
+table runs the bench again before it plots.
 
 .. list-table::
    :header-rows: 1
@@ -778,16 +1050,19 @@ it. These are:
 
    * - Item
      - State
+   * - Step agreement at ss_hot
+     - 21.8 % against 20 after three attempts. The filtered bias nodes are still settling when the
+       loop bench steps its reference, so the step is compared from a moving level.
    * - Supply ripple (stretch)
-     - 21.7 to 26.6 ps peak-to-peak against 2 ps, because the varactor gates are biased from vdd
-   * - Oscillator start at ss, 1.71 V, -40 C
-     - At this crossing of the specification's ranges (resistors and MIM high) the oscillator
-       does not start, because its PMOS tail sits in triode. The locked corners are not affected.
+     - 11.9 to 12.4 ps peak-to-peak on the closed transistor loop against 2 ps, where the
+       oscillator's static pushing accounts for 2.3 to 4.5 ps
+   * - Divider silent at ff, 1.89 V, -40 C with high passives
+     - At this crossing trim code 0 far beyond its range leaves the Miller divider weak, and the
+       CML divider follows it for about 300 ns (207 edges in 500 ns). The locked corners read 0.
        ``doc/crossings.rst`` gives the run.
-   * - Top of the rail at ff, 1.71 V, 105 C
-     - Every band turns down by 0.3 to 0.6 MHz in the last 25 mV below the rail. The control window
-       is not affected.
    * - Pump mismatch over the whole window
      - 5.3 to 8.6 % over vcp 0.40 to 1.40 V against the plan's 5 %, and within 2 % over the
        settled range 0.6 to 1.2 V
-
+   * - Oscillator layout
+     - The oscillator core is not drawn yet, so its own configuration and its planted layout
+       fault do not exist.
