@@ -92,3 +92,24 @@ accounts for nearly all of the response, and the dividers, the PFD and the pump 
 earlier 22.4 ps came from older cells (commit 13b19c4, before the PFD's reset pull-ups were widened
 and the oscillator's tail current was made V/R) and a shorter wait, so it does not compare directly.
 The row is missed by 7.6 times on the loop and 11 times at the model's worst lock point.
+
+Redesigned oscillator: the loop reads three to five times the model
+-------------------------------------------------------------------
+
+The redesigned oscillator takes its varactor gates, its bank's off level and its bank drivers'
+supply from nodes filtered near 100 kHz and its tail from a V/R current of the bias cell. The
+ripple bench's static pushing fell to 36, 56 and 29 MHz/V at the worst lock points (tt, ss_hot,
+ff_cold) and its model figure to 2.8, 4.5 and 2.3 ps (``signoff sim`` on commit 9d84ad4). The
+closed transistor loop reads 11.9, 12.3 and 12.4 ps in the CI run of the same commit, so the
+row is still missed, now by six times, and the model explains only a fifth to a third of it.
+
+In those loop runs the feedback's own time deviation at 10 MHz is 13.2, 21.0 and 8.7 ps against
+the output's 11.9, 12.3 and 12.4 ps. The dividers' delay therefore moves with the ripple by several
+picoseconds, and the loop, whose gain at 10 MHz is still near one, passes it to the oscillator.
+The two-copy bench cannot see that path, nor any that acts only at speed: it reads the pushing
+with every filtered node at its DC value, while at 10 MHz the filters hold those nodes still and
+other nodes move instead. Candidates that are not yet separated are the divider chain's supply
+sensitivity, the tank's common mode, which follows vdd and reaches the varactor gates through
+their coupling capacitors above the gate networks' corner, and the pump's output devices on the
+rippled supply. The ripple bench's model figure now stands as its own stretch row,
+``supply_ripple_model``, so that every run prints both figures at every corner.

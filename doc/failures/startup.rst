@@ -69,9 +69,9 @@ to 330 ns with 200 ns behind it.
 Results
 -------
 
-The table gives one run of the bench at each point of the row, on commit a667a44, with the
-schematic cells and the extracted Miller core. A dash marks a band whose oscillator does not
-start. CPU is the whole point, both bands, on eight cores shared with other simulations.
+The table gives the CI run of commit 9d84ad4 at each point of the row, with the schematic cells and
+the extracted Miller core. CPU is the whole point, both bands, on eight cores shared with the rest
+of the run.
 
 .. list-table::
    :header-rows: 1
@@ -84,40 +84,40 @@ start. CPU is the whole point, both bands, on eight cores shared with other simu
      - CPU (s)
    * - tt
      - -40
-     - \-
-     - 95.2
-     - 5.275
-     - 299
+     - 134.9
+     - 201.2
+     - 5.274
+     - 257
    * - tt
      - 105
-     - 82.2
-     - 144.4
-     - 5.233
-     - 349
+     - 123.5
+     - 145.8
+     - 5.113
+     - 229
    * - ss, high
      - -40
-     - \-
-     - \-
-     - \-
-     - 196
+     - 198.5
+     - 292.0
+     - 5.357
+     - 265
    * - ss, high
      - 105
-     - 124.5
-     - 163.5
-     - 5.115
-     - 280
+     - 157.5
+     - 195.3
+     - 5.203
+     - 253
    * - ff, low
      - -40
-     - 68.4
-     - 119.0
-     - 5.412
-     - 332
+     - 110.4
+     - 127.0
+     - 5.159
+     - 313
    * - ff, low
      - 105
-     - 66.3
-     - 66.0
-     - 5.349
-     - 339
+     - 111.2
+     - 122.6
+     - 5.023
+     - 291
 
-The loop bench took 2424 CPU seconds at tt on the same machine and day, so a point costs at most
-0.15 of it, within the budget of a sixth.
+The loop bench took 2323 CPU seconds at tt in the same run, so a point costs at most 0.13 of it,
+within the budget of a sixth. No point needed the second, longer run.
