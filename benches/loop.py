@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 import ngspice  # noqa: E402
+from startmeasure import filtered_nets  # noqa: E402
 from loopdeck import (MAX_STEP, ROOT, TRIM_MAP, filter_deck, filter_elements, pump_deck,  # noqa: E402
                       run_closed_loop)
 from loopmeasure import effective_current, pump_charges, ripple_spur_dbc, step_difference  # noqa: E402
@@ -219,13 +220,19 @@ def main():
     if not WINDOW[0] <= vtune <= WINDOW[1]:
         report(f"vtune {vtune:.3f} V lies outside the control window")
 
+    # Print the filtered bias nodes of the oscillator and the Miller core at the end of the judged
+    # microsecond, with their change over it (design review AR-13)
+    filtered = [f"xcore.{instance}.{net}" for instance, cell in (("xvco", "vco"), ("xmil", "miller_core"))
+                for net in filtered_nets(cells_text, cell)]
+    report(f"filtered nodes: {', '.join(filtered) or 'none'}")
+
     # Run the closed loop on transistors
     figures, trace = run_closed_loop(
         lambda deck, folder, name: ngspice.run(deck, folder, name), workdir,
         includes=[header, cells, ROOT / "spice" / "ind_vco.spice", ROOT / "spice" / "ind_mil.spice",
                   ROOT / "spice" / "pll_core.spice"],
         core="pll_core", band=band, trim=TRIM_MAP[band], vtune=vtune, fref=FREF,
-        ripple=(RIPPLE_HZ, RIPPLE_PP, RIPPLE_SETTLE, RIPPLE_READ), report=report)
+        ripple=(RIPPLE_HZ, RIPPLE_PP, RIPPLE_SETTLE, RIPPLE_READ), report=report, filtered=filtered)
     report(f"locked {figures['locked']}, settled {figures['settle_ns']:.0f} ns after the step, "
            f"static error {figures['static_error_ps']:.1f} ps")
     np.savez(workdir / "phase_error.npz", ref=trace["ref"], error=trace["error"],

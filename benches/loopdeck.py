@@ -84,13 +84,13 @@ def supply_source(ramp, ripple=None, points=RIPPLE_POINTS):
 
 def loop_deck(*, title, includes, core, band, trim, vtune, fref, first_edge, enable_time,
               step_time, step, stop, start=0.0, ramp=50e-9, pd_release=PD_RELEASE, max_step=MAX_STEP,
-              raw="loop.raw", filter_node="zero", ripple=None):
+              raw="loop.raw", filter_node="zero", ripple=None, extra_saved=()):
     """A closed-loop deck: supply ramp, preset codes and vtune, reference with a phase step, and
-    supply ripple where asked for."""
+    supply ripple where asked for. extra_saved names more node voltages to write."""
     include_lines = "\n".join(f".include {path}" for path in includes)
     saved = " ".join(["v(ref)", "v(xcore.fb)", "v(xcore.vtune)", "v(outp)", "v(outn)", "v(vdd)", "i(vdd)",
                       "v(wide_pulse)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.vcp)",
-                      f"v(xcore.xlf.{filter_node})"])
+                      f"v(xcore.xlf.{filter_node})"] + [f"v({node})" for node in extra_saved])
     return f"""{title}
 {include_lines}
 
@@ -125,9 +125,22 @@ write {raw} {saved}
 """
 
 
+def filtered_figures(time, wave, nodes, window):
+    """Each filtered node at the end of the window (V) and its change over the window (mV),
+    named after the node without the core's instance."""
+    figures = {}
+    for node in nodes:
+        values = np.interp(window, time, wave[f"v({node})"])
+        name = node.split(".", 1)[1].replace(".", "_") if node.startswith("xcore.") else node.replace(".", "_")
+        figures[f"{name}_v"] = float(values[1])
+        figures[f"{name}_change_mv"] = float(values[1] - values[0]) * 1e3
+    return figures
+
+
 def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, step=100e-12,
                     enable_time=300e-9, lead=200e-9, settle_budget=0.25e-6, judged=1.0e-6,
-                    tolerance=10e-12, filter_node="zero", max_step=MAX_STEP, ripple=None, report=print):
+                    tolerance=10e-12, filter_node="zero", max_step=MAX_STEP, ripple=None, report=print,
+                    filtered=()):
     """Align the reference to the free-running feedback, close the loop, let it settle for lead,
     step the reference and judge the microsecond after the settling budget. With ripple =
     (frequency, peak-to-peak, settle, read) the supply then carries the ripple, and the output's
@@ -185,7 +198,7 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
            f"stop {run_stop * 1e9:.0f} ns")
     deck = loop_deck(**common, fref=fref, first_edge=first_edge, enable_time=align + period / 4,
                      step_time=step_time - period / 4, step=step, stop=run_stop, start=align - period / 4,
-                     raw="loop.raw", ripple=supply)
+                     raw="loop.raw", ripple=supply, extra_saved=filtered)
     run(deck, workdir, "loop")
     wave = read_raw(Path(workdir) / "loop.raw")
     time = wave["time"]
@@ -221,6 +234,7 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
         "power_mw": power * 1e3,
         "stop_us": run_stop * 1e6,
     }
+    figures.update(filtered_figures(time, wave, filtered, window))
     trace = dict(ref=ref, error=errors, step_time=step_time, baseline=baseline,
                  window=np.array(window), fref=fref, step=step, time=time, vcp=wave["v(xcore.vcp)"],
                  zero=wave[f"v(xcore.xlf.{filter_node})"], vtune=wave["v(xcore.vtune)"], failure=None)

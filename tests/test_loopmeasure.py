@@ -336,3 +336,22 @@ def test_loop_deck_saves_what_it_writes():
     assert saved[0].split()[1:] == written[0].split()[2:]
     assert "i(vdd)" in saved[0] and "v(xcore.fb)" in saved[0]
     assert deck.count("\nvdd vdd 0 pwl(") == 1 and "r=1.760000000e-06" in deck
+
+
+def test_filtered_figures_read_the_end_of_the_window_and_the_change_over_it():
+    from loopdeck import filtered_figures
+    time = np.linspace(0, 2e-6, 201)
+    wave = {"v(xcore.xvco.flt_va)": 0.6 + 0.01 * time / 1e-6}
+    figures = filtered_figures(time, wave, ["xcore.xvco.flt_va"], (0.5e-6, 1.5e-6))
+    print("loopdeck: filtered figures", figures)
+    assert figures["xvco_flt_va_v"] == pytest.approx(0.615)
+    assert figures["xvco_flt_va_change_mv"] == pytest.approx(10.0)
+
+
+def test_loop_deck_writes_the_extra_nodes():
+    deck = loop_deck(title="* t", includes=[], core="pll_core", band=3, trim=1, vtune=0.9, fref=150e6,
+                     first_edge=6e-9, enable_time=1.0, step_time=1.0, step=0.0, stop=1e-7,
+                     extra_saved=["xcore.xmil.flt_lo"])
+    save = next(line for line in deck.splitlines() if line.startswith(".save"))
+    write = next(line for line in deck.splitlines() if line.startswith("write"))
+    assert "v(xcore.xmil.flt_lo)" in save and "v(xcore.xmil.flt_lo)" in write

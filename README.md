@@ -130,7 +130,9 @@ response with those values and the filter elements measured at the corner is com
 transistors', each from its own level before the step. The loop sees 0.97 to 1.03 times the static
 pump current. The bench also prints
 the reference-rate component of vtune in the judged microsecond and the spur that it gives with
-the measured Kvco, beside the `pfdcp` bench's figure. In the CI run of commit 9d84ad4 the start-up
+the measured Kvco, beside the `pfdcp` bench's figure, and each filtered bias node of the oscillator
+and the Miller core at the end of the judged microsecond with its change over it (added after the
+CI run named here). In the CI run of commit 9d84ad4 the start-up
 from pd release to a steady feedback clock in this bench was 107, 130 and 86 ns (tt, ss_hot,
 ff_cold). The filtered bias nodes are released 160 to 250 ns after pd and settle over
 microseconds, which the loop still tracks at ss_hot in its judged microsecond.
