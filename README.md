@@ -39,7 +39,9 @@ cores) gave these verdicts:
 | `signoff/wiska.toml` | models, every cell and the logic | SIGNOFF FAIL: 28 of 29 rows met, `step_agreement` missed at ss_hot (21.8 % against 20) |
 
 The row that failed was not yet in `signoff/pending` on that commit. It is listed there now with
-its three attempts, so the same figures give SIGNOFF OPEN. At ss_hot the oscillator's filtered
+its three attempts, so by signoff's rule the same figures would give SIGNOFF OPEN; the whole run
+was not repeated after that change, nor after the stretch row `supply_ripple_model` and the loop
+bench's print of the filtered nodes were added. At ss_hot the oscillator's filtered
 bias nodes are still settling when the loop bench steps its reference, so the loop tracks a slow
 drift of the band and the step is compared from a moving level. The `startup` row is met at all
 six points (worst 292 ns against 500, at ss and -40 C), and the Miller margin is 9 % or more at
