@@ -364,7 +364,7 @@ at -40 and 105 C of every corner. CPU is the whole point, both bands; the loop b
 .. list-table:: Start-up at 1.71 V (startup bench, CI run of commit 9d84ad4)
    :header-rows: 1
 
-   * - Point
+   * - Process, passives, temperature
      - Band 0 settle (ns)
      - Band 15 settle (ns)
      - startup.settle_ns
