@@ -68,15 +68,15 @@ Each bench ran on these commits (``signoff sim`` at each crossing corner):
    * - Bench
      - Commit
    * - bias
-     - adce354, fb96c93
+     - bf68058, e678143
    * - vco
-     - adce354, fb96c93
+     - bf68058, e678143
    * - outbuf
-     - adce354, fb96c93
+     - bf68058, e678143
    * - pfdlock
-     - adce354, fb96c93
+     - bf68058, e678143
    * - miller
-     - 9ccc469 with uncommitted changes, adce354, fb96c93
+     - bf68058, e678143
 
 Each cell gives the figure and signoff's verdict at that corner.
 
@@ -97,16 +97,16 @@ Each cell gives the figure and signoff's verdict at that corner.
      - 4.24503 GHz (met)
    * - range_high
      - at least 4.9
-     - 5.40717 GHz (met)
-     - 5.06514 GHz (met)
-     - 5.088 GHz (met)
-     - 5.43378 GHz (met)
+     - 5.40879 GHz (met)
+     - 5.06579 GHz (met)
+     - 5.08891 GHz (met)
+     - 5.43502 GHz (met)
    * - band_overlap
      - at least 20
-     - 67.1088 % (met)
-     - 75.956 % (met)
-     - 72.0086 % (met)
-     - 75.2809 % (met)
+     - 67.1304 % (met)
+     - 75.9443 % (met)
+     - 71.9933 % (met)
+     - 75.2612 % (met)
    * - miller_margin
      - at least 3
      - 9 % (met)
@@ -118,7 +118,7 @@ Each cell gives the figure and signoff's verdict at that corner.
      - 0 (met)
      - 0 (met)
      - 0 (met)
-     - 207 (missed)
+     - 0 (met)
    * - output_swing
      - at least 300
      - 490.901 mV pk-pk per side (met)
@@ -203,36 +203,32 @@ CPU seconds of each run (``cpu_s``, the bench's process and its ngspice runs):
      - ss_rc_low
      - ff_rc_high
    * - bias
-     - 1.4
-     - 1.4
-     - 1.2
+     - 1.9
+     - 1.8
+     - 1.8
      - 2.1
    * - vco
-     - 294.0
-     - 283.8
-     - 306.5
-     - 314.5
+     - 419.3
+     - 401.0
+     - 399.3
+     - 444.2
    * - outbuf
-     - 0.9
-     - 1.0
-     - 0.8
      - 1.2
+     - 1.2
+     - 1.3
+     - 1.3
    * - pfdlock
-     - 318.6
-     - 312.3
-     - 339.8
-     - 373.0
+     - 440.9
+     - 412.0
+     - 430.9
+     - 504.9
    * - miller
+     - 728.6
+     - 594.0
      - 516.7
-     - 450.8
-     - 377.2
-     - 495.0
+     - 721.5
 
 Failures
 --------
 
-These cases fail at a crossing corner. Each is either mended, with the case kept as a row, or
-listed in the open items with its reason. Their causes, where they are known, are in the
-design-failure notes of the block.
-
-- miller at ff_rc_high, missed (divider_silent): 207 (at most 0) at ff_rc_high
+Every row was met at every crossing corner.

@@ -1056,10 +1056,6 @@ it. These are:
    * - Supply ripple (stretch)
      - 11.9 to 12.4 ps peak-to-peak on the closed transistor loop against 2 ps, where the
        oscillator's static pushing accounts for 2.3 to 4.5 ps
-   * - Divider silent at ff, 1.89 V, -40 C with high passives
-     - At this crossing trim code 0 far beyond its range leaves the Miller divider weak, and the
-       CML divider follows it for about 300 ns (207 edges in 500 ns). The locked corners read 0.
-       ``doc/crossings.rst`` gives the run.
    * - Pump mismatch over the whole window
      - 5.3 to 8.6 % over vcp 0.40 to 1.40 V against the plan's 5 %, and within 2 % over the
        settled range 0.6 to 1.2 V

@@ -216,3 +216,17 @@ count. On commit d156a63 (``signoff sim`` at all three corners) the overrides ro
 corner, ``miller.margin_pct`` is 9 / 3.75 / 9 % and ``miller.silent_edges`` 0, the milcore bench's
 narrowest code range is 23.3 / 13.8 / 39.2 %, and the loop locks at every corner with a step
 agreement of 15.6 / 12.4 / 8.4 % (tt / ss_hot / ff_cold).
+
+Weak division followed at a crossing
+------------------------------------
+
+The first crossing run with the bias cell (miller bench at ff, 1.89 V, -40 C with resistors and
+MIM high, commit 9ccc469 with uncommitted notes) read 207 CML edges in 500 ns for trim code 0 at
+band 13's edge, 4.98 GHz, which the probes had called beyond the code's range. The Miller divider
+there divided weakly, at about 210 mV and decaying, and the CML divider followed it at the right
+rate for about 300 ns and then stopped, held by its input offset. The constant-gm currents are at
+their lowest at this crossing (11.8 uA). On the final oscillator (20 um precharge switches and
+flt_bank on 7 pF, ``make crossings`` on commit e678143) the bands sit slightly higher, band 13
+divides fully at code 0, and band 14, the nearest that fails, reads 0 edges, so the row is met at
+every crossing. No change to the dividers was made for it, and the case shows that a Miller
+output a little above the CML divider's hold offset can pass a few hundred edges.

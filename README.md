@@ -49,9 +49,8 @@ every corner.
 
 `signoff/pending` lists that row, the stretch row for supply ripple (11.9 to 12.4 ps on the closed
 transistor loop against 2 ps, where the model gives 2.3 to 4.5 ps), the pump's mismatch over the
-whole control window, the oscillator's layout, which is not drawn yet, and one case at a corner
-crossing: trim code 0 far beyond its range at ff with high passives, where the CML divider
-follows a weak Miller output for 300 ns (`doc/crossings.rst`).
+whole control window and the oscillator's layout, which is not drawn yet. `make crossings` on the
+final design meets every row at the four crossing corners (`doc/crossings.rst`).
 
 ## Getting started
 
