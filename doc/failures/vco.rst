@@ -242,3 +242,8 @@ ss_hot, band 10, vtune 0.99 V, not kept). With 20 um switches the nodes follow t
 1.2 MHz in the same microsecond. The same run showed that flt_bank on 7 pF lags more than on
 1.55 pF, since the ladder charges it too, and that the bank's off level needs the larger capacitor
 only against the charge of switching bits.
+The loop bench now prints each filtered node at the end of its judged microsecond and its change
+over it. At tt on commit e678143 (``signoff sim signoff/wiska.toml loop --corner tt``) flt_vb still
+moves by 13.3 mV, the Miller core's flt_rf by 7.8 mV and the others by 3 mV or less in that
+microsecond, which is the slow drift that the loop tracks; at ss_hot it costs the step agreement
+its last 1.8 % (``signoff/pending``).
