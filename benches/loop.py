@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 import ngspice  # noqa: E402
-from startmeasure import filtered_nets  # noqa: E402
+from startmeasure import filtered_nodes  # noqa: E402
 from loopdeck import (MAX_STEP, ROOT, TRIM_MAP, filter_deck, filter_elements, pump_deck,  # noqa: E402
                       run_closed_loop)
 from loopmeasure import effective_current, pump_charges, ripple_spur_dbc, step_difference  # noqa: E402
@@ -222,8 +222,7 @@ def main():
 
     # Print the filtered bias nodes of the oscillator and the Miller core at the end of the judged
     # microsecond, with their change over it (design review AR-13)
-    filtered = [f"xcore.{instance}.{net}" for instance, cell in (("xvco", "vco"), ("xmil", "miller_core"))
-                for net in filtered_nets(cells_text, cell)]
+    filtered = filtered_nodes(cells_text, parent="xcore.")
     report(f"filtered nodes: {', '.join(filtered) or 'none'}")
 
     # Run the closed loop on transistors

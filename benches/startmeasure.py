@@ -73,6 +73,15 @@ def latest(settles):
     return case, float(settles[case])
 
 
+# The core's instances that hold filtered bias nodes, and their cells
+FILTERED_CELLS = (("xvco", "vco"), ("xmil", "miller_core"))
+
+
+def filtered_nodes(netlist, parent=""):
+    """Every filtered net of the cells in FILTERED_CELLS, as instance.net under parent."""
+    return [f"{parent}{instance}.{net}" for instance, cell in FILTERED_CELLS for net in filtered_nets(netlist, cell)]
+
+
 def filtered_nets(netlist, cell, prefix="flt_"):
     """Nets of a subcircuit whose names begin with prefix, ports excluded."""
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", netlist,

@@ -13,7 +13,7 @@ from biascell import bias_cell  # noqa: E402
 from loop import cpu_seconds, included_text  # noqa: E402
 from loopdeck import ROOT, TRIM_MAP, code_sources  # noqa: E402
 from measure import crossings, mean_frequency  # noqa: E402
-from startmeasure import SettleError, end_change, filtered_nets, latest, settle_edge  # noqa: E402
+from startmeasure import SettleError, end_change, filtered_nodes, latest, settle_edge  # noqa: E402
 from vco import vdd_of  # noqa: E402
 
 RATIO = 32
@@ -35,7 +35,6 @@ LONG_RUN = 760e-9
 MAX_STEP = 14e-12
 END_SPAN = 20e-9
 RUNNING_V = 0.05
-FILTERED_CELLS = (("xvco", "vco"), ("xmil", "miller_core"))
 
 
 def progress(text):
@@ -209,7 +208,7 @@ def main():
              f"temperature {os.environ.get('SIGNOFF_TEMP', 'from the header')} C, {MAX_STEP * 1e12:.0f} ps steps")
 
     # Find the filtered nodes
-    filtered = [f"{instance}.{net}" for instance, cell in FILTERED_CELLS for net in filtered_nets(cells_text, cell)]
+    filtered = filtered_nodes(cells_text)
     if filtered:
         progress(f"filtered nodes: {', '.join(filtered)}")
     else:
