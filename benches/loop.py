@@ -25,6 +25,7 @@ WINDOW = (0.40, 1.40)
 RAMP_SPAN = 0.05
 PUMP_WINDOW = (600e-9, 700e-9)
 STEP_CYCLES = 30
+KVCO_SPAN = 0.05
 # The onset of the ripple excites the loop's own time constants (about 64 and 330 ns), so the
 # reading waits for them to decay
 RIPPLE_HZ = 10e6
@@ -125,6 +126,15 @@ def preset_vtune(workdir, header, cells, band, target, f_mid, report):
     report(f"band {band} at {vtune:.3f} V: {frequency * 1e-9:.4f} GHz")
     vtune = float(np.clip(vtune + (target - frequency) / kvco, 0.0, 1.8))
     return vtune, kvco
+
+
+def lock_point_gain(workdir, header, cells, band, vtune, span=KVCO_SPAN):
+    """Kvco at vtune from two oscillator runs span either side of it. Both runs start from the
+    same state, so the slow drift of the filtered bias nodes after start is common to them and
+    cancels."""
+    low = vco_frequency(workdir, header, cells, band, vtune - span)
+    high = vco_frequency(workdir, header, cells, band, vtune + span)
+    return (high - low) / (2 * span)
 
 
 def vtune_capacitance(workdir, header, cells, band, vtune):
@@ -255,12 +265,17 @@ def compare_with_model(workdir, header, cells, cells_text, band, trace, report):
     from model.loop import LoopParameters, step_response
 
     # Measure the other elements at the lock point
+    # Kvco at the lock voltage from the oscillator alone, not from the loop's own vtune: the
+    # oscillation lifts the filtered varactor bias by some 20 mV over microseconds, the loop
+    # follows that drift with vtune, and a fit of frequency against vtune in the loop takes the
+    # drift for tuning (at ss_hot it read 199 MHz/V where these runs give 270)
     vtune_lock = trace["vtune_lock"]
-    kvco = trace["kvco"]
+    kvco = lock_point_gain(workdir, header, cells, band, vtune_lock)
     c3 = vtune_capacitance(workdir, header, cells, band, vtune_lock)
     icp_up, icp_down = pump_currents(workdir, header, cells, vtune_lock)
     elements = filter_values(workdir, header, cells_text, vtune_lock)
-    report(f"at {vtune_lock:.3f} V: Kvco {kvco * 1e-6:.1f} MHz/V, C3 {c3 * 1e15:.0f} fF, "
+    report(f"at {vtune_lock:.3f} V: Kvco {kvco * 1e-6:.1f} MHz/V (the loop's own fit "
+           f"{trace['kvco'] * 1e-6:.1f}), C3 {c3 * 1e15:.0f} fF, "
            f"pump {icp_up * 1e6:.1f} uA up, {icp_down * 1e6:.1f} uA down, "
            f"R1 {elements['r1']:.0f}, C1 {elements['c1'] * 1e12:.2f} pF, C2 {elements['c2'] * 1e15:.0f} fF, "
            f"R3 {elements['r3']:.0f}")
@@ -295,6 +310,7 @@ def compare_with_model(workdir, header, cells, cells_text, band, trace, report):
              model_error=modelled + trace["baseline"])
     return {
         "step_error_pct": error_pct,
+        "kvco_mhz_per_v": kvco * 1e-6,
         "spur_dbc": ripple_spur_dbc(trace["vtune_ref"], kvco, trace["fref"]),
         "cvtune_ff": c3 * 1e15,
         "icp_up_ua": icp_up * 1e6,

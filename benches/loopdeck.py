@@ -242,7 +242,8 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
     # Keep the lock figures when a lock-point measurement fails, so that the caller can still
     # print them before it stops
     try:
-        # Kvco from the step's own vtune excursion
+        # Kvco from the step's own vtune excursion. A slow drift of the oscillator that the loop
+        # follows with vtune enters this fit as tuning
         kvco = tuning_gain(time, wave["v(xcore.vtune)"], wave["v(outp)"] - wave["v(outn)"],
                            (step_time - 100e-9, step_time + 300e-9))
 
@@ -261,7 +262,7 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
         return figures, trace
 
     trace.update(vtune_lock=float(vtune_lock), reset=min(widths), kvco=kvco, vtune_ref=reference_tone)
-    figures.update(vtune_lock_v=vtune_lock, kvco_mhz_per_v=kvco * 1e-6, vtune_ref_mv=reference_tone * 1e3,
+    figures.update(vtune_lock_v=vtune_lock, kvco_step_mhz_per_v=kvco * 1e-6, vtune_ref_mv=reference_tone * 1e3,
                    reset_ps=min(widths) * 1e12)
 
     # Read the output's time deviation under the ripple, each edge against an ideal clock
