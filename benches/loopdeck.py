@@ -128,12 +128,14 @@ write {raw} {saved}
 def filtered_figures(time, wave, nodes, window):
     """Each filtered node at the end of the window (V) and its change over the window (mV),
     named after the node without the core's instance."""
+    from startmeasure import end_change
+
     figures = {}
     for node in nodes:
-        values = np.interp(window, time, wave[f"v({node})"])
+        final, change = end_change(time, wave[f"v({node})"], window[1] - window[0], end=window[1])
         name = node.split(".", 1)[1].replace(".", "_") if node.startswith("xcore.") else node.replace(".", "_")
-        figures[f"{name}_v"] = float(values[1])
-        figures[f"{name}_change_mv"] = float(values[1] - values[0]) * 1e3
+        figures[f"{name}_v"] = final
+        figures[f"{name}_change_mv"] = change * 1e3
     return figures
 
 

@@ -102,15 +102,16 @@ def filtered_nets(netlist, cell, prefix="flt_"):
     return sorted(net for net in nets if net.startswith(prefix) and net not in ports)
 
 
-def end_change(time, signal, span=200e-9):
-    """Value at the end of the record and its change over the last span."""
+def end_change(time, signal, span=200e-9, end=None):
+    """Value at end (the end of the record unless given) and its change over the span before it."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
         raise ValueError("time and signal must be equal arrays of two points or more")
     if not np.all(np.isfinite(signal)):
         raise ValueError("the signal is not finite")
-    if time[-1] - time[0] < span:
-        raise ValueError(f"the record is shorter than {span * 1e9:.0f} ns")
-    final = float(signal[-1])
-    return final, final - float(np.interp(time[-1] - span, time, signal))
+    end = float(time[-1]) if end is None else float(end)
+    if end > time[-1] or end - span < time[0]:
+        raise ValueError(f"the {span * 1e9:.0f} ns before {end * 1e9:.0f} ns do not lie in the record")
+    final = float(np.interp(end, time, signal))
+    return final, final - float(np.interp(end - span, time, signal))

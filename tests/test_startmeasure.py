@@ -156,3 +156,14 @@ def test_end_change_of_a_ramp():
         end_change(time[:100], time[:100])
     with pytest.raises(ValueError):
         end_change(time, np.where(time > 400e-9, np.nan, time))
+
+
+def test_end_change_inside_the_record():
+    time = np.linspace(0, 500e-9, 501)
+    value, change = end_change(time, 0.6 + 1e5 * time, span=100e-9, end=300e-9)
+    assert value == pytest.approx(0.63)
+    assert change == pytest.approx(0.01)
+    with pytest.raises(ValueError):
+        end_change(time, time, span=100e-9, end=600e-9)
+    with pytest.raises(ValueError):
+        end_change(time, time, span=400e-9, end=300e-9)
