@@ -312,8 +312,11 @@ AR-13 to AR-17.
      - step_agreement
      - The step comparison starts from a loop closed at zero error while its equilibrium is the
        pump's static offset, and the slow zero has not settled.
-     - Start the reference at the measured equilibrium offset, or settle longer.
-     - ``step_agreement`` (later).
+     - Start the reference at the measured equilibrium offset, or settle longer. First part (now):
+       the model's Kvco comes from two oscillator runs at the lock voltage, because the loop's own
+       fit of frequency against vtune took the filtered bias nodes' drift for tuning (199 MHz/V
+       where the oscillator gives 270 at ss_hot).
+     - ``step_agreement`` at every corner (now); the equilibrium start (later).
    * - AR-8
      - overrides
      - Overrides are ignored while the loop is closed and not yet locked.
