@@ -682,9 +682,3 @@ T {lvt, gm for start-up at ss_hot} 6145 165 0 0 0.16 0.16 {}
 T {matches MN1} 6385 165 0 0 0.16 0.16 {}
 T {wire load estimate} 6715 -675 0 0 0.16 0.16 {}
 T {wire load estimate} 6715 25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 240 0 0 {name=CT model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 270 0 0 {name=l183 sig_type=std_logic lab=vss}
-N 2440 180 2480 180 {}
-N 2480 180 2480 210 {}
-T {2 pF at the varactor wells: grounds the pairs' 2f0 common mode,
-which on the bare vtune node was 86 mV pk-pk and pumped flt_vb up} 2500 215 0 0 0.16 0.16 {}
