@@ -306,7 +306,9 @@ AR-13 to AR-17.
      - bandwidth
      - Row 6 is judged with the static pump current, but the PFD and pump deliver 1.10 to 1.14 times
        it near lock, which puts the greatest bandwidth near 4.6 MHz.
-     - The model takes the near-lock slope, and the loop is centred at 3.0 MHz with it.
+     - The model takes the near-lock slope, and the loop is centred at 3.0 MHz with it. The filter
+       is then designed with about 2 pF of C3 at the varactor wells, which the oscillator's 2f0 on
+       vtune needs (oscillator notes).
      - ``model`` bench, rows 6 (later).
    * - AR-7
      - step_agreement

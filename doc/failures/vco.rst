@@ -245,5 +245,48 @@ only against the charge of switching bits.
 The loop bench now prints each filtered node at the end of its judged microsecond and its change
 over it. At tt on commit e678143 (``signoff sim signoff/wiska.toml loop --corner tt``) flt_vb still
 moves by 13.3 mV, the Miller core's flt_rf by 7.8 mV and the others by 3 mV or less in that
-microsecond, which is the slow drift that the loop tracks; at ss_hot it costs the step agreement
-its last 1.8 % (``signoff/pending``).
+microsecond, which is the slow drift that the loop tracks; at ss_hot it cost the step agreement
+its last 1.8 %, through the Kvco that the bench fitted (next note).
+
+Kvco read from the loop's own drift
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench used to give the model the Kvco that it fitted to the closed loop's own output
+frequency against vtune, from 100 ns before the step to 300 ns after it. In that window the
+filtered bias nodes still move (flt_vb by 37 mV over the judged microsecond at ss_hot), the band
+moves with them, and the loop follows with vtune, so the fit took the drift for tuning: 199 MHz/V
+at ss_hot where the oscillator gives 270 at the same vtune. With the lower gain the model's step
+came back about a third slower than the transistors' in its first ten cycles, and
+``step_agreement`` read 21.8 % at ss_hot (CI run of commit 9d84ad4). The bench now takes Kvco from
+two oscillator runs 50 mV either side of the lock voltage, which start from the same state, so
+that their common drift cancels. The step agreement at ss_hot is then 10.7 % (loop bench at ss_hot
+on commit 3334348, ``signoff sim signoff/wiska.toml loop --corner ss_hot``), and the largest
+difference lies 72 cycles after the step, in the slow zero's settling that the design review's
+AR-7 still asks to remove by a start at the equilibrium offset. The loop's own fit is still
+printed, as ``kvco_step_mhz_per_v``. The drift itself is not mended: it moves the loop's static
+phase error at ss_hot from 28 ps before the step to 39 ps in the judged microsecond.
+
+The bare vtune node carries the pairs' 2f0 (not mended)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the Kvco mended, the loop bench still shows flt_vb rising by 37 mV over its judged
+microsecond at ss_hot and ending some 50 mV above its ladder tap, which a node fed only through
+its filter resistor cannot do without a current into it. The varactor wells sit on vtune, and vtune
+has no capacitor of its own: the loop filter reaches it through R3, so the varactors' common-mode
+current at twice the oscillation frequency, from the two halves together, swings it by 86 mV
+peak-to-peak. Through the varactors' nonlinear capacitance that swing rectifies into a current that
+pulls vtune down and pumps the gate bias flt_vb up. Design runs of the oscillator alone at ss_hot,
+band 10, with vtune fed through the loop filter from a 200 kOhm source (not kept), showed it: flt_vb
+rose at about 75 mV a microsecond and vtune fell, where with vtune held by an ideal source flt_vb
+only returned towards its tap. A 2 pF MIM capacitor from vtune to vss at the varactor wells brought
+the swing to 14 mV and removed the pumping in the same runs (4 pF: 7.6 mV, no further change).
+
+It could not stay. Through R3 of about 1 kOhm the capacitor adds to C2 of 0.57 pF at the loop's
+frequencies, so the filter's upper pole, estimated as 1 / (2 pi R1 (C2 + C3)), fell from about 21
+to about 7 MHz, and the model bench at
+ss_hot read a least phase margin of 50.2 degrees against 55 (``signoff sim signoff/wiska.toml model
+--corner ss_hot`` on commit 745b92a, which held it; 42.6 degrees at 1.5 times the gain). The
+capacitor was taken out again (commit 3acd7db). Holding the wells at 2f0 needs the filter
+designed with that capacitance in C3 from the start, which belongs with re-centring the loop on its
+near-lock gain (design review AR-6). Until then the pumping stays: the loop follows it with vtune,
+and it moves the loop's static phase error at ss_hot, as the loop bench prints.
