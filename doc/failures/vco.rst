@@ -279,7 +279,12 @@ pulls vtune down and pumps the gate bias flt_vb up. Design runs of the oscillato
 band 10, with vtune fed through the loop filter from a 200 kOhm source (not kept), showed it: flt_vb
 rose at about 75 mV a microsecond and vtune fell, where with vtune held by an ideal source flt_vb
 only returned towards its tap. A 2 pF MIM capacitor from vtune to vss at the varactor wells brought
-the swing to 14 mV and removed the pumping in the same runs (4 pF: 7.6 mV, no further change).
+the swing to 14 mV and removed the pumping in the same runs (4 pF: 7.6 mV, no further change). In
+the loop bench at ss_hot with it (``signoff sim signoff/wiska.toml loop --corner ss_hot`` on commit
+745b92a) flt_vb moved by 9.5 mV in the judged microsecond and ended 5 mV from its tap, the loop's
+own Kvco fit agreed with the oscillator's within 4 %, and the static phase error there fell from
+39.3 to 4.8 ps; but the bench read locked 0 and a step difference of 22.3 %, with the lower phase
+margin below.
 
 It could not stay. Through R3 of about 1 kOhm the capacitor adds to C2 of 0.57 pF at the loop's
 frequencies, so the filter's upper pole, estimated as 1 / (2 pi R1 (C2 + C3)), fell from about 21
