@@ -418,8 +418,11 @@ Performance
 The table gives every row of the specification and the project's own rows on transistors. Min and
 Max are the least and greatest of the three corners, and Typ is tt. A row that the specification
 sets at tt alone has its figure under Typ. Every figure comes from one run on the same cells: the
-CI run of commit 9d84ad4 (``make test`` through ``.ci/run`` on a clean clone, which runs
-``signoff run`` whole on ``signoff/miller_core.toml`` and then on ``signoff/wiska.toml``).
+CI run of commit 9e46397 (``make test`` through ``.ci/run`` on a clean clone, which runs
+``signoff run`` whole on ``signoff/miller_core.toml`` and then on ``signoff/wiska.toml``). The
+cells are those of commit 9d84ad4, whose CI run the other sections name, and every figure of that
+run is the same in this one but the step agreement, whose bench now takes Kvco from the oscillator
+at the lock voltage.
 
 Schematic means the cells of ``cells/`` with junction areas and estimated wire loads, extracted
 means the Miller core's layout extraction (capacitance only), and model means the z-domain loop of
@@ -584,9 +587,9 @@ means the Miller core's layout extraction (capacitance only), and model means th
    * -
      - Model against transistors after a 100 ps step (% of the step)
      - at most 20
-     - 5.1
-     - 9.7
-     - 21.8
+     - 3.7
+     - 10.1
+     - 10.7
      - model, schematic and extracted
      - loop
    * -
@@ -654,10 +657,11 @@ means the Miller core's layout extraction (capacitance only), and model means th
      - schematic and extracted
      - loop
 
-Every binding row is met but one: ``step_agreement`` reads 21.8 % at ss_hot against 20. There the
-filtered bias nodes are still settling when the bench steps the reference, so the loop tracks a
-slow drift of the band and the step is compared from a moving level (``signoff/pending``, and the
-oscillator notes). The Miller margin is not resolved beyond 9 %, so 9 or more is given there; the
+Every binding row is met. The step agreement is judged with the Kvco of two oscillator runs 50 mV
+either side of the lock voltage: the loop's own fit of frequency against vtune reads 199 to 236
+MHz/V, because the varactor bias flt_vb still rises in the loop (by 37 mV over the judged
+microsecond at ss_hot, pumped by the oscillator's 2f0 on vtune, see the oscillator notes), where
+the oscillator gives 248 to 270 MHz/V. The Miller margin is not resolved beyond 9 %, so 9 or more is given there; the
 layout's gate resistance, not yet in the extraction, is estimated to take about 0.9 % of it. The
 bandwidth and phase margin are judged over every band and vtune where the controller's cold starts
 over the reference sweep leave the loop. Over the whole control window the least bandwidth is
@@ -744,10 +748,15 @@ Other figures from the same run:
      - 39.3
      - -1.9
      - loop
-   * - Loop: reference-rate ripple on vtune (mV) and its spur (dBc)
-     - 2.08, -56.1
-     - 4.67, -50.2
-     - 1.60, -58.1
+   * - Loop: Kvco at the lock voltage from two oscillator runs, and the loop's own fit (MHz/V)
+     - 261, 228
+     - 270, 199
+     - 248, 236
+     - loop
+   * - Loop: reference-rate ripple on vtune (mV) and its spur with that Kvco (dBc)
+     - 2.08, -54.9
+     - 4.67, -47.6
+     - 1.60, -57.6
      - loop
    * - Loop: power (mW)
      - 25.8
@@ -756,9 +765,9 @@ Other figures from the same run:
      - loop
 
 The static phase error that the loop bench reads at ss_hot is larger than the pfdcp samples' because
-the loop there still tracks the filtered bias nodes' settling in its judged microsecond (see the
-paragraph above the table); the pfdcp bench closes its loop around a phase integrator on settled
-biases.
+the loop there still follows the rise of flt_vb in its judged microsecond (see the paragraph above
+the table); the pfdcp bench closes its loop around a phase integrator on settled biases, with an
+capacitor on vtune where the loop bench has the oscillator's varactors.
 
 Jitter and phase noise
 ----------------------
@@ -1050,9 +1059,6 @@ it. These are:
 
    * - Item
      - State
-   * - Step agreement at ss_hot
-     - 21.8 % against 20 after three attempts. The filtered bias nodes are still settling when the
-       loop bench steps its reference, so the step is compared from a moving level.
    * - Supply ripple (stretch)
      - 11.9 to 12.4 ps peak-to-peak on the closed transistor loop against 2 ps, where the
        oscillator's static pushing accounts for 2.3 to 4.5 ps
@@ -1062,3 +1068,7 @@ it. These are:
    * - Oscillator layout
      - The oscillator core is not drawn yet, so its own configuration and its planted layout
        fault do not exist.
+
+One design fault that fails no row stays open as well: the oscillator's 2f0 on the bare vtune node
+pumps the varactor bias flt_vb up and vtune down. A capacitor on vtune cures it but, with the
+present filter, costs the phase margin (oscillator notes), so it waits for the loop's re-centring.

@@ -284,7 +284,7 @@ the loop bench at ss_hot with it (``signoff sim signoff/wiska.toml loop --corner
 745b92a) flt_vb moved by 9.5 mV in the judged microsecond and ended 5 mV from its tap, the loop's
 own Kvco fit agreed with the oscillator's within 4 %, and the static phase error there fell from
 39.3 to 4.8 ps; but the bench read locked 0 and a step difference of 22.3 %, with the lower phase
-margin below.
+margin that the next paragraph gives.
 
 It could not stay. Through R3 of about 1 kOhm the capacitor adds to C2 of 0.57 pF at the loop's
 frequencies, so the filter's upper pole, estimated as 1 / (2 pi R1 (C2 + C3)), fell from about 21
