@@ -265,10 +265,11 @@ def compare_with_model(workdir, header, cells, cells_text, band, trace, report):
     from model.loop import LoopParameters, step_response
 
     # Measure the other elements at the lock point
-    # Kvco at the lock voltage from the oscillator alone, not from the loop's own vtune: the
-    # oscillation lifts the filtered varactor bias by some 20 mV over microseconds, the loop
-    # follows that drift with vtune, and a fit of frequency against vtune in the loop takes the
-    # drift for tuning (at ss_hot it read 199 MHz/V where these runs give 270)
+    # Kvco at the lock voltage from the oscillator alone, not from the loop's own vtune: in the
+    # loop the varactor bias flt_vb still rises (37 mV over the judged microsecond at ss_hot,
+    # pumped by the oscillator's 2f0 on vtune), the loop follows that drift with vtune, and a fit
+    # of frequency against vtune in the loop takes the drift for tuning (at ss_hot it read
+    # 199 MHz/V where these runs give 270)
     vtune_lock = trace["vtune_lock"]
     kvco = lock_point_gain(workdir, header, cells, band, vtune_lock)
     c3 = vtune_capacitance(workdir, header, cells, band, vtune_lock)
