@@ -766,7 +766,7 @@ Other figures from the same run:
 
 The static phase error that the loop bench reads at ss_hot is larger than the pfdcp samples' because
 the loop there still follows the rise of flt_vb in its judged microsecond (see the paragraph above
-the table); the pfdcp bench closes its loop around a phase integrator on settled biases, with an
+the table); the pfdcp bench closes its loop around a phase integrator on settled biases, with a
 capacitor on vtune where the loop bench has the oscillator's varactors.
 
 Jitter and phase noise

@@ -270,7 +270,8 @@ The bare vtune node carries the pairs' 2f0 (not mended)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the Kvco mended, the loop bench still shows flt_vb rising by 37 mV over its judged
-microsecond at ss_hot and ending some 50 mV above its ladder tap, which a node fed only through
+microsecond at ss_hot and ending at 1.358 V, some 50 mV above its ladder tap (1.307 V in a design
+run of the start-up deck at ss_hot, band 10, not kept), which a node fed only through
 its filter resistor cannot do without a current into it. The varactor wells sit on vtune, and vtune
 has no capacitor of its own: the loop filter reaches it through R3, so the varactors' common-mode
 current at twice the oscillation frequency, from the two halves together, swings it by 86 mV
