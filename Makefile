@@ -84,15 +84,20 @@ logic: venv
 flow: venv
 	$(PYTHON) benches/flow.py
 
-# What CI runs
+# What CI runs. The Miller core's configuration runs on two cores beside the whole loop's,
+# whose last benches and faults leave cores idle, and its output is printed once both have ended.
 test: venv netlist extracted rtl-lint
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) benches/behav_loop.py build/behav
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+	@mkdir -p build
 	status=0; \
-	signoff run signoff/miller_core.toml || status=1; \
+	signoff run signoff/miller_core.toml -j 2 > build/miller_core_signoff.txt 2>&1 & miller=$$!; \
 	signoff run signoff/wiska.toml || status=1; \
+	wait $$miller || status=1; \
+	echo "---- signoff/miller_core.toml ----"; \
+	cat build/miller_core_signoff.txt; \
 	exit $$status
 
 # Tuning curves at the three corners

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 import ngspice  # noqa: E402
+from pfdcp import near_lock_gain  # noqa: E402
 from startmeasure import filtered_nodes  # noqa: E402
 from loopdeck import (MAX_STEP, ROOT, TRIM_MAP, filter_deck, filter_elements, pump_deck,  # noqa: E402
                       run_closed_loop)
@@ -235,13 +236,21 @@ def main():
     filtered = filtered_nodes(cells_text, parent="xcore.")
     report(f"filtered nodes: {', '.join(filtered) or 'none'}")
 
+    # Take the PFD and pump's charge per unit phase error and lock offset at the preset vtune,
+    # so that the loop closes at its own equilibrium and the model steps from there
+    slope, offset = near_lock_gain(workdir, header.read_text(), cells_text, vtune)
+    report(f"near lock at {vtune:.3f} V: {slope * 1e3:.3f} fC/ps, lock offset {offset * 1e12:+.1f} ps")
+
     # Run the closed loop on transistors
     figures, trace = run_closed_loop(
         lambda deck, folder, name: ngspice.run(deck, folder, name), workdir,
         includes=[header, cells, ROOT / "spice" / "ind_vco.spice", ROOT / "spice" / "ind_mil.spice",
                   ROOT / "spice" / "pll_core.spice"],
         core="pll_core", band=band, trim=TRIM_MAP[band], vtune=vtune, fref=FREF,
-        ripple=(RIPPLE_HZ, RIPPLE_PP, RIPPLE_SETTLE, RIPPLE_READ), report=report, filtered=filtered)
+        ripple=(RIPPLE_HZ, RIPPLE_PP, RIPPLE_SETTLE, RIPPLE_READ), report=report, filtered=filtered,
+        start_error=offset)
+    figures.update(icp_near_lock_ua=slope * 1e6, lock_offset_ps=offset * 1e12)
+    trace["near_lock"] = slope
     report(f"locked {figures['locked']}, settled {figures['settle_ns']:.0f} ns after the step, "
            f"static error {figures['static_error_ps']:.1f} ps")
     np.savez(workdir / "phase_error.npz", ref=trace["ref"], error=trace["error"],
@@ -281,9 +290,9 @@ def compare_with_model(workdir, header, cells, cells_text, band, trace, report):
            f"R1 {elements['r1']:.0f}, C1 {elements['c1'] * 1e12:.2f} pF, C2 {elements['c2'] * 1e15:.0f} fF, "
            f"R3 {elements['r3']:.0f}")
 
-    # Take the pump current that the loop sees from the step's own cycles. The PFD's lagging
-    # output narrows as the error grows, so the loop gets more charge per picosecond than the
-    # static pump currents give.
+    # Measure the charge per picosecond that the step's own cycles deliver, beside the near-lock
+    # slope that the model runs at. The step puts the feedback 100 ps early, so the dn side
+    # carries it, beyond the 10 ps around the lock point where the slope is taken.
     period = 1.0 / trace["fref"]
     ref = trace["ref"]
     cycles = np.nonzero((ref >= trace["step_time"] - 3.25 * period)
@@ -292,11 +301,13 @@ def compare_with_model(workdir, header, cells, cells_text, band, trace, report):
     charges = pump_charges(trace["time"], trace["vcp"], trace["zero"], trace["vtune"], elements["r1"],
                            elements["c2"], elements["r3"], boundaries)
     icp_loop = effective_current(trace["error"][cycles], charges)
-    report(f"pump current seen by the loop {icp_loop * 1e6:.1f} uA")
+    icp_near = trace["near_lock"]
+    report(f"the 100 ps step sees {icp_loop * 1e6:.1f} uA from its own cycles, {icp_loop / icp_near:.3f} "
+           f"times the near-lock slope of {icp_near * 1e6:.1f} uA that the model runs at")
 
-    # Run the model on the same step
+    # Run the model on the same step at the near-lock gain
     parameters = LoopParameters(
-        fref_hz=trace["fref"], ratio=RATIO, icp_up_a=icp_loop * icp_up / icp_down, icp_dn_a=icp_loop,
+        fref_hz=trace["fref"], ratio=RATIO, icp_up_a=icp_near, icp_dn_a=icp_near * icp_down / icp_up,
         kvco_hz_per_v=kvco, r1_ohm=elements["r1"], c1_f=elements["c1"], c2_f=elements["c2"],
         r3_ohm=elements["r3"], c3_f=c3, reset_s=trace["reset"])
     after = ref >= trace["step_time"] - period / 4

@@ -142,11 +142,13 @@ def filtered_figures(time, wave, nodes, window):
 def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, step=100e-12,
                     enable_time=300e-9, lead=200e-9, settle_budget=0.25e-6, judged=1.0e-6,
                     tolerance=10e-12, filter_node="zero", max_step=MAX_STEP, ripple=None, report=print,
-                    filtered=()):
+                    filtered=(), start_error=0.0):
     """Align the reference to the free-running feedback, close the loop, let it settle for lead,
     step the reference and judge the microsecond after the settling budget. With ripple =
     (frequency, peak-to-peak, settle, read) the supply then carries the ripple, and the output's
-    time deviation is read once it has run for settle. run(deck, workdir, name) runs ngspice.
+    time deviation is read once it has run for settle. The first reference edge leads the
+    feedback edge by start_error, the pump's own lock offset, so that the loop closes at its
+    equilibrium. run(deck, workdir, name) runs ngspice.
     Returns the figures and the trace that the step comparison needs."""
     from ngspice import read_raw
     from measure import crossings
@@ -180,8 +182,8 @@ def run_closed_loop(run, workdir, *, includes, core, band, trim, vtune, fref, st
     fref = float(np.clip(1.0 / fb_period, *REFERENCE_RANGE))
     period = 1.0 / fref
     align = fb[-1]
-    first_edge = align - np.floor((align - 20e-9) / period) * period
-    report(f"reference {fref * 1e-6:.3f} MHz")
+    first_edge = align - start_error - np.floor((align - start_error - 20e-9) / period) * period
+    report(f"reference {fref * 1e-6:.3f} MHz, its first edge {start_error * 1e12:+.1f} ps before the feedback's")
 
     # Start the reference with its first edge on the last feedback edge, enable the pump once
     # that edge has reset the PFD, let the loop settle, step the reference, settle again and

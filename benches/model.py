@@ -21,6 +21,7 @@ import loop as loop_bench  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+import pfdcp  # noqa: E402
 import vco as vco_bench  # noqa: E402
 from loopmeasure import startup_time  # noqa: E402
 
@@ -47,6 +48,7 @@ STARTUP_STEP_S = 10e-12
 MILLER_RESOLUTION = 0.01
 MILLER_MARGIN = 0.03
 GAIN_FACTORS = (0.67, 1.5)
+NEAR_LOCK_POINTS = 5
 
 
 class BenchError(RuntimeError):
@@ -230,6 +232,22 @@ def measure_reset(workdir, header, cells, vdd):
     return float(np.mean(overlaps[-2:]))
 
 
+def measure_near_lock(workdir, header_text, cells_text, pump, vdd):
+    """The pump's currents scaled to the PFD and pump's charge per unit phase error near lock,
+    at the ends and the middle of the control window."""
+    points = np.linspace(*fit.window(vdd), NEAR_LOCK_POINTS)
+    gains, offsets = [], []
+    for v in points:
+        slope, offset = pfdcp.near_lock_gain(workdir, header_text, cells_text, v)
+        up, dn = pump.at(v)
+        gains.append(slope / (0.5 * (up + dn)))
+        offsets.append(offset)
+        progress(f"near lock at {v:.3f} V: {slope * 1e3:.3f} fC/ps, {gains[-1]:.3f} times the static "
+                 f"pump, lock offset {offset * 1e12:+.1f} ps, {cpu_seconds():.0f} s")
+    factor = np.interp(pump.vcp, points, gains)
+    return fit.Pump(pump.vcp, pump.up_a * factor, pump.dn_a * factor), np.array(gains), np.array(offsets)
+
+
 def filter_deck(header, cells, vdd, start, stop):
     return f"""* loop filter admittance
 .include {header}
@@ -364,7 +382,9 @@ def trace_cold_start(workdir, plant, case, path):
 
 def describe(point):
     return (f"band {point.band} at {point.vtune:.3f} V ({point.fout_hz / 1e9:.4f} GHz, "
-            f"Kvco {point.params.kvco_hz_per_v / 1e6:.0f} MHz/V, C3 {point.params.c3_f * 1e12:.2f} pF)")
+            f"Kvco {point.params.kvco_hz_per_v / 1e6:.0f} MHz/V, C3 {point.params.c3_f * 1e12:.2f} pF): "
+            f"unity gain {point.bandwidth_hz / 1e6:.2f} MHz, closed-loop -3 dB {point.closed_hz / 1e6:.2f} MHz, "
+            f"margin {point.margin_deg:.1f} deg")
 
 
 def main():
@@ -420,6 +440,10 @@ def main():
              f"worst mismatch {pump.mismatch_pct():.2f} % over the window")
     reset_s = measure_reset(workdir, header, cells, vdd)
     progress(f"PFD reset overlap {reset_s * 1e12:.1f} ps")
+
+    # Take the loop gain from the charge per unit phase error near lock, which the reset
+    # overlap makes larger than the static pump current
+    near, near_gains, near_offsets = measure_near_lock(workdir, header_text, cells_text, pump, vdd)
     elements = measure_filter(workdir, header, cells, vdd)
     progress(f"filter: R1 {elements['r1_ohm'] / 1e3:.3f} k, C1 {elements['c1_f'] * 1e12:.2f} p, "
              f"C2 {elements['c2_f'] * 1e12:.3f} p, R3 {elements['r3_ohm'] / 1e3:.3f} k, {cpu_seconds():.0f} s")
@@ -435,7 +459,7 @@ def main():
     ranges = miller_ranges(workdir, header_text, cells_text, in_use, swings)
 
     # Fit the loop over the whole control window
-    window_points = fit.loop_points(in_use, pump, elements, reset_s, vdd)
+    window_points = fit.loop_points(in_use, near, elements, reset_s, vdd)
     for band in sorted(in_use):
         rows = [point for point in window_points if point.band == band]
         if rows:
@@ -443,7 +467,7 @@ def main():
                      f"bandwidth {min(r.bandwidth_hz for r in rows) / 1e6:.2f} to "
                      f"{max(r.bandwidth_hz for r in rows) / 1e6:.2f} MHz, "
                      f"margin {min(r.margin_deg for r in rows):.1f} deg or more")
-    nominal = fit.nominal_point(in_use, pump, elements, reset_s, vdd, preset_v)
+    nominal = fit.nominal_point(in_use, near, elements, reset_s, vdd, preset_v)
     progress(f"nominal point {describe(nominal)}")
 
     # Write the fitted parameters for the plots and the controller runs
@@ -489,7 +513,7 @@ def main():
 
     # Fit the loop where the cold starts settled
     spans = fit.landed_spans(in_use, [(case["band"], case["fref_hz"]) for case in lock["cases"]], vdd)
-    points = fit.span_points(in_use, spans, pump, elements, reset_s)
+    points = fit.span_points(in_use, spans, near, elements, reset_s)
     for band in sorted(spans):
         rows = [point for point in points if point.band == band]
         progress(f"band {band:2d} where cold starts settle: vtune {spans[band][0]:.3f} to {spans[band][1]:.3f} V, "
@@ -524,6 +548,10 @@ def main():
     report("bands_settled", len(spans))
     report("kvco_min_mhz_per_v", min(p.params.kvco_hz_per_v for p in points) / 1e6)
     report("kvco_max_mhz_per_v", max(p.params.kvco_hz_per_v for p in points) / 1e6)
+    report("near_lock_gain_min", float(near_gains.min()))
+    report("near_lock_gain_max", float(near_gains.max()))
+    report("icp_near_lock_ua", float(np.mean(near.at(vdd / 2))) * 1e6)
+    report("lock_offset_max_ps", float(np.abs(near_offsets).max()) * 1e12)
     report("icp_up_ua", middle[0] * 1e6)
     report("icp_dn_ua", middle[1] * 1e6)
     report("pump_mismatch_pct", pump.mismatch_pct())

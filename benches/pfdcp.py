@@ -7,7 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# Leave the path alone when a bench that imports this one has set it, because the project's
+# model package must stay ahead of the model bench
+if str(Path(__file__).resolve().parent) not in sys.path:
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
 from loopdeck import ROOT, TRIM_MAP  # noqa: E402
 from measure import crossings  # noqa: E402
@@ -23,6 +26,11 @@ LOOP_CYCLES = 8
 JUDGED_CYCLES = 3
 RIPPLE_CYCLES = 2
 PUMP_STEP = 20e-12
+# The pump's lock offset lies between these two skews, so the slope between them is the charge
+# per unit phase error within 10 ps of the lock point
+NEAR_LOCK_SKEWS = (0.0, 10e-12)
+# The charge a cycle moves by 2.4 fC for 10 ps, and a 20 ps step leaves about 0.5 fC of noise in it
+NEAR_LOCK_STEP = 2e-12
 PUMP_SLOPE = 550e-6
 SERVO_GAIN = 1.0
 SERVO_CYCLES = 4
@@ -196,17 +204,18 @@ def start_state(vtune):
                     + [f"v({node})=0" for node in low] + [f"v({node})={{vdd}}" for node in high])
 
 
-def balance_deck(header, netlist, vtune, raw):
-    """PFD, pump and filter with aligned clocks, for the net charge of the second cycle."""
+def balance_deck(header, netlist, vtune, raw, skew=0.0, step=PUMP_STEP):
+    """PFD, pump and filter with the feedback skew seconds late, for the net charge of the
+    second cycle."""
     lines = ["* WISKA pfdcp pump balance", header, netlist, "vdd vdd 0 {vdd}"]
     pump_core(lines)
     lines += [
         clock_source("ref", "refsrc", "0"),
-        clock_source("fb", "fbsrc", "0"),
+        clock_source("fb", "fbsrc", f"{skew:.4e}"),
         f".ic {start_state(vtune)}",
         ".options method=trap trtol=1",
         ".control",
-        f"tran 2p {FIRST_EDGE + 1.75 * PERIOD + 0.1e-9:.4e} 0 {PUMP_STEP:.3e}",
+        f"tran 2p {FIRST_EDGE + 1.75 * PERIOD + 0.1e-9:.4e} 0 {step:.3e}",
         "set filetype=binary",
         f"write {raw} i(vsense)",
         ".endc",
@@ -294,14 +303,26 @@ def vco_deck(header, netlist, band, vtune, raw, probe=False):
 
 # ---------------------------------------------------------------- runs
 
-def run_balance(workdir, header, netlist, vtune):
+def run_balance(workdir, header, netlist, vtune, skew=0.0, step=PUMP_STEP):
     name = f"balance_{int(round(vtune * 1000)):04d}"
-    ngspice.run(balance_deck(header, netlist, vtune, f"{name}.raw"), workdir, name)
-    wave = ngspice.read_raw(workdir / f"{name}.raw")
+    if step != PUMP_STEP:
+        name += f"_{skew * 1e12:+.0f}ps"
+    ngspice.run(balance_deck(header, netlist, vtune, f"{name}.raw", skew, step), workdir, name)
+    wave = ngspice.read_raw(Path(workdir) / f"{name}.raw")
     charge = cycle_charge(wave["time"], wave["i(vsense)"],
                           FIRST_EDGE + 0.75 * PERIOD, FIRST_EDGE + 1.75 * PERIOD)
-    log(f"vtune {vtune:.2f} V: {charge * 1e15:+.2f} fC a cycle with aligned clocks")
+    log(f"vtune {vtune:.2f} V, feedback {skew * 1e12:+.0f} ps: {charge * 1e15:+.2f} fC a cycle")
     return charge
+
+
+def near_lock_gain(workdir, header, netlist, vtune):
+    """Charge per second of phase error and the lock offset, from a line through the net
+    charge a cycle at feedback skews that span the lock point."""
+    charges = [run_balance(workdir, header, netlist, vtune, skew, NEAR_LOCK_STEP) for skew in NEAR_LOCK_SKEWS]
+    slope, intercept = np.polyfit(NEAR_LOCK_SKEWS, charges, 1)
+    if not slope > 0:
+        raise MeasureError(f"the pump's charge does not rise with the feedback's lag at {vtune:.2f} V")
+    return float(slope), float(-intercept / slope)
 
 
 def probe_vco(workdir, header, netlist, band, vtune):

@@ -187,7 +187,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 320 90 0 1 {name=MNEN L=0.15 W=8.0 nf=2 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 130 380 0 0 {name=MNSINK L=2.0 W=190.0 nf=19 mult=1 model=nfet_01v8 spiceprefix=X body=vss
+C {sky130_fd_pr/nfet3_01v8.sym} 130 380 0 0 {name=MNSINK L=2.0 W=150.0 nf=15 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -203,7 +203,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 320 -90 0 1 {name=MPEN L=0.15 W=40.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 130 -380 0 0 {name=MPSRC L=1.0 W=193.8 nf=19 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+C {sky130_fd_pr/pfet3_01v8.sym} 130 -380 0 0 {name=MPSRC L=1.0 W=153.0 nf=15 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -322,7 +322,7 @@ C {devices/lab_wire.sym} -560 -200 0 0 {name=l29 lab=ptail}
 C {devices/lab_wire.sym} 1060 150 0 0 {name=l30 lab=div_top}
 C {devices/lab_wire.sym} 1060 350 0 0 {name=l31 lab=div_bot}
 C {devices/lab_wire.sym} 960 250 0 0 {name=l32 lab=mid}
-T {up source 19.4x: 2 % over dn
+T {up source 15.3x: 2 % over dn
 centres the lock offset between
 ss_hot and ff_cold, L 1 for a fast
 start} 250 -440.5 0 0 0.2 0.2 {}
@@ -336,7 +336,7 @@ branch, mirrors stay biased} 365 110 0 0 0.2 0.2 {}
 T {dn switch: low drop at vcp
 0.4 V} 365 270 0 0 0.2 0.2 {}
 T {same as dn switch} -65 270 0 1 0.2 0.2 {}
-T {dn source 19x ib: wide for 0.3
+T {dn source 15x ib: wide for 0.3
 V headroom, L 2 for ro and a
 fast start} 250 350 0 0 0.2 0.2 {}
 T {parks the open up branch on

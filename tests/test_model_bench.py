@@ -84,3 +84,24 @@ def test_preset_voltage_is_read_from_the_operating_point():
 def test_missing_or_stray_preset_voltage_fails(wave):
     with pytest.raises(bench.BenchError):
         bench.preset_voltage(wave, 1.8)
+
+
+def test_near_lock_scales_the_static_pump(monkeypatch):
+    pump = bench.fit.Pump(np.array([0.4, 0.9, 1.4]), np.array([300e-6, 400e-6, 300e-6]),
+                          np.array([310e-6, 400e-6, 290e-6]))
+    slopes = {0.4: 0.9 * 305e-6, 0.65: 380e-6, 0.9: 1.1 * 400e-6, 1.15: 350e-6, 1.4: 0.8 * 295e-6}
+
+    def near_lock_gain(workdir, header, netlist, v):
+        return slopes[round(v, 2)], 3e-12
+
+    monkeypatch.setattr(bench.pfdcp, "near_lock_gain", near_lock_gain)
+    monkeypatch.setattr(bench.fit, "window", lambda vdd: (0.4, 1.4))
+    near, gains, offsets = bench.measure_near_lock(None, "", "", pump, 1.8)
+    assert gains[0] == pytest.approx(0.9)
+    assert gains[2] == pytest.approx(1.1)
+    assert gains[4] == pytest.approx(0.8)
+    assert np.allclose(offsets, 3e-12)
+    # The mid-rail point keeps the static up and dn ratio and takes the near-lock slope
+    up, dn = near.at(0.9)
+    assert 0.5 * (up + dn) == pytest.approx(440e-6)
+    assert up / dn == pytest.approx(1.0)
