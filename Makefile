@@ -8,13 +8,14 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BENCH ?= vco
 CORNER ?= tt
+MILLER_RUN ?= build/signoff/miller_core
 
 CELLS := bias vco miller_core cml_div2 cml2cmos tspc_div8 tspc_div4 pfd cp loop_filter outbuf
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/wiska_pkg.sv rtl/wiska_sync.sv rtl/wiska_gray_counter.sv rtl/wiska_lock_detect.sv \
        rtl/wiska_registers.sv rtl/wiska_controller.sv
 
-.PHONY: all venv netlist layout extracted layout-plot lock behav test sim plots clean rtl-lint logic flow crossings coldstart ripple
+.PHONY: all venv netlist layout extracted layout-plot lock behav test sim plots clean rtl-lint logic flow crossings coldstart ripple tables
 
 all: netlist
 
@@ -115,6 +116,12 @@ ripple: venv netlist extracted
 	kill $$follower
 	@grep -E "^(locked|ripple_[a-z_]+|cpu_s) = " build/ripple/spec/loop/tt/command.log
 	@grep -q "^ripple_dj_pp_ps = " build/ripple/spec/loop/tt/command.log || { echo "ripple: the loop bench gave no ripple figure"; exit 1; }
+
+# Row tables of the datasheet and README from a run's spec/values.csv
+# An empty MILLER_RUN leaves the Miller core's own rows out of them
+tables:
+	@test -n "$(RUN)" && test -n "$(NAME)" || { echo 'tables: give RUN=FOLDER and NAME="CI run of commit abc1234"'; exit 1; }
+	python3 scripts/row_table.py $(RUN) "$(NAME)" $(if $(MILLER_RUN),--also signoff/miller_core.toml $(MILLER_RUN))
 
 # Shortest benches at the crossing corners, outside CI
 crossings: venv netlist extracted
