@@ -415,258 +415,354 @@ at -40 C, where pchg falls last, is the slowest point.
 Performance
 -----------
 
-The table gives every row of the specification and the project's own rows on transistors. Min and
-Max are the least and greatest of the three corners, and Typ is tt. A row that the specification
-sets at tt alone has its figure under Typ. Every figure comes from one run on the same cells: the
-CI run of commit 9e46397 (``make test`` through ``.ci/run`` on a clean clone, which runs
-``signoff run`` whole on ``signoff/miller_core.toml`` and then on ``signoff/wiska.toml``). The
-cells are those of commit 9d84ad4, whose CI run the other sections name, and every figure of that
-run is the same in this one but the step agreement, whose bench now takes Kvco from the oscillator
-at the lock voltage.
+The table gives every row of ``signoff/wiska.toml`` and ``signoff/miller_core.toml``. The
+specification's rows carry its row number, and the project's own rows follow them. Min and Max are
+the least and greatest figure over the three corners, and Typ is tt. A row that the specification
+sets at tt alone has its figure under Typ, and a row with mismatch samples or with several supply
+and temperature points gives the worst of them at each corner. Margin is the distance from the
+worst figure to the limit, and it is negative where the figure lies beyond the limit. The table
+reports figures and margins only. The sign-off is the verdict of ``signoff run``, and the CI run of
+commit 9e46397 (``make test`` through ``.ci/run`` on a clean clone, which runs ``signoff run``
+whole on ``signoff/miller_core.toml`` and then on ``signoff/wiska.toml``) ended in SIGNOFF PASS on
+both. Its cells are those of commit 9d84ad4, whose CI run the other sections name, and every
+figure of that run is the same in this one but the step agreement, whose bench now takes Kvco
+from the oscillator at the lock voltage.
 
-Schematic means the cells of ``cells/`` with junction areas and estimated wire loads, extracted
-means the Miller core's layout extraction (capacitance only), and model means the z-domain loop of
-``model/`` fitted at each corner to those netlists by the model bench.
+Source names what the bench simulates. Schematic means the cells of ``cells/`` with junction
+areas and estimated wire loads, and extracted means the Miller core's layout extraction
+(capacitance only). A bench that holds the Miller core among schematic cells simulates its
+extraction, which the table gives as schematic with ``miller_core`` extracted. Model means the
+z-domain loop of ``model/`` fitted at each corner to those netlists by the model bench, and the
+ripple bench passes the oscillator's measured supply pushing through the same model. RTL is the
+controller's logic bench, and routed controller is the flow bench's placed and routed block.
+
+Row 6 judges the open-loop unity-gain frequency of the loop model (``model.bw_min_mhz`` and
+``model.bw_max_mhz``), with the phase margin taken there, over every band and vtune where the
+controller's cold starts over the reference sweep leave the loop. The closed-loop -3 dB bandwidth
+of G/(1+G) at the same points (``model.bw3db_min_mhz`` and ``model.bw3db_max_mhz``) is printed
+under each of the two rows and gates nothing. The loop model's guide (section Loop) defines both.
+
+.. row table begin
+
+Copied by hand from the figures of the CI run of commit 9e46397 (``signoff/wiska.toml`` and ``signoff/miller_core.toml``) that this datasheet quoted before, in the format of ``scripts/row_table.py``, because that run's ``spec/values.csv`` was not kept. ``make tables`` replaces it with a table generated from a run's ``spec/values.csv``, which must not be edited by hand.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 14 8 8 8 14 10
+   :widths: 5 39 14 8 8 8 9 9
 
-   * - Row
-     - Figure
+   * - Spec
+     - Row
      - Limit
      - Min
      - Typ
      - Max
+     - Margin
      - Source
-     - Bench
    * - 1
-     - Lowest band at vtune 0.40 V (GHz)
-     - at most 4.70
+     - ``range_low``: lowest band at the low end of the control window (``vco.f_min_ghz``, GHz)
+     - at most 4.7
      - 4.193
      - 4.290
      - 4.355
-     - schematic (extracted core as load)
-     - vco
+     - 0.345
+     - schematic, ``miller_core`` extracted
    * - 1
-     - Highest band at vdd - 0.40 V (GHz)
-     - at least 4.90
+     - ``range_high``: highest band at the high end of the control window (``vco.f_max_ghz``, GHz)
+     - at least 4.9
      - 5.238
      - 5.272
      - 5.272
-     - schematic (extracted core as load)
-     - vco
+     - 0.338
+     - schematic, ``miller_core`` extracted
    * - 1
-     - Least overlap of adjacent bands (%)
+     - ``band_overlap``: least overlap of any two adjacent bands, as a share of the narrower band (``vco.overlap_min_pct``, %)
      - at least 20
      - 71.7
      - 75.5
      - 78.7
-     - schematic
-     - vco
-   * - 1
-     - Kvco of one sign over the window in every band (1 = yes)
-     - 1
-     - 1
-     - 1
-     - 1
-     - schematic
-     - vco
-   * - 1
-     - Every band rising to the top of the rail (1 = yes)
-     - 1
-     - 1
-     - 1
-     - 1
-     - schematic
-     - vco
+     - 51.7
+     - schematic, ``miller_core`` extracted
    * - 2
-     - Least Miller margin beyond a band edge at its trim code (%)
+     - ``miller_margin``: least margin, over all bands and both edges, between a band's edge and the divider's edge at the band's trim code (``miller.margin_pct``, %)
      - at least 3
      - 9 or more
      - 9 or more
      - 9 or more
-     - extracted
-     - miller
+     - 6 or more
+     - schematic, ``miller_core`` extracted
    * - 2
-     - Feedback edges in 500 ns where the Miller divider cannot divide
+     - ``divider_silent``: feedback edges in 500 ns in every case where the Miller divider cannot divide (a band at a trim code whose range does not reach it, as the miller bench finds), and with the CML divider's input silent (``miller.silent_edges``)
+     - at most 0
      - 0
      - 0
      - 0
      - 0
-     - extracted
-     - miller
+     - schematic, ``miller_core`` extracted
    * - 2
-     - Narrowest division range of the eight trim codes at a 600 mV LO (%)
+     - ``code_range``: narrowest division range of the eight trim codes, highest less lowest input frequency that divides correctly over their mean, extracted core with the tank coil's pi model, LO through the oscillator's source impedance and the CML divider as load (``milcore.range_min_pct``, %)
      - at least 11
      - 23.3
      - 34.2
      - 55.9
+     - 12.3
      - extracted
-     - milcore
-   * - 2
-     - Least rise of the loaded Miller tank from one trim code to the next (%)
-     - at least 0.3
-     - 1.17
-     - 1.23
-     - 1.23
-     - extracted
-     - milcore
    * - 3
-     - Static phase error, worst of 30 mismatch samples (ps)
+     - ``static_phase_error``: magnitude of the locked reference-to-feedback edge offset (``pfdcp.static_phase_error_ps``, ps), worst of 30 mismatch samples at each corner
      - at most 30
      - 11.4
      - 17.8
      - 27.8
-     - schematic
-     - pfdcp
+     - 2.2
+     - schematic, ``miller_core`` extracted
    * - 4
-     - Reference spur, worst of the same samples (dBc)
+     - ``ref_spur`` (``pfdcp.ref_spur_dbc``, dBc), worst of 30 mismatch samples at each corner
      - at most -42
      - -60.9
      - -57.3
      - -54.9
-     - schematic
-     - pfdcp
+     - 12.9
+     - schematic, ``miller_core`` extracted
    * - 5
-     - Integrated jitter, 10 kHz to 40 MHz (ps rms, estimate)
-     - at most 1.5 at tt (stretch 1.1)
+     - ``jitter`` (``model.jitter_rms_ps``, ps rms), at tt
+     - at most 1.5
      -
      - 0.353
      -
-     - model
+     - 1.147
      - model
    * - 6
-     - Least bandwidth where the loop settles (MHz)
-     - at least 2.0
+     - ``bandwidth_low``: open-loop unity-gain frequency, least over every band at every vtune where the loop can settle (``model.bw_min_mhz``, MHz)
+     - at least 2
      - 2.75
      - 2.98
      - 3.30
-     - model
+     - 0.75
      - model
    * - 6
-     - Greatest bandwidth where the loop settles (MHz)
+     - beside ``bandwidth_low``: closed-loop -3 dB bandwidth at the same points, least (``model.bw3db_min_mhz``, MHz), not a row
+     -
+     - not quoted
+     - not quoted
+     - not quoted
+     -
+     - model
+   * - 6
+     - ``bandwidth_high``: open-loop unity-gain frequency, greatest over every band at every vtune where the loop can settle (``model.bw_max_mhz``, MHz)
      - at most 4.5
      - 3.73
      - 3.85
      - 3.98
-     - model
+     - 0.52
      - model
    * - 6
-     - Least phase margin (deg)
+     - beside ``bandwidth_high``: closed-loop -3 dB bandwidth at the same points, greatest (``model.bw3db_max_mhz``, MHz), not a row
+     -
+     - not quoted
+     - not quoted
+     - not quoted
+     -
+     - model
+   * - 6
+     - ``phase_margin``: least over every band at every vtune where the loop can settle, with the sampling delay (``model.pm_min_deg``, deg)
      - at least 55
      - 68.6
      - 69.7
      - 69.7
-     - model
+     - 13.6
      - model
    * - 7
-     - Lock from cold start, worst over the reference sweep (us)
+     - ``lock_time``: from reset release to lock asserted with the phase error then below 100 ps, worst over the reference range (``model.lock_time_us``, us)
      - at most 20
      - 14.31
      - 14.31
      - 14.41
-     - model
+     - 5.59
      - model
    * - 8
-     - Power in the closed loop, output buffer included (mW)
-     - at most 36 at tt
+     - ``power`` (``loop.power_mw``, mW), at tt
+     - at most 36
      -
      - 25.8
      -
-     - schematic and extracted
-     - loop
+     - 10.2
+     - schematic, ``miller_core`` extracted
    * -
-     - Lock on transistors (1 = locked)
+     - ``lock_typical``: 1 when every reference and feedback edge of the last microsecond lies within 100 ps and the mean output is within 100 ppm of 32 x fref (``loop.locked``), at tt
+     - at least 1
+     -
      - 1
-     - 1
-     - 1
-     - 1
-     - schematic and extracted
-     - loop
+     -
+     - 0
+     - schematic, ``miller_core`` extracted
    * -
-     - Model against transistors after a 100 ps step (% of the step)
+     - ``lock_corners``: the same run at every corner (``loop.locked``)
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - schematic, ``miller_core`` extracted
+   * -
+     - ``step_agreement``: largest difference between the model's and the transistors' phase-step responses, as a share of the step (``loop.step_error_pct``, %)
      - at most 20
      - 3.7
      - 10.1
      - 10.7
-     - model, schematic and extracted
-     - loop
+     - 9.3
+     - schematic, ``miller_core`` extracted
    * -
-     - Start-up from pd release to a steady feedback clock, worst of 1.71 V at -40 and 105 C (ns)
-     - at most 500
-     - 127
-     - 201
-     - 292
-     - schematic and extracted
-     - startup
-   * -
-     - Logic bench failing cases, unknown outputs after reset
-     - 0, 0
+     - ``logic_bench`` (``logic.failures``), at tt
+     - at most 0
      -
-     - 0, 0
+     - 0
      -
+     - 0
      - RTL
-     - logic
    * -
-     - Flow setup slack, worst of slow and fast and both clocks (ns)
+     - ``logic_reset``: outputs that are unknown after reset (``logic.reset_unknowns``), at tt
+     - at most 0
+     -
+     - 0
+     -
+     - 0
+     - RTL
+   * -
+     - ``flow_setup`` (``flow.setup_slack_ns``, ns), at tt
      - at least 0
      -
      - 10.52
      -
-     - routed block
-     - flow
+     - 10.52
+     - routed controller
    * -
-     - Flow hold slack, worst of slow and fast and both clocks (ns)
+     - ``flow_hold`` (``flow.hold_slack_ns``, ns), at tt
      - at least 0
      -
      - 0.086
      -
-     - routed block
-     - flow
+     - 0.086
+     - routed controller
    * -
-     - Flow violations (router DRC, antenna, open nets)
-     - 0
+     - ``flow_routing``: router DRC markers, antenna violations and open nets (``flow.violations``), at tt
+     - at most 0
      -
      - 0
      -
-     - routed block
-     - flow
+     - 0
+     - routed controller
    * -
-     - Band and trim overrides not followed (of 26 cases)
-     - 0
-     - 0
-     - 0
-     - 0
-     - schematic and extracted, with the RTL
-     - overrides
+     - ``startup``: from pd release to the feedback edge after which, to the end of the run at least 200 ns later, every feedback period lies within 0.1 % of the last one and of 32 oscillator periods; worst of band 0 at vtune 0.40 V and band 15 at vdd - 0.40 V, each at its mapped trim code, from a natural start with the bias cell, the whole divider chain and the output buffer on transistors (``startup.settle_ns``, ns), worst of -40 and 105 C, 1.71 V at each corner
+     - at most 500
+     - 127
+     - 201
+     - 292
+     - 208
+     - schematic, ``miller_core`` extracted
    * -
-     - Output swing per side into 100 fF at 4.9 GHz (mV)
+     - ``overrides``: band and trim override codes that the transistors did not follow (``overrides.errors``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, ``miller_core`` extracted
+   * -
+     - ``output_swing``: into 100 fF per side at 4.9 GHz (``outbuf.swing_mv``, mV pk-pk per side)
      - at least 300
      - 469.6
      - 484.5
      - 495.8
+     - 169.6
      - schematic
-     - outbuf
    * -
-     - Deterministic jitter, 20 mV pk-pk of 10 MHz supply ripple (ps pk-pk, stretch)
-     - at most 2
+     - ``jitter_stretch`` (``model.jitter_rms_ps``, ps rms), at tt
+     - at most 1.1 (stretch)
+     -
+     - 0.353
+     -
+     - 0.747, stretch met
+     - model
+   * -
+     - ``supply_ripple``: deterministic jitter of the output on the closed transistor loop, every block on the rippled supply, for 20 mV peak-to-peak of 10 MHz ripple, once the response is steady (``loop.ripple_dj_pp_ps``, ps pk-pk)
+     - at most 2 (stretch)
      - 11.9
      - 11.9
      - 12.4
-     - schematic and extracted
-     - loop
+     - -10.4, stretch not met
+     - schematic, ``miller_core`` extracted
+   * -
+     - ``kvco_one_sign``: +1 when df/dvtune is positive at every point of every band inside the control window (``vco.kvco_sign``)
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - schematic, ``miller_core`` extracted
+   * -
+     - ``rail_monotonic``: 1 when every band's frequency rises monotonically from vtune 0 to vdd (``vco.monotonic_rail``)
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - schematic, ``miller_core`` extracted
+   * -
+     - ``lock_sample_quiet``: wide_pulse with feedback and reference edges aligned (``pfdlock.wide_in_lock_v``, V)
+     - -0.2 to 0.2
+     - not quoted
+     - not quoted
+     - not quoted
+     - not quoted
+     - schematic
+   * -
+     - ``lock_sample_late``: wide_pulse with the feedback 300 ps late (``pfdlock.wide_late_v``, V)
+     - at least 1.5
+     - not quoted
+     - not quoted
+     - not quoted
+     - not quoted
+     - schematic
+   * -
+     - ``lock_sample_early``: wide_pulse with the feedback 300 ps early (``pfdlock.wide_early_v``, V)
+     - at least 1.5
+     - not quoted
+     - not quoted
+     - not quoted
+     - not quoted
+     - schematic
+   * -
+     - ``supply_ripple_model``: deterministic jitter for 20 mV pk-pk of 10 MHz ripple from the oscillator's static pushing at the worst lock point of the bands in use, through the model's error transfer (``ripple.dj_pp_ps``, ps pk-pk)
+     - at most 2 (stretch)
+     - not quoted
+     - not quoted
+     - not quoted
+     - not quoted, stretch
+     - model
+   * -
+     - ``tank_order``: least rise of the loaded tank's peak from one trim code to the next, extracted core with the tank coil's pi model and the CML divider as load (``milcore.tank_step_min_pct``, %)
+     - at least 0.3
+     - 1.17
+     - 1.23
+     - 1.23
+     - 0.87
+     - extracted
 
-Every binding row is met. The step agreement is judged with the Kvco of two oscillator runs 50 mV
-either side of the lock voltage: the loop's own fit of frequency against vtune reads 199 to 236
-MHz/V, because the varactor bias flt_vb still rises in the loop (by 37 mV over the judged
-microsecond at ss_hot, pumped by the oscillator's 2f0 on vtune, see the oscillator notes), where
-the oscillator gives 248 to 270 MHz/V. The Miller margin is not resolved beyond 9 %, so 9 or more is given there; the
-layout's gate resistance, not yet in the extraction, is estimated to take about 0.9 % of it. The
-bandwidth and phase margin are judged over every band and vtune where the controller's cold starts
-over the reference sweep leave the loop. Over the whole control window the least bandwidth is
-lower, because Kvco falls towards vtune 0.40 V, and the model bench prints it as
-``bw_window_min_mhz``.
+.. row table end
+
+Every binding row is met. The figures of the pfdlock rows ``lock_sample_quiet``,
+``lock_sample_late`` and ``lock_sample_early``, of the closed-loop -3 dB bandwidth and of the
+stretch row ``supply_ripple_model`` were printed in that run but not quoted from it. The
+model's ripple figure from ``signoff sim`` of the ripple bench on commit 9d84ad4, with the same
+cells, is in the Supply ripple section.
+
+The step agreement is judged with the Kvco of two oscillator runs 50 mV either side of the lock
+voltage. The loop's own fit of frequency against vtune reads 199 to 236 MHz/V, because the
+varactor bias flt_vb still rises in the loop (by 37 mV over the judged microsecond at ss_hot,
+pumped by the oscillator's 2f0 on vtune, see the oscillator notes), where the oscillator gives 248
+to 270 MHz/V. The Miller margin is not resolved beyond 9 %, so 9 or more is given there. The
+layout's gate resistance, not yet in the extraction, is estimated to take about 0.9 % of it. Over
+the whole control window the least bandwidth is lower than in row 6, because Kvco falls towards
+vtune 0.40 V, and the model bench prints it as ``bw_window_min_mhz``.
 
 The PFD and pump deliver 1.12 to 1.14 times the pump's static current per unit phase error near lock
 (``pfdlock.pump_gain_ratio``), and the loop bench's fit of the charge per cycle at a 100 ps step
@@ -693,7 +789,7 @@ Other figures from the same run:
      - 1.002
      - 1.091
      - model
-   * - Nominal bandwidth (MHz) and phase margin (deg)
+   * - Nominal unity-gain bandwidth (MHz) and phase margin (deg)
      - 3.61, 70.1
      - 3.75, 68.9
      - 3.47, 69.7

@@ -4,8 +4,8 @@ WISKA is a 4.8 GHz LC clock PLL on the SKY130 kit at 1.8 V, the master clock for
 strobe timing of a DRAM interface PHY. It multiplies a 146.9 to 153.1 MHz reference by 32 and
 delivers a differential CML clock of 4.70 to 4.90 GHz into 100 fF per side. Its first divide-by-2
 is a regenerative (Miller) divider, a Gilbert-cell mixer with a resonant tank load whose output is
-fed back to its RF port, and the tank is trimmed by a 3-bit MIM bank that follows the VCO band.
-Every analog block is designed at transistor level as an xschem leaf cell and simulated in
+fed back to its RF port, and the tank is trimmed by a 3-bit MIM bank whose code follows the VCO
+band. Every analog block is designed at transistor level as an xschem leaf cell and simulated in
 ngspice 45. A SystemVerilog controller searches the band, trims the Miller tank, closes the loop
 and reports lock.
 
@@ -19,64 +19,141 @@ ref ──┬──────────────► pfd ──up/dn──
 bias (beta multiplier, V/R references, precharge timer) ──► every analog block
 ```
 
+The Miller core is drawn (`layout/`), and every bench that holds it simulates its extraction
+(capacitance only, parallel fingers merged). The other cells are schematics in `cells/`, simulated
+with junction areas and estimated wire loads. `doc/datasheet.rst` is the datasheet, with the ports,
+registers, operating conditions and the least, typical and greatest figure of every row over the
+three corners.
+
 ## Results
 
-`doc/datasheet.rst` is the datasheet. It gives the ports, registers and operating conditions, and
-every row of the specification with its limit and its least, typical and greatest figure over the
-three corners, each marked model, schematic or extracted and naming the bench and run that made
-it. The Miller core is drawn (`layout/`), and every bench that holds it simulates its extraction
-(capacitance only, parallel fingers merged). The other cells are schematics in `cells/`, simulated
-with junction areas and estimated wire loads.
+The table gives every row of `signoff/wiska.toml` and `signoff/miller_core.toml` with its limit,
+its worst figure over the three corners (and over the mismatch samples or supply and temperature
+points where the row has them), the margin from that figure to the limit, and what the bench
+simulates. Schematic means the cells of `cells/`, extracted the Miller core's layout extraction,
+model the loop model fitted to those netlists at each corner, and RTL and routed controller the
+logic and flow benches. Rows 1 to 8 are the specification's, and the project's own rows follow
+them. Row 6 judges the open-loop unity-gain frequency, and the datasheet prints the closed-loop
+-3 dB bandwidth beside it.
 
-Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is listed in `signoff/pending` with its reason, and the list is printed by every test
-run. The CI run of commit 9e46397 (`.ci/run` on a clean clone, `make test`, 99 minutes on eight
-cores) gave these verdicts:
+The figures and margins are for reading. Only a `signoff run` that ends in SIGNOFF PASS is signed
+off, and SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
+The CI run of commit 9e46397 (`.ci/run` on a clean clone, `make test`) ended in SIGNOFF PASS on
+both configurations: on `signoff/miller_core.toml` with DRC clean in both decks, LVS matched,
+`code_range` and `tank_order` met at every corner and both of its faults caught, and on
+`signoff/wiska.toml` with its 29 binding rows met at every corner and both of its faults caught.
+The stretch rows for supply ripple are printed and not met. The cells of that run are those of
+commit 9d84ad4, and its figures are those of the CI run of that commit but the step agreement,
+for which the loop bench of commit 9e46397 takes Kvco from the oscillator at the lock voltage.
 
-| Configuration | Kind | CI run of commit 9e46397 |
-|---|---|---|
-| `signoff/miller_core.toml` | analog, the drawn Miller core | SIGNOFF PASS: DRC clean in both decks, LVS matched, `code_range` and `tank_order` met at every corner, both faults caught |
-| `signoff/wiska.toml` | models, every cell and the logic | SIGNOFF PASS: 29 of 29 rows met at every corner, both faults caught |
+<!-- row table begin -->
 
-Its cells are those of commit 9d84ad4, and every figure is the same as in that commit's CI run but
-the step agreement, which is now 10.1, 10.7 and 3.7 % at tt, ss_hot and ff_cold against 20: the
-loop bench now takes Kvco from the oscillator at the lock voltage instead of from the loop's own
-drift. The `startup` row is met at all six points (worst 292 ns against 500, at ss and -40 C), and
-the Miller margin is 9 % or more at every corner. The stretch rows for supply ripple are printed
-and not met.
+Copied by hand from the figures of the CI run of commit 9e46397 (`signoff/wiska.toml` and `signoff/miller_core.toml`) that the datasheet quoted, in the format of `scripts/row_table.py`, because that run's `spec/values.csv` was not kept. `make tables` replaces it with a table generated from a run's `spec/values.csv`, which must not be edited by hand.
 
-`signoff/pending` lists the stretch row for supply ripple (11.9 to 12.4 ps on the closed transistor
-loop against 2 ps, where the model gives 2.3 to 4.5 ps), the pump's mismatch over the whole control
-window and the oscillator's layout, which is not drawn yet. `make crossings` on these cells meets
-every row at the four crossing corners (`doc/crossings.rst`). One design fault fails no row and
-stays open: the oscillator's 2f0 on the bare vtune node pumps the varactor bias flt_vb up, which
-the loop follows with vtune (the oscillator's design-failure notes).
+| Spec | Row | Limit | Worst | Margin | Source |
+|---|---|---|---|---|---|
+| 1 | `range_low` (GHz) | at most 4.7 | 4.355 | 0.345 | schematic, `miller_core` extracted |
+| 1 | `range_high` (GHz) | at least 4.9 | 5.238 | 0.338 | schematic, `miller_core` extracted |
+| 1 | `band_overlap` (%) | at least 20 | 71.7 | 51.7 | schematic, `miller_core` extracted |
+| 2 | `miller_margin` (%) | at least 3 | 9 or more | 6 or more | schematic, `miller_core` extracted |
+| 2 | `divider_silent` | at most 0 | 0 | 0 | schematic, `miller_core` extracted |
+| 2 | `code_range` (%) | at least 11 | 23.3 | 12.3 | extracted |
+| 3 | `static_phase_error` (ps) | at most 30 | 27.8 | 2.2 | schematic, `miller_core` extracted |
+| 4 | `ref_spur` (dBc) | at most -42 | -54.9 | 12.9 | schematic, `miller_core` extracted |
+| 5 | `jitter` (ps rms), at tt | at most 1.5 | 0.353 | 1.147 | model |
+| 6 | `bandwidth_low` (MHz) | at least 2 | 2.75 | 0.75 | model |
+| 6 | `bandwidth_high` (MHz) | at most 4.5 | 3.98 | 0.52 | model |
+| 6 | `phase_margin` (deg) | at least 55 | 68.6 | 13.6 | model |
+| 7 | `lock_time` (us) | at most 20 | 14.41 | 5.59 | model |
+| 8 | `power` (mW), at tt | at most 36 | 25.8 | 10.2 | schematic, `miller_core` extracted |
+|  | `lock_typical`, at tt | at least 1 | 1 | 0 | schematic, `miller_core` extracted |
+|  | `lock_corners` | at least 1 | 1 | 0 | schematic, `miller_core` extracted |
+|  | `step_agreement` (%) | at most 20 | 10.7 | 9.3 | schematic, `miller_core` extracted |
+|  | `logic_bench`, at tt | at most 0 | 0 | 0 | RTL |
+|  | `logic_reset`, at tt | at most 0 | 0 | 0 | RTL |
+|  | `flow_setup` (ns), at tt | at least 0 | 10.52 | 10.52 | routed controller |
+|  | `flow_hold` (ns), at tt | at least 0 | 0.086 | 0.086 | routed controller |
+|  | `flow_routing`, at tt | at most 0 | 0 | 0 | routed controller |
+|  | `startup` (ns) | at most 500 | 292 | 208 | schematic, `miller_core` extracted |
+|  | `overrides` | at most 0 | 0 | 0 | schematic, `miller_core` extracted |
+|  | `output_swing` (mV pk-pk per side) | at least 300 | 469.6 | 169.6 | schematic |
+|  | `jitter_stretch` (ps rms), at tt | at most 1.1 (stretch) | 0.353 | 0.747, stretch met | model |
+|  | `supply_ripple` (ps pk-pk) | at most 2 (stretch) | 12.4 | -10.4, stretch not met | schematic, `miller_core` extracted |
+|  | `kvco_one_sign` | at least 1 | 1 | 0 | schematic, `miller_core` extracted |
+|  | `rail_monotonic` | at least 1 | 1 | 0 | schematic, `miller_core` extracted |
+|  | `lock_sample_quiet` (V) | -0.2 to 0.2 | not quoted | not quoted | schematic |
+|  | `lock_sample_late` (V) | at least 1.5 | not quoted | not quoted | schematic |
+|  | `lock_sample_early` (V) | at least 1.5 | not quoted | not quoted | schematic |
+|  | `supply_ripple_model` (ps pk-pk) | at most 2 (stretch) | not quoted | not quoted, stretch | model |
+|  | `tank_order` (%) | at least 0.3 | 1.17 | 0.87 | extracted |
 
-## Getting started
+<!-- row table end -->
+
+The worst start-up is at ss and -40 C, and the Miller margin is not resolved beyond 9 %. The
+figures of the pfdlock rows and of `supply_ripple_model` were printed in that run but not quoted
+from it. `signoff sim` of the ripple bench on commit 9d84ad4, with the same cells, gave 2.8, 4.5
+and 2.3 ps for `supply_ripple_model` at tt, ss_hot and ff_cold.
+
+## Running it
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command, which
 judges every row of the specification), ngspice 45, xschem, Magic, netgen, Icarus Verilog,
 Verilator, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME` (default
 `/opt/orfs/flow`), KLayout, GNU make and GNU time, Python 3.11 with venv, the sky130A kit under
 `$PDK_ROOT` (default `/opt/pdk`), and for the layout plot only, KLayout's Python module in
-`$PYTHON_EXE`. The two
-commands below do all other set-up, including the Python environment in `.venv` (numpy, scipy,
-control, matplotlib, pytest and cocotb).
+`$PYTHON_EXE`. The make targets do all other set-up, including the Python environment in `.venv`
+(numpy, scipy, control, matplotlib, pytest and cocotb).
+
+`make lock` is the main job. It netlists every cell, builds and extracts the Miller core, runs the
+closed transistor loop at typical with its progress lines as they come, prints the verdict and its
+figures, and writes `doc/plots/lock_tt.png`. It fails if the loop does not lock at tt.
+
+`make test` runs the tests that CI runs through `.ci/run` on a clean clone. It netlists every cell,
+builds and extracts the Miller core's layout, lints the RTL, runs the pytest tests in `tests/`,
+runs the behavioural loop, prints `signoff/pending`, and runs `signoff run`
+whole on `signoff/miller_core.toml` and then on `signoff/wiska.toml`. It fails if either fails.
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job. It netlists every cell, runs the closed transistor loop at typical with its progress lines as they come, prints the verdict and its figures, and writes `doc/plots/lock_tt.png`. |
-| `make test` | The tests. It netlists every cell, builds and extracts the Miller core's layout, lints the RTL, runs the measurement tests and the behavioural loop, prints `signoff/pending`, and runs `signoff run` whole on `signoff/miller_core.toml` and then `signoff/wiska.toml`. It fails if either fails. CI runs this through `.ci/run`. |
+| `make netlist` | netlists every leaf cell into `build/netlist/` |
+| `make layout` | builds the Miller core's layout from its Magic script into `build/gds/miller_core.gds` (no GDS is committed) |
+| `make extracted` | runs `signoff extract` and merges the parallel fingers of that extraction into `build/extracted/miller_core.merged.spice`, the netlist that every bench holding the core simulates |
+| `make layout-plot` | redraws `doc/plots/miller_layout.png` |
+| `make sim BENCH=vco CORNER=ss_hot` | one bench at one corner |
+| `make rtl-lint` | lints the controller's RTL in Verilator |
+| `make logic` | the controller's cocotb bench and reset test |
+| `make behav` | the loop with behavioural blocks, about 95 s |
+| `make flow` | the controller through the OpenROAD flow, about 6 CPU-minutes |
+| `make plots` | the tuning curves at the three corners |
+| `make coldstart` | the model bench at tt, with the cold-start and phase-noise plots |
+| `make ripple` | the loop bench at tt, whose run ends under supply ripple, and its ripple figures |
+| `make crossings` | every block's shortest bench at the four crossing corners, outside CI |
+| `make tables RUN=build/signoff/wiska NAME="CI run of commit abc1234"` | rewrites the row tables of this README and the datasheet from the run's `spec/values.csv`, with the Miller core's rows from `MILLER_RUN` (default `build/signoff/miller_core`) |
 
-The Miller core's layout is built from its Magic script by `make layout`, which writes
-`build/gds/miller_core.gds` (no GDS is committed). `make extracted` then runs `signoff extract`
-and merges the parallel fingers of that extraction into `build/extracted/miller_core.merged.spice`,
-the netlist that every bench holding the core simulates, and `make layout-plot` redraws
-`doc/plots/miller_layout.png`. Other targets are `make netlist`, `make rtl-lint`, `make logic` (the controller's cocotb bench
-and reset test), `make behav` (the loop with behavioural blocks, about 95 s),
-`make sim BENCH=vco CORNER=ss_hot` (one bench at one corner), `make flow` (the controller through
-the OpenROAD flow, about 6 CPU-minutes), `make plots`, `make coldstart`, `make crossings`, and
-`make ripple` (the loop bench at tt, whose run ends under supply ripple, and its ripple figures).
+`make tables` takes any folder that holds `spec/values.csv` and `spec/table.md`, which `signoff
+run` leaves in `build/signoff/NAME/` and `signoff sim` in its `--out` folder. It stops with a
+message, and writes nothing, when a row's figure is missing, a line of `values.csv` cannot be read,
+or a document has lost its markers.
+
+The loop bench locks when every reference and feedback edge of its last microsecond lies within
+100 ps and the mean output frequency is within 100 ppm of 32 times the reference. It presets the
+band, trim code and vtune for a 150 MHz reference. With the pump off and the reference held low,
+the loop runs free to 300 ns. The reference then starts at the free-running feedback frequency
+(inside 146.9 to 153.1 MHz), aligned to the feedback, and the pump is enabled. After 200 ns of
+settling the reference steps 100 ps late. The pump current that the loop sees is measured from the
+step itself, and Kvco from two oscillator runs 50 mV either side of the lock voltage. The model's
+step response with those values and the filter elements measured at the corner is compared with
+the transistors', each from its own level before the step. The loop's own fit of frequency against
+vtune around the step is printed beside it (`kvco_step_mhz_per_v`). It reads low, because the
+varactor bias flt_vb still rises in the loop and the loop follows it with vtune (the oscillator's
+design-failure notes). The loop sees 0.97 to 1.03 times the static pump current. The bench also
+prints the reference-rate component of vtune in the judged microsecond and the spur that it gives
+with the measured Kvco, beside the `pfdcp` bench's figure, and each filtered bias node of the
+oscillator and the Miller core at the end of the judged microsecond with its change over it. In
+the CI run of commit 9d84ad4 the start-up from pd release to a steady feedback clock in this bench
+was 107, 130 and 86 ns (tt, ss_hot, ff_cold). The filtered bias nodes are released 160 to 250 ns
+after pd and settle over microseconds, which the loop still tracks at ss_hot in its judged
+microsecond.
 
 ## Benches
 
@@ -98,50 +175,50 @@ the OpenROAD flow, about 6 CPU-minutes), `make plots`, `make coldstart`, `make c
 | `pfdlock` | deck | the PFD driving the pump at fixed skews: pump mismatch, offset in lock, reset width, charge per cycle at 20 ps either side of lock, and wide_pulse in lock and at 300 ps either way | 322 to 421 s |
 | `bias` | deck | the bias outputs, the pump's V/R current against a copy of R1, start-up, the precharge timer and pd | about 1 s |
 
-Each bench prints its own CPU time as `cpu_s` (its process and its ngspice children; the decks
-read the kernel's count for ngspice). The CPU figures above come from the CI run of commit 9d84ad4
-on eight cores, except those of the ripple, tankq and bias benches, which no row of that commit
-used and which come from `signoff sim` at the three corners on the same commit. The CI run used
-416 CPU-minutes: 333 for the wiska benches, 48 for their two faults (the pump fault runs the model
-bench at every corner) and 35 for the Miller core's configuration. The loop bench took 2323 s at tt
-in that run, so on a machine where it takes about 1000 s the whole run comes to about 179
-CPU-minutes, and about 185 with the ripple bench, which the stretch row `supply_ripple_model` now
-runs at every corner, against the 230 allowed. In the CI run of commit 9e46397 the same machine was slower:
-521 CPU-minutes (434 for the wiska benches with the ripple bench, 45 for the faults
-and 42 for the Miller core's configuration) with the loop bench at 2988 s at tt, which also scales
-to about 174 CPU-minutes. Several benches run over their own budgets (pfdcp,
-model, overrides and milcore most), because every block now takes its bias from the bias cell,
-which about doubles the cost of each time step in the block benches. The Miller core's extraction
-is simulated with its parallel fingers merged, without which the benches that hold it took two to
-ten times as long (Miller core layout, section Design failures).
+Each bench prints its own CPU time as `cpu_s` (its process and its ngspice children; the decks read
+the kernel's count for ngspice). The CPU figures above come from the CI run of commit 9d84ad4 on
+eight cores, except those of the ripple, tankq and bias benches, which come from `signoff sim` at
+the three corners on the same commit. The budget is 230 CPU-minutes for the whole run, faults
+included, as the benches print them on a machine where the loop bench takes about 1000 s at tt. The
+CI run of commit 9d84ad4 used 416 CPU-minutes (333 for the wiska benches, 48 for their two faults,
+since the pump fault runs the model bench at every corner, and 35 for the Miller core's
+configuration) with the loop bench at 2323 s at tt. That comes to about 179 CPU-minutes on the
+budget's machine, and about 185 with the ripple bench, which the stretch row `supply_ripple_model`
+runs at every corner. The CI run of commit 9e46397 used 521 CPU-minutes (434 for the wiska benches
+with the ripple bench, 45 for the faults and 42 for the Miller core's configuration) with the loop
+bench at 2988 s at tt, which comes to about 174. Several benches run over their own budgets (pfdcp,
+model, overrides and milcore most), because every block takes its bias from the bias cell, which
+about doubles the cost of each time step in the block benches. The Miller core's extraction is
+simulated with its parallel fingers merged, without which the benches that hold it took two to ten
+times as long (Miller core layout, section Design failures).
 
-Four planted faults come with their parts, each a patch in `tests/faults/` that signoff applies
-to a copy. In the CI runs of commits 9d84ad4 and 9e46397 alike: the pump's output mirror at half width is caught by
-`bandwidth_low` (1.48 to 1.63 MHz against 2.0), a band search that clears a bit on a count equal
-to M by `logic_bench` (4 failing cases), two trim bits swapped in the Miller bank, in the layout
-script and the schematic alike, by `tank_order` in `signoff/miller_core.toml` (the tank falls by
-11.8 to 12.6 % from one code to the next), and the via from ib to the bias diode cut in the
-layout script by LVS in the same configuration.
+## Planted faults
 
-The loop bench locks when every reference and feedback edge of its last microsecond lies within
-100 ps and the mean output frequency is within 100 ppm of 32 times the reference. It presets the
-band, trim code and vtune for a 150 MHz reference. With the pump off and the reference held low,
-the loop runs free to 300 ns. The reference then
-starts at the free-running feedback frequency (inside 146.9 to 153.1 MHz), aligned to the
-feedback, and the pump is enabled. After 200 ns of settling the reference steps 100 ps late. The
-pump current that the loop sees is measured from the step itself, and Kvco from two oscillator runs
-50 mV either side of the lock voltage, and the model's step response with those values and the
-filter elements measured at the corner is compared with the transistors', each from its own level
-before the step. The loop's own fit of frequency against vtune around the step is printed beside
-it (`kvco_step_mhz_per_v`); it reads low, because the varactor bias flt_vb still rises in the loop
-and the loop follows it with vtune (the oscillator's design-failure notes). The loop sees 0.97 to 1.03 times the static
-pump current. The bench also prints
-the reference-rate component of vtune in the judged microsecond and the spur that it gives with
-the measured Kvco, beside the `pfdcp` bench's figure, and each filtered bias node of the oscillator
-and the Miller core at the end of the judged microsecond with its change over it. In the CI run of commit 9d84ad4 the start-up
-from pd release to a steady feedback clock in this bench was 107, 130 and 86 ns (tt, ss_hot,
-ff_cold). The filtered bias nodes are released 160 to 250 ns after pd and settle over
-microseconds, which the loop still tracks at ss_hot in its judged microsecond.
+Four planted faults come with their parts. Each is a patch in `tests/faults/` that signoff applies
+to a copy of the tree, and each was caught in the CI run of commit 9e46397 as in that of commit
+9d84ad4.
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| `pump_mirror`: the pump's output mirror at half width | `signoff/wiska.toml` | `bandwidth_low`, 1.48 to 1.63 MHz against 2.0 |
+| `search_compare`: a band search that clears a bit on a count equal to M | `signoff/wiska.toml` | `logic_bench`, 4 failing cases |
+| `trim_swap`: two trim bits swapped in the Miller bank, in the layout script and the schematic alike | `signoff/miller_core.toml` | `tank_order`, the tank falls by 11.8 to 12.6 % from one code to the next |
+| `miller_contact`: the via from ib to the bias diode cut in the layout script | `signoff/miller_core.toml` | LVS |
+
+## Open items
+
+`signoff/pending` lists every item that is not met, with its reason, and every test run prints it.
+
+| Item | State |
+|---|---|
+| Supply ripple (stretch row `supply_ripple`) | 11.9 to 12.4 ps peak-to-peak on the closed transistor loop against 2 ps (loop bench, CI run of commit 9d84ad4), where the oscillator's static pushing accounts for 2.3 to 4.5 ps through the model (ripple bench, `signoff sim` on the same commit). The paths that act at 10 MHz are not yet separated. |
+| Pump mismatch over the whole window | 5.3 to 8.6 % over vcp 0.40 to 1.40 V against the plan's 5 %, and within 2 % over the settled range 0.6 to 1.2 V, which the pfdcp samples judge |
+| Oscillator layout | The oscillator core is not drawn yet, so its own configuration and its planted layout fault do not exist. The schematic's least swing stands in. |
+
+One design fault fails no row and stays open as well. The oscillator's 2f0 on the bare vtune node
+pumps the varactor bias flt_vb up, which the loop follows with vtune (the oscillator's
+design-failure notes). `make crossings` on these cells meets every row at the four crossing
+corners (`doc/crossings.rst`).
 
 ## Interface
 
@@ -160,7 +237,7 @@ calibration sequence, and `rtl/README.rst` the controller's own details.
 | `benches/` | ngspice decks and Python command benches |
 | `layout/` | the Miller core's layout, one Magic Tcl script |
 | `flow/` | the controller's OpenROAD flow script, its configuration and constraints |
-| `tests/` | pytest tests of the benches' and the model's code, the cocotb cases and the planted faults |
+| `tests/` | pytest tests of the benches', the model's and the scripts' code, the cocotb cases and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `scripts/` | plot, crossings and extraction scripts |
+| `scripts/` | plot, crossings and extraction scripts, and the row-table generator |
 | `doc/` | the datasheet, review table, design-failure notes, the model's guide, the layout and schematic notes, crossings and plots |
