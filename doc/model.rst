@@ -4,8 +4,8 @@ Loop model
 The loop model is a sampled charge-pump loop in ``model/loop.py``. The ``model`` bench fits it at
 each corner to the blocks that it measures on transistors, and runs the controller's RTL around the
 plant of ``model/plant.py`` for the lock time. Rows 5, 6 and 7 of the specification come from this
-bench, so every figure that it prints is a model figure, fitted to schematic netlists (no extracted
-layout yet).
+bench, so every figure that it prints is a model figure, fitted to the schematic netlists and to the
+Miller core's layout extraction, which every deck that holds the core simulates.
 
 Loop
 ----
@@ -139,9 +139,40 @@ Figures
 Results
 -------
 
-Each column is one run of ``signoff sim signoff/wiska.toml model --corner CORNER``, the model
-fitted to the schematic netlists of the tree at the time. Row 6 is missed at ff_cold, and
-the design-failure notes of the model give the cause.
+These are the model bench's figures in the CI run of commit 9e46397, as the datasheet gives them.
+The cells of that run are those of commit 9d84ad4, and the model bench gave the same figures in
+the CI runs of both commits. The rows give the least and greatest figure over the three corners and
+the figure at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - tt
+     - Greatest
+   * - Least unity-gain frequency where the cold starts settle, ``bw_min_mhz`` (MHz)
+     - 2.75
+     - 2.98
+     - 3.30
+   * - Greatest unity-gain frequency where the cold starts settle, ``bw_max_mhz`` (MHz)
+     - 3.73
+     - 3.85
+     - 3.98
+   * - Least phase margin, ``pm_min_deg`` (deg)
+     - 68.6
+     - 69.7
+     - 69.7
+   * - Lock time, ``lock_time_us`` (us)
+     - 14.31
+     - 14.31
+     - 14.41
+   * - Jitter, 10 kHz to 40 MHz, ``jitter_rms_ps`` (ps rms, estimate)
+     -
+     - 0.353
+     -
+
+The nominal point at each corner, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -150,63 +181,24 @@ the design-failure notes of the model give the cause.
      - tt
      - ss_hot
      - ff_cold
-   * - Bands where the cold starts settle
-     - 6 to 10
-     - 9 to 13
-     - 2 to 8
-   * - Bandwidth (MHz)
-     - 2.51 to 3.32
-     - 3.40 to 4.17
-     - 1.43 to 2.72
-   * - Least phase margin (deg)
-     - 67.7
-     - 65.3
-     - 62.8
-   * - Closed-loop -3 dB (MHz)
-     - 3.66 to 5.00
-     - 5.40 to 6.82
-     - 2.04 to 3.93
-   * - Nominal bandwidth and margin
-     - 3.07 MHz, 68.6 deg
-     - 3.79 MHz, 66.0 deg
-     - 2.55 MHz, 67.4 deg
-   * - Margin at 0.67 and 1.5 times the nominal gain (deg)
-     - 69.5, 64.7
-     - 69.9, 59.2
-     - 65.4, 66.4
-   * - Bandwidth over the whole window (MHz)
-     - 1.16 to 3.54
-     - 2.37 to 4.23
-     - 0.61 to 2.83
-   * - Least margin over the whole window (deg)
-     - 64.8
-     - 65.1
-     - 45.4
-   * - Jitter, 10 kHz to 40 MHz (ps rms, estimate)
-     - 0.320
-     -
-     -
-   * - Lock time (us)
-     - 14.59
-     - 14.30
-     - 14.99
-   * - Pump up and down at mid-rail (uA), mismatch over the window
-     - 369, 371, 3.9 %
-     - 372, 371, 8.8 %
-     - 366, 370, 3.9 %
-   * - R1, C1, C2, R3
-     - 6.49 k, 60.0 p, 0.50 p, 1.00 k
-     - 7.63 k, 67.3 p, 0.57 p, 1.16 k
-     - 5.44 k, 53.1 p, 0.44 p, 0.85 k
-   * - PFD reset overlap (ps)
-     - 224
-     - 269
-     - 174
-   * - Start-up from pd release (ns)
-     - 63.7
-     - 82.3
-     - 57.4
-   * - CPU of the bench (s)
-     - 302
-     - 219
-     - 171
+   * - Nominal bandwidth and margin, ``bw_nominal_mhz`` and ``pm_nominal_deg``
+     - 3.61 MHz, 70.1 deg
+     - 3.75 MHz, 68.9 deg
+     - 3.47 MHz, 69.7 deg
+   * - Kvco at the nominal point (MHz/V)
+     - 251
+     - 277
+     - 227
+   * - Pump up and down current at mid-rail (uA)
+     - 455, 458
+     - 370, 369
+     - 567, 575
+   * - Preset voltage ``preset_v`` (V)
+     - 1.047
+     - 1.002
+     - 1.091
+
+The bench's other figures (the closed-loop -3 dB bandwidth, the margins at 0.67 and 1.5 times the
+nominal gain, the bandwidth and margin over the whole window, the filter elements, the PFD reset
+overlap, the start-up and the bands where the cold starts settle) were printed in that run but not
+quoted from it, so they are not given here.
