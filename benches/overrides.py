@@ -547,9 +547,9 @@ def trim_cases(trim_map):
 
 def trim_script(constants, cases):
     """Codes written so that they land on a window boundary. The first case waits one window,
-    because the Gray counter leaves reset only on the second clk_cnt edge after rst_n rises, and
-    a far case waits one window for the dividers to stop. Every case is judged in the window
-    after that."""
+    because the Gray counter leaves reset only on the second clk_cnt edge after the controller's
+    reset synchroniser releases, and a far case waits one window for the dividers to stop. Every
+    case is judged in the window after that."""
     script = Script()
     start = int(np.ceil(RESET_RELEASE / LOGIC_PERIOD)) + 4
     window = constants["MONITOR_CYCLES"]

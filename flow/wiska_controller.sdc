@@ -47,7 +47,12 @@ set_max_delay [expr {0.5 * $logic_period}] -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_inputs
 
 # Bound the Gray bus into its synchroniser to one clk_cnt period, so that no two bits skew by a
-# whole count. It is the only path between the clocks, and its hold check is meaningless.
+# whole count. It is the only path from clk_cnt to clk_logic, and its hold check is meaningless.
 set gray_capture [get_pins {gray_sync_flops.meta*/D}]
 set_max_delay $count_period -ignore_clock_latency -from [get_clocks clk_cnt] -to $gray_capture
 set_false_path -hold -from [get_clocks clk_cnt] -to $gray_capture
+
+# The only path from clk_logic to clk_cnt is the counter's reset, which its own two clk_cnt flops
+# release again. Bound it to half a clk_cnt period and drop its removal check.
+set_max_delay [expr {0.5 * $count_period}] -ignore_clock_latency -from [get_clocks clk_logic] -to [get_clocks clk_cnt]
+set_false_path -hold -from [get_clocks clk_logic] -to [get_clocks clk_cnt]

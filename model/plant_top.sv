@@ -9,6 +9,7 @@ module plant_top;
   real  cnt_half_ns = 13.333;
   real  cnt_delay_ns = 0.0;
   logic cnt_run = 1'b0;
+  logic logic_run = 1'b1;
 
   logic       clk_logic = 1'b0;
   logic       clk_cnt = 1'b0;
@@ -30,7 +31,12 @@ module plant_top;
   logic [9:0] controls;
   assign controls = {lock, preset, cp_en, trim, band};
 
-  always #(logic_half_ns) clk_logic = ~clk_logic;
+  // Hold clk_logic low while logic_run is low, as a stopped reference does
+  always begin
+    #(logic_half_ns);
+    if (!clk_logic && !logic_run) @(posedge logic_run);
+    clk_logic = ~clk_logic;
+  end
 
   // Restart the feedback clock after a delay that sets the counter phase
   always begin

@@ -36,6 +36,12 @@ module wiska_controller
 
   state_t state;
 
+  // Plausible trial counts, 0.75 M to 1.25 M
+  localparam logic [COUNT_WIDTH-1:0] SHORT_LOW = COUNT_WIDTH'(COUNT_CYCLES * 3 / 4);
+  localparam logic [COUNT_WIDTH-1:0] SHORT_HIGH = COUNT_WIDTH'(COUNT_CYCLES * 5 / 4);
+  localparam logic [COUNT_WIDTH-1:0] LONG_LOW = COUNT_WIDTH'(COUNT_CYCLES_LSB * 3 / 4);
+  localparam logic [COUNT_WIDTH-1:0] LONG_HIGH = COUNT_WIDTH'(COUNT_CYCLES_LSB * 5 / 4);
+
   logic                   rst_sync_n;
   logic                   pd_sync;
   logic                   wide_sync;
@@ -59,6 +65,13 @@ module wiska_controller
   logic              trim_pinned;
   logic              cal_done;
   logic [7:0]        count_reg;
+  logic              cal_request;
+  logic              retried;
+  logic              probe_live;
+  logic              count_repeated;
+  logic [8:0]        close_timer;
+  logic              close_running;
+  logic              close_zero;
 
   logic       recal;
   logic       band_override;
@@ -82,6 +95,17 @@ module wiska_controller
   logic       window_zero;
   logic       loop_closed;
   logic       codes_left;
+  logic       long_window;
+  logic       implausible;
+  logic       follow_overrides;
+  logic [2:0] override_trim;
+  logic       closing;
+  logic       close_expired;
+  logic       close_retry;
+  logic       close_fail;
+  logic       calibrate;
+  logic       relock;
+  logic       restart;
 
   // Synchronise reset release and inputs
   wiska_sync #(.WIDTH(1)) reset_sync (
@@ -96,9 +120,10 @@ module wiska_controller
     .clk(clk_logic), .rst_n(rst_sync_n), .d(wide_pulse), .q(wide_sync)
   );
 
-  // Count feedback edges, only the Gray code crosses
+  // Count feedback edges, only the Gray code crosses. The counter is reset from the clk_logic
+  // synchroniser, so that it is known after reset even if clk_cnt has never run.
   wiska_gray_counter #(.WIDTH(COUNT_WIDTH)) feedback_counter (
-    .clk_cnt(clk_cnt), .rst_n(rst_n), .gray(gray_cnt)
+    .clk_cnt(clk_cnt), .rst_n(rst_sync_n), .gray(gray_cnt)
   );
 
   wiska_sync #(.WIDTH(COUNT_WIDTH)) gray_sync_flops (
@@ -138,7 +163,7 @@ module wiska_controller
   endfunction
 
   function automatic logic [7:0] saturate(input logic [COUNT_WIDTH-1:0] value);
-    return value > 9'd255 ? 8'd255 : value[7:0];
+    return value > COUNT_WIDTH'(255) ? 8'd255 : value[7:0];
   endfunction
 
   // Choose the next step's codes, overrides first
@@ -154,9 +179,45 @@ module wiska_controller
   assign codes_left = trim_tried != 3'd7;
   assign loop_closed = (state == S_CLOSE || state == S_RUN) && !open_loop && !pd_sync;
 
+  // Judge a trial count against its window length
+  assign long_window = final_step || bit_index == 2'd0;
+  assign implausible = probe_live && !count_repeated
+                    && (long_window ? window_count < LONG_LOW || window_count > LONG_HIGH
+                                    : window_count < SHORT_LOW || window_count > SHORT_HIGH);
+
+  // Apply overrides at once outside the band search
+  assign follow_overrides = state == S_POWER_UP || state == S_CLOSE || state == S_RUN || state == S_PARKED;
+  assign override_trim = offset_trim(band_ovr, trim_offset);
+
+  // Time each close until lock
+  assign closing = loop_closed && !cp_en;
+  assign close_expired = close_running && loop_closed && !lock
+                      && close_timer == 9'(CLOSE_TIMEOUT_CYCLES - 1);
+  assign close_retry = close_expired && !trim_pinned && !retried;
+  assign close_fail = close_expired && !close_retry;
+
+  always_ff @(posedge clk_logic or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      close_timer <= '0;
+      close_running <= 1'b0;
+    end else if (closing) begin
+      close_timer <= '0;
+      close_running <= 1'b1;
+    end else if (!loop_closed || lock) begin
+      close_running <= 1'b0;
+    end else if (close_running) begin
+      close_timer <= close_timer + 1'b1;
+    end
+  end
+
+  // Start a calibration on request, after a timeout or after a loss
+  assign calibrate = (recal || cal_request) && !(state == S_POWER_UP && timer != '0);
+  assign relock = state == S_RUN && (loss || zero_count) && relock_on_loss && !band_pinned && !trim_pinned;
+  assign restart = calibrate || close_retry || relock;
+
   assign end_band = !band_pinned && (band_code == 4'd0 || band_code == 4'd15);
-  assign off_target = (band_code == 4'd0 && window_count > 9'(COUNT_CYCLES_LSB + REACH_COUNTS))
-                   || (band_code == 4'd15 && window_count < 9'(COUNT_CYCLES_LSB - REACH_COUNTS));
+  assign off_target = (band_code == 4'd0 && window_count > COUNT_WIDTH'(COUNT_CYCLES_LSB + REACH_COUNTS))
+                   || (band_code == 4'd15 && window_count < COUNT_WIDTH'(COUNT_CYCLES_LSB - REACH_COUNTS));
 
   // Run the calibration sequence
   always_ff @(posedge clk_logic or negedge rst_sync_n) begin
@@ -175,6 +236,11 @@ module wiska_controller
       band_pinned <= 1'b0;
       trim_pinned <= 1'b0;
       cal_done <= 1'b0;
+      cal_request <= 1'b1;
+      retried <= 1'b0;
+      probe_live <= 1'b0;
+      count_repeated <= 1'b0;
+      close_zero <= 1'b0;
       count_reg <= '0;
       window_start <= '0;
       set_cal_fail <= 1'b0;
@@ -184,33 +250,58 @@ module wiska_controller
       set_cal_fail <= 1'b0;
       set_divider_fail <= 1'b0;
       zero_count <= 1'b0;
+      if (closing) close_zero <= 1'b0;
+      if (lock) retried <= 1'b0;
+
+      // Pin the codes that an override names. A band override brings its mapped trim code.
+      if (follow_overrides) begin
+        band_pinned <= band_override;
+        trim_pinned <= trim_override;
+        if (band_override && band_code != band_ovr) begin
+          band_code <= band_ovr;
+          if (!trim_override) begin
+            trim_code <= override_trim;
+            trim_start <= override_trim;
+            trim_index <= '0;
+            trim_tried <= '0;
+          end
+        end
+        if (trim_override) trim_code <= trim_ovr;
+      end
 
       if (pd_sync) begin
         // Hold power-up while pd is high
         state <= S_POWER_UP;
         timer <= 8'(POWER_UP_CYCLES - 1);
         cal_done <= 1'b0;
+        cal_request <= 1'b1;
 
-      end else if (recal && state != S_POWER_UP) begin
+      end else if (restart) begin
         state <= S_STEP;
         final_step <= 1'b0;
         bit_index <= 2'd3;
         sar <= '0;
         trim_offset <= '0;
         cal_done <= 1'b0;
+        cal_request <= 1'b0;
+        retried <= close_retry && !calibrate;
+
+      end else if (close_fail) begin
+        // Give up on a loop that did not lock in time
+        if (close_zero) set_divider_fail <= 1'b1;
+        set_cal_fail <= 1'b1;
+        cal_done <= 1'b1;
+        window_start <= count_now;
+        timer <= 8'(MONITOR_CYCLES - 1);
+        state <= S_PARKED;
 
       end else begin
+        // Keep a recal that arrives during the power-up wait
+        if (recal) cal_request <= 1'b1;
+
         case (state)
           S_POWER_UP: begin
-            if (timer == '0) begin
-              state <= S_STEP;
-              final_step <= 1'b0;
-              bit_index <= 2'd3;
-              sar <= '0;
-              trim_offset <= '0;
-            end else begin
-              timer <= timer - 1'b1;
-            end
+            if (timer != '0) timer <= timer - 1'b1;
           end
 
           S_STEP: begin
@@ -246,6 +337,8 @@ module wiska_controller
               set_cal_fail <= 1'b1;
               set_divider_fail <= 1'b1;
               cal_done <= 1'b1;
+              window_start <= count_now;
+              timer <= 8'(MONITOR_CYCLES - 1);
               state <= S_PARKED;
 
             end else if (window_zero && !trim_pinned) begin
@@ -262,6 +355,8 @@ module wiska_controller
               if (!trim_pinned && trim_tried != '0) trim_offset <= 4'(trim_code) - 4'(mapped_trim(band_code));
 
               window_start <= count_now;
+              probe_live <= !window_zero;
+              count_repeated <= 1'b0;
               if (!final_step) begin
                 timer <= bit_index == 2'd0 ? 8'(COUNT_CYCLES_LSB - 1) : 8'(COUNT_CYCLES - 1);
                 state <= S_COUNT;
@@ -280,14 +375,20 @@ module wiska_controller
             if (timer != '0) begin
               timer <= timer - 1'b1;
 
+            end else if (implausible) begin
+              // Count a disturbed window once more
+              count_repeated <= 1'b1;
+              window_start <= count_now;
+              timer <= long_window ? 8'(COUNT_CYCLES_LSB - 1) : 8'(COUNT_CYCLES - 1);
+
             end else if (!final_step) begin
               // Keep the bit unless the oscillator is fast
               count_reg <= saturate(window_count);
               if (bit_index == 2'd0) begin
-                if (window_count <= 9'(COUNT_CYCLES_LSB)) sar[0] <= 1'b1;
+                if (window_count <= COUNT_WIDTH'(COUNT_CYCLES_LSB)) sar[0] <= 1'b1;
                 final_step <= 1'b1;
               end else begin
-                if (window_count <= 9'(COUNT_CYCLES)) sar[bit_index] <= 1'b1;
+                if (window_count <= COUNT_WIDTH'(COUNT_CYCLES)) sar[bit_index] <= 1'b1;
                 bit_index <= bit_index - 1'b1;
               end
               state <= S_STEP;
@@ -297,6 +398,8 @@ module wiska_controller
               count_reg <= saturate(window_count);
               set_cal_fail <= 1'b1;
               cal_done <= 1'b1;
+              window_start <= count_now;
+              timer <= 8'(MONITOR_CYCLES - 1);
               state <= S_PARKED;
 
             end else begin
@@ -321,12 +424,15 @@ module wiska_controller
 
             end else if (window_zero && trim_pinned) begin
               set_divider_fail <= 1'b1;
+              close_zero <= 1'b1;
               window_start <= count_now;
               timer <= 8'(PROBE_CYCLES - 1);
 
             end else if (window_zero && !codes_left) begin
               set_cal_fail <= 1'b1;
               set_divider_fail <= 1'b1;
+              window_start <= count_now;
+              timer <= 8'(MONITOR_CYCLES - 1);
               state <= S_PARKED;
 
             end else if (window_zero) begin
@@ -345,11 +451,6 @@ module wiska_controller
           end
 
           S_RUN: begin
-            if (band_override) band_code <= band_ovr;
-            if (trim_override) trim_code <= trim_ovr;
-            band_pinned <= band_override;
-            trim_pinned <= trim_override;
-
             // Count monitor windows back to back
             if (timer == '0) begin
               count_reg <= saturate(window_count);
@@ -357,26 +458,26 @@ module wiska_controller
               timer <= 8'(MONITOR_CYCLES - 1);
               if (window_zero) begin
                 set_divider_fail <= 1'b1;
+                close_zero <= 1'b1;
                 zero_count <= !trim_pinned;
               end
             end else begin
               timer <= timer - 1'b1;
             end
-
-            // Relock after a loss unless a code is pinned
-            if ((loss || zero_count) && relock_on_loss && !band_pinned && !trim_pinned) begin
-              state <= S_STEP;
-              final_step <= 1'b0;
-              bit_index <= 2'd3;
-              sar <= '0;
-              trim_offset <= '0;
-              cal_done <= 1'b0;
-            end
           end
 
           S_PARKED: begin
-            if (band_override) band_code <= band_ovr;
-            if (trim_override) trim_code <= trim_ovr;
+            // Count windows on, and report them under open_loop
+            if (timer == '0) begin
+              window_start <= count_now;
+              timer <= 8'(MONITOR_CYCLES - 1);
+              if (open_loop) begin
+                count_reg <= saturate(window_count);
+                if (window_zero) set_divider_fail <= 1'b1;
+              end
+            end else begin
+              timer <= timer - 1'b1;
+            end
           end
 
           default: state <= S_PARKED;

@@ -12,11 +12,13 @@ package wiska_pkg;
   localparam int LOCK_CLEAN_CYCLES = 64;
   localparam int LOSS_WINDOW = 16;
   localparam int LOSS_WIDE = 4;
+  localparam int CLOSE_TIMEOUT_CYCLES = 512;
 
   // An end band more than this many counts of 128 off target cannot reach the reference
   localparam int REACH_COUNTS = 2;
 
-  localparam int COUNT_WIDTH = 9;
+  // Wide enough that a reference stopped for up to 20 us cannot wrap a trial count back near M
+  localparam int COUNT_WIDTH = 11;
 
   // Map bands to trim codes, band 0 in the low bits
   localparam logic [47:0] TRIM_MAP = {3'd7, 3'd7, 3'd6, 3'd6, 3'd5, 3'd5, 3'd5, 3'd4,
