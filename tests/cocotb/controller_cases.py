@@ -4,10 +4,11 @@ import sys
 import time
 
 import cocotb
+from cocotb.triggers import Timer
 
 from model.lock_time import (ADDR_BAND_OVR, ADDR_CODES, ADDR_COUNT, ADDR_CTRL, ADDR_STATUS, ADDR_TRIM_OVR,
-                             BAND_OVERRIDE, CAL_DONE, CAL_FAIL, DIVIDER_FAIL, LOCK, LOSS_OF_LOCK, OPEN_LOOP,
-                             RELOCK_ON_LOSS, TRIM_OVERRIDE, LoopHarness)
+                             BAND_OVERRIDE, CAL_DONE, CAL_FAIL, DIVIDER_FAIL, LOCK, LOCK_ERROR_S, LOSS_OF_LOCK,
+                             OPEN_LOOP, RECAL, RELOCK_ON_LOSS, TRIM_OVERRIDE, LoopHarness)
 from model.plant import RATIO, WINDOW_MARGIN_V
 
 TRIM_MAP = [0, 1, 1, 2, 2, 3, 3, 3, 4, 5, 5, 5, 6, 6, 7, 7]
@@ -18,6 +19,13 @@ FREFS_HZ = (146.9e6, 150.0e6, 153.1e6)
 CYCLES_20US = 800
 REGISTER_RESET_CYCLES = 3
 POWER_UP_CYCLES = 40
+COUNT_CYCLES = 64
+COUNT_CYCLES_LSB = 128
+MONITOR_CYCLES = 64
+CLOSE_TIMEOUT_CYCLES = 512
+TIMEOUT_TOLERANCE = 2
+STOPS_US = tuple(range(3, 21))
+STATE_COUNT = 4
 
 
 # ---------------------------------------------------------------- plant conditions
@@ -463,7 +471,8 @@ async def band_override(dut):
 
 @cocotb.test()
 async def trim_override_on_dead_code(dut):
-    """A pinned trim code that cannot divide only sets divider_fail."""
+    """A pinned trim code that cannot divide sets divider_fail and, before any close timer ends,
+    nothing else."""
     check = Check("trim override on a dead code")
     band = 8
     dead = 6
@@ -579,4 +588,361 @@ async def pd_while_locked(dut):
     check.expect(flags & (CAL_FAIL | DIVIDER_FAIL) == 0, f"status {flags:#04x}")
     if lock_time is not None:
         progress(f"{check.name}: relock {lock_time * 1e6:.2f} us after pd release")
+    check.finish()
+
+
+# ---------------------------------------------------------------- overrides outside the search
+
+def nearer_neighbour(plant, band, target_hz):
+    """The adjacent band whose mid-rail frequency lies nearer the target."""
+    mids = plant["band_mid_hz"]
+    neighbours = [other for other in (band - 1, band + 1) if 0 <= other < len(mids)]
+    return min(neighbours, key=lambda other: abs(mids[other] / target_hz - 1))
+
+
+async def closed_and_unlocked(dut, check, plant, fref_hz):
+    """Cold start up to the first cycle in which the loop is closed and not locked."""
+    harness, released = await start(dut, plant, fref_hz)
+    spent = await wait_for(harness, lambda: harness.cp_en, CYCLES_20US)
+    check.expect(spent is not None and not harness.lock, "loop not closed and unlocked after the search")
+    return harness, released
+
+
+async def watch(harness, cycles, stop_at_lock=True):
+    """Tick and note the codes and pump state seen. Lock counts only with the phase error below
+    100 ps and after the loop has been seen unlocked."""
+    seen = {"bands": set(), "trims": set(), "pump_off": False, "lock_s": None, "unlocked": not harness.lock}
+    started = harness.now_s()
+    for _ in range(cycles):
+        await harness.tick()
+        seen["bands"].add(harness.band)
+        seen["trims"].add(harness.trim)
+        seen["pump_off"] |= not harness.cp_en
+        seen["unlocked"] |= not harness.lock
+        if seen["unlocked"] and harness.lock and harness.worst_error_s < LOCK_ERROR_S:
+            seen["lock_s"] = harness.now_s() - harness.plant_period_s() / 2 - started
+            if stop_at_lock:
+                break
+    return seen
+
+
+@cocotb.test()
+async def band_override_while_closed(dut):
+    """A band override in the closed, unlocked loop moves the band and its mapped trim at the
+    next edge, and the loop locks on it without a new search."""
+    check = Check("band override while closed")
+    fref_hz = 150.0e6
+    harness, _ = await closed_and_unlocked(dut, check, TYPICAL, fref_hz)
+    band = nearer_neighbour(TYPICAL, harness.band, fref_hz * RATIO)
+    landed = harness.band
+    await harness.write(ADDR_BAND_OVR, band)
+    await harness.write(ADDR_CTRL, BAND_OVERRIDE)
+    check.expect(not harness.lock, "lock asserted before the override landed")
+    await harness.tick()
+    check.expect(harness.band == band and harness.trim == TRIM_MAP[band],
+                 f"codes {harness.band}, {harness.trim} one edge after the write, not {band}, {TRIM_MAP[band]}")
+    seen = await watch(harness, CLOSE_TIMEOUT_CYCLES)
+    check.expect(seen["lock_s"] is not None, f"no lock on band {band} within the close timer")
+    check.expect(seen["bands"] == {band} and seen["trims"] == {TRIM_MAP[band]} and not seen["pump_off"],
+                 f"bands {sorted(seen['bands'])}, trims {sorted(seen['trims'])}, pump off {seen['pump_off']}")
+    flags = await status(harness)
+    check.expect(flags & (CAL_FAIL | DIVIDER_FAIL) == 0, f"status {flags:#04x}")
+    if seen["lock_s"] is not None:
+        progress(f"{check.name}: band {landed} to {band}, lock {seen['lock_s'] * 1e6:.2f} us after the override")
+    check.finish()
+
+
+@cocotb.test()
+async def trim_override_while_closed(dut):
+    """A trim override in the closed, unlocked loop pins its code at the next edge. A working code
+    locks, and a dead one sets divider_fail and, when the close timer ends, cal_fail with the pump
+    off and no recalibration."""
+    check = Check("trim override while closed")
+    fref_hz = 150.0e6
+    target_hz = fref_hz * RATIO
+
+    # Pin a neighbouring code that divides
+    harness, _ = await closed_and_unlocked(dut, check, TYPICAL, fref_hz)
+    code = harness.trim + 1 if harness.plant.divides(harness.trim + 1, target_hz) else harness.trim - 1
+    check.expect(harness.plant.divides(code, target_hz), f"test code {code} does not divide")
+    band = harness.band
+    await harness.write(ADDR_TRIM_OVR, code)
+    await harness.write(ADDR_CTRL, TRIM_OVERRIDE)
+    await harness.tick()
+    check.expect(harness.trim == code, f"trim {harness.trim} one edge after the write, not {code}")
+    seen = await watch(harness, CLOSE_TIMEOUT_CYCLES)
+    check.expect(seen["lock_s"] is not None, f"no lock with trim code {code}")
+    check.expect(seen["trims"] == {code} and seen["bands"] == {band} and not seen["pump_off"],
+                 f"working code: bands {sorted(seen['bands'])}, trims {sorted(seen['trims'])}")
+    flags = await status(harness)
+    check.expect(flags & (CAL_FAIL | DIVIDER_FAIL) == 0, f"working code: status {flags:#04x}")
+
+    # Pin a dead code and time the close
+    harness, _ = await closed_and_unlocked(dut, check, TYPICAL, fref_hz)
+    closed_at = harness.cycles
+    band = harness.band
+    dead = 7 if harness.trim < 4 else 0
+    check.expect(not harness.plant.divides(dead, target_hz), f"test code {dead} divides")
+    await harness.write(ADDR_TRIM_OVR, dead)
+    await harness.write(ADDR_CTRL, TRIM_OVERRIDE)
+    harness.drive("addr", ADDR_STATUS)
+    trims = set()
+    bands = set()
+    divider_at = cal_fail_at = opened_at = None
+    seen_lock = False
+    for _ in range(CLOSE_TIMEOUT_CYCLES + 300):
+        await harness.tick()
+        trims.add(harness.trim)
+        bands.add(harness.band)
+        seen_lock |= harness.lock
+        flags = harness.rdata or 0
+        if divider_at is None and flags & DIVIDER_FAIL:
+            divider_at = harness.cycles
+        if cal_fail_at is None and flags & CAL_FAIL:
+            cal_fail_at = harness.cycles
+        if opened_at is None and not harness.cp_en:
+            opened_at = harness.cycles
+    check.expect(trims == {dead} and bands == {band}, f"dead code: bands {sorted(bands)}, trims {sorted(trims)}")
+    check.expect(not seen_lock, "lock with a dead code")
+    check.expect(divider_at is not None and (cal_fail_at is None or divider_at < cal_fail_at),
+                 "divider_fail not set before cal_fail")
+    check.expect(cal_fail_at is not None, "cal_fail not set when the close timer ended")
+    if opened_at is None:
+        check.expect(False, "pump still on after the close timer")
+    else:
+        pumped = opened_at - closed_at
+        check.expect(abs(pumped - CLOSE_TIMEOUT_CYCLES) <= TIMEOUT_TOLERANCE,
+                     f"pump on for {pumped} cycles, not {CLOSE_TIMEOUT_CYCLES}")
+        progress(f"{check.name}: dead code {dead}, pump off after {pumped} cycles, divider_fail after "
+                 f"{divider_at - closed_at}")
+    check.expect(not harness.cp_en and harness.preset, "pump on or preset off at the end")
+    check.finish()
+
+
+@cocotb.test()
+async def band_override_in_lock(dut):
+    """A band override in lock brings the new band's mapped trim code, and the loop relocks by itself."""
+    check = Check("band override in lock")
+    fref_hz = 150.0e6
+    harness = await cold_start_case(dut, check, "typical", fref_hz)
+    landed = (harness.band, harness.trim)
+    band = nearer_neighbour(TYPICAL, harness.band, fref_hz * RATIO)
+    await harness.write(ADDR_BAND_OVR, band)
+    await harness.write(ADDR_CTRL, BAND_OVERRIDE)
+    await harness.tick()
+    check.expect(harness.band == band and harness.trim == TRIM_MAP[band],
+                 f"codes {harness.band}, {harness.trim} one edge after the write, not {band}, {TRIM_MAP[band]}")
+    seen = await watch(harness, CYCLES_20US)
+    check.expect(seen["lock_s"] is not None, f"no relock on band {band} within 20 us")
+    check.expect(seen["bands"] == {band} and seen["trims"] == {TRIM_MAP[band]} and not seen["pump_off"],
+                 f"bands {sorted(seen['bands'])}, trims {sorted(seen['trims'])}, pump off {seen['pump_off']}")
+    codes = await harness.read(ADDR_CODES)
+    flags = await status(harness)
+    check.expect(codes == TRIM_MAP[band] << 4 | band, f"BAND, TRIM reads {codes:#04x}")
+    check.expect(flags & (CAL_FAIL | DIVIDER_FAIL) == 0 and flags & LOCK, f"status {flags:#04x}")
+    if seen["lock_s"] is not None:
+        progress(f"{check.name}: band {landed[0]} trim {landed[1]} to band {band} trim {TRIM_MAP[band]}, "
+                 f"relock {seen['lock_s'] * 1e6:.2f} us after the override")
+    check.finish()
+
+
+@cocotb.test()
+async def open_loop_count_after_cal_fail(dut):
+    """open_loop refreshes COUNT in every window after cal_fail, also across a band override."""
+    check = Check("COUNT under open_loop after cal_fail")
+    fref_hz = 180.0e6
+    mids = TYPICAL["band_mid_hz"]
+    harness, _ = await start(dut, TYPICAL, fref_hz)
+    harness.drive("addr", ADDR_STATUS)
+    spent = await wait_for(harness, lambda: harness.rdata is not None and harness.rdata & CAL_FAIL, CYCLES_20US)
+    check.expect(spent is not None, "cal_fail not set within 20 us")
+    held = await harness.read(ADDR_COUNT)
+
+    await harness.write(ADDR_CTRL, OPEN_LOOP)
+    await harness.tick(3 * MONITOR_CYCLES)
+    band = harness.band
+    count = await harness.read(ADDR_COUNT)
+    expected = MONITOR_CYCLES * mids[band] / (RATIO * fref_hz)
+    check.expect(abs(count - expected) <= 1, f"band {band}: COUNT {count}, expected {expected:.1f}, "
+                                             f"{held} before open_loop")
+
+    other = 5
+    await harness.write(ADDR_BAND_OVR, other)
+    await harness.write(ADDR_CTRL, OPEN_LOOP | BAND_OVERRIDE)
+    await harness.tick(3 * MONITOR_CYCLES)
+    count_other = await harness.read(ADDR_COUNT)
+    expected_other = MONITOR_CYCLES * mids[other] / (RATIO * fref_hz)
+    check.expect(harness.band == other and harness.trim == TRIM_MAP[other],
+                 f"codes {harness.band}, {harness.trim} under the override, not {other}, {TRIM_MAP[other]}")
+    check.expect(abs(count_other - expected_other) <= 1,
+                 f"band {other}: COUNT {count_other}, expected {expected_other:.1f}")
+    flags = await status(harness)
+    check.expect(flags & CAL_FAIL and not flags & LOCK, f"status {flags:#04x}")
+    check.expect(not harness.cp_en and harness.preset, "pump on or preset off")
+    progress(f"{check.name}: COUNT {held} at cal_fail, {count} on band {band}, {count_other} on band {other}")
+    check.finish()
+
+
+# ---------------------------------------------------------------- timeouts and a stopped reference
+
+def flat_bands(plant, spread=0.003):
+    """Every band tunes only +-spread about its mid-rail frequency."""
+    curves = {str(band): {"vtune": [0.0, plant["vdd"]], "freq_hz": [mid * (1 - spread), mid * (1 + spread)]}
+              for band, mid in enumerate(plant["band_mid_hz"])}
+    return dict(plant, band_curves=curves)
+
+
+@cocotb.test()
+async def band_cannot_reach(dut):
+    """A band that the search picks but that cannot reach its target once closed: one recalibration
+    after the close timer, then cal_fail with the pump off."""
+    check = Check("band that cannot reach")
+    mids = TYPICAL["band_mid_hz"]
+    target_hz = (mids[8] * mids[9]) ** 0.5
+    harness, released = await start(dut, flat_bands(TYPICAL), target_hz / RATIO)
+    harness.drive("addr", ADDR_STATUS)
+    closes = []
+    bands_between = set()
+    cal_fail_at = None
+    seen_lock = False
+    pump_was_on = False
+    for _ in range(4 * CYCLES_20US):
+        await harness.tick()
+        seen_lock |= harness.lock
+        if harness.cp_en and not pump_was_on:
+            closes.append([harness.cycles, None])
+        if pump_was_on and not harness.cp_en:
+            closes[-1][1] = harness.cycles
+        if len(closes) == 1 and closes[0][1] is not None:
+            bands_between.add(harness.band)
+        pump_was_on = harness.cp_en
+        if cal_fail_at is None and harness.rdata is not None and harness.rdata & CAL_FAIL:
+            cal_fail_at = harness.cycles
+        if cal_fail_at is not None and harness.cycles - cal_fail_at >= 300:
+            break
+    spans = [end - begin for begin, end in closes if end is not None]
+    check.expect(len(closes) == 2, f"{len(closes)} closes, expected 2")
+    check.expect(len(spans) == len(closes) and all(abs(span - CLOSE_TIMEOUT_CYCLES) <= TIMEOUT_TOLERANCE
+                                                   for span in spans), f"pump on for {spans} cycles")
+    check.expect(len(bands_between) >= 3, f"no band search between the closes (bands {sorted(bands_between)})")
+    check.expect(not seen_lock, "lock asserted")
+    check.expect(cal_fail_at is not None and len(closes) == 2 and closes[-1][1] is not None
+                 and cal_fail_at >= closes[-1][1] - 1, "cal_fail not set at the end of the second close")
+    flags = await status(harness)
+    check.expect(flags & CAL_FAIL and flags & CAL_DONE and not flags & DIVIDER_FAIL, f"status {flags:#04x}")
+    check.expect(not harness.cp_en and harness.preset, "pump on or preset off after cal_fail")
+    check.expect(abs(harness.plant.vtune - 0.9) < 0.01, f"vtune {harness.plant.vtune:.3f} V, not parked")
+    if cal_fail_at is not None:
+        progress(f"{check.name}: closes of {spans} cycles, cal_fail at "
+                 f"{(cal_fail_at * harness.plant_period_s()) * 1e6:.1f} us on band {harness.band}")
+    check.finish()
+
+
+async def stop_reference(harness, stop_s):
+    """Hold clk_logic low for stop_s from the next rising edge on. The oscillator runs on at the
+    preset, so clk_cnt keeps counting."""
+    harness.drive("logic_run", 0)
+    await Timer(round((harness.plant_period_s() / 2 + stop_s) * 1e15), "fs")
+    harness.drive("logic_run", 1)
+
+
+@cocotb.test()
+async def reference_stop_mid_count(dut):
+    """clk_logic stopped for 3 to 20 us in the middle of a trial's count window. Once the reference
+    returns, the calibration goes on as if the stop had not been, so the lock time less the stop
+    stays within 20 us and the band lands on target."""
+    check = Check("reference stopped mid-count")
+    mids = TYPICAL["band_mid_hz"]
+    for fref_hz in (146.9e6, 153.1e6):
+        worst = 0.0
+        for index, stop_us in enumerate(STOPS_US):
+            trial = index % 4
+            harness, released = await start(dut, TYPICAL, fref_hz)
+            entries = 0
+            in_count = False
+            for _ in range(CYCLES_20US):
+                await harness.tick()
+                counting = int(harness.dut.dut.state.value) == STATE_COUNT
+                entries += counting and not in_count
+                in_count = counting
+                if entries == trial + 1:
+                    break
+            label = f"{fref_hz / 1e6:.1f} MHz, {stop_us} us stop in trial {trial + 1}"
+            if entries != trial + 1:
+                check.expect(False, f"{label}: the trial's count window never began")
+                continue
+            await harness.tick((COUNT_CYCLES_LSB if trial == 3 else COUNT_CYCLES) // 2)
+            await stop_reference(harness, stop_us * 1e-6)
+            lock_time, early = await harness.run_until_lock(released, CYCLES_20US)
+            if lock_time is None:
+                check.expect(False, f"{label}: no lock within 20 us of the reference's return")
+                continue
+            lock_time -= stop_us * 1e-6
+            worst = max(worst, lock_time)
+            landing = mids[harness.band] / (fref_hz * RATIO) - 1
+            flags = await status(harness)
+            check.expect(lock_time <= LOCK_LIMIT_S, f"{label}: lock at {lock_time * 1e6:.2f} us less the stop")
+            check.expect(abs(landing) <= LANDING_LIMIT, f"{label}: lands on band {harness.band} at {landing * 100:+.2f} %")
+            check.expect(not early, f"{label}: lock asserted with the phase error above 100 ps")
+            check.expect(flags & (CAL_FAIL | DIVIDER_FAIL) == 0, f"{label}: status {flags:#04x}")
+        progress(f"{check.name}: {fref_hz / 1e6:.1f} MHz, worst lock {worst * 1e6:.2f} us less the stop "
+                 f"over {len(STOPS_US)} stops")
+    check.finish()
+
+
+# ---------------------------------------------------------------- recal during the power-up wait
+
+async def trace_to_lock(harness, released, write_at=None):
+    """Codes and pump state each cycle from the register block's release to lock."""
+    codes = []
+    for cycle in range(POWER_UP_CYCLES):
+        if cycle == write_at:
+            await harness.tick(we=1, addr=ADDR_CTRL, wdata=RECAL)
+        else:
+            await harness.tick(we=0)
+        codes.append((harness.band, harness.trim, harness.cp_en, harness.preset))
+    harness.trace = []
+    lock_time, _ = await harness.run_until_lock(released, CYCLES_20US)
+    codes += [(row[1], row[2]) for row in harness.trace]
+    harness.trace = None
+    return codes, lock_time
+
+
+@cocotb.test()
+async def recal_during_power_up(dut):
+    """A recal written in the power-up wait, after reset or with pd high, is served by the
+    calibration that starts when the wait ends. It neither cuts the wait short nor starts a second
+    calibration."""
+    check = Check("recal during the power-up wait")
+    fref_hz = 150.0e6
+    harness, released = await start_for_writes(dut, TYPICAL, fref_hz)
+    alone, lock_alone = await trace_to_lock(harness, released)
+    harness, released = await start_for_writes(dut, TYPICAL, fref_hz)
+    written, lock_written = await trace_to_lock(harness, released, write_at=10)
+    check.expect(lock_written is not None and lock_alone is not None and abs(lock_written - lock_alone) < 1e-12,
+                 f"lock at {lock_written} s with the recal, {lock_alone} s without")
+    check.expect(written == alone, "codes differ from a cold start without the recal")
+    wait = written[:POWER_UP_CYCLES - REGISTER_RESET_CYCLES]
+    check.expect(all(row == (8, TRIM_MAP[8], False, True) for row in wait), "codes moved during the wait")
+
+    # Write recal with pd high, then release pd
+    harness, released = await start_for_writes(dut, TYPICAL, fref_hz)
+    harness.pd = True
+    await harness.tick(20)
+    await harness.write(ADDR_CTRL, RECAL)
+    await harness.tick(20)
+    harness.pd = False
+    released = harness.now_s()
+    # The first trial is band 8 itself, so the search shows first when the band moves
+    moved = await wait_for(harness, lambda: harness.band != 8, CYCLES_20US)
+    moved_alone = REGISTER_RESET_CYCLES + next(index for index, row in enumerate(alone) if row[0] != 8)
+    check.expect(moved is not None and abs(moved - moved_alone) <= 1,
+                 f"band moved {moved} cycles after pd fell and {moved_alone} after reset release")
+    lock_time, _ = await harness.run_until_lock(released, CYCLES_20US)
+    check.expect(lock_time is not None and lock_time <= LOCK_LIMIT_S, "no lock within 20 us of pd release")
+    flags = await status(harness)
+    check.expect(flags & (CAL_FAIL | DIVIDER_FAIL) == 0 and flags & CAL_DONE, f"status {flags:#04x}")
+    if lock_alone is not None and lock_time is not None:
+        progress(f"{check.name}: lock at {lock_alone * 1e6:.2f} us with and without the recal, "
+                 f"{lock_time * 1e6:.2f} us after pd with it")
     check.finish()
