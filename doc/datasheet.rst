@@ -176,19 +176,62 @@ runs at the preset voltage on the band in use. This is how you characterise a ba
 Operation
 ---------
 
-After reset or a falling pd, the controller waits 40 clk_logic cycles for the bias and the
-oscillator to settle. It then searches the band by successive approximation from band 8 with vtune
-held at the preset. Each trial probes the feedback for 8 cycles, where a count of 0 means that the
-Miller divider has failed, and then counts 64 cycles (128 for the last bit). A trial bit is cleared
-only when the count exceeds the target. The Miller trim code is taken from the band through a fixed
-map (codes 0 to 7 serve 1, 2, 2, 3, 1, 3, 2 and 2 bands from band 0 up). A probe that counts 0
-tries the codes outward from the mapped one, and the offset found is kept for the rest of the
-search. The controller then releases the preset, enables the pump and asserts lock after 64
-consecutive clk_logic cycles with wide_pulse low.
+The controller runs on clk_logic, the reference divided by 4, so it cannot act while the reference
+is stopped. Cycle counts below are clk_logic cycles (27.2 ns at 146.9 MHz). A cold calibration
+starts when rst_n is released or pd falls, and a write of recal starts one without the power-up
+wait.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - Step
+     - Cycles
+     - Action
+   * - Power-up
+     - 2 + 40
+     - Release synchroniser, then the wait with the preset on and the pump off. A recal written
+       now is kept until the wait ends.
+   * - Band search
+     - 3 x 77 + 141
+     - Successive approximation from band 8. Each trial takes 1 cycle for the codes, 4 to settle,
+       an 8-cycle probe and a count of M = 64 cycles (128 for the last bit). The trial bit is
+       cleared only when the count exceeds M. A count outside 0.75 M to 1.25 M after a probe that
+       counted is taken once more, and the second count is used.
+   * - Trim step
+     - 12 per code
+     - The trim code is the band's mapped code (codes 0 to 7 serve 1, 2, 2, 3, 1, 3, 2 and 2 bands
+       from band 0 up) plus the offset found so far. A probe that counts 0 tries the codes outward
+       from it, and the first that counts sets the offset. When all eight fail, cal_fail and
+       divider_fail are set.
+   * - Final probe
+     - 13
+     - On the chosen band. A search that ends on band 0 or 15 counts 128 cycles more there and sets
+       cal_fail when the band cannot reach the reference.
+   * - Close
+     - up to 512
+     - The preset falls, the pump is enabled and the close timer starts. The feedback is probed
+       every 8 cycles, and a probe that counts 0 goes back to the trim step.
+   * - Lock
+     - 64
+     - lock asserts after 64 consecutive cycles with wide_pulse low. The controller then counts
+       64-cycle windows into COUNT.
+
+Power-up, search and final probe take 427 cycles from reset release, 11.6 us at 146.9 MHz, and
+lock follows once the loop has settled. A close that has not locked within 512 cycles runs the
+calibration again once. When the second close also times out, cal_fail is set. Under
+trim_override the timeout sets cal_fail, with divider_fail if a probe counted 0, and recalibrates
+nothing. Whenever cal_fail is set the pump is turned off and vtune is parked at the preset
+until the next reset, pd cycle or recal.
 
 Loss of lock is 4 cycles with wide_pulse high in any 16, or a window that counts 0. With
-relock_on_loss set, a loss starts a new calibration. A reference beyond the oscillator's reach
-sets cal_fail, turns the pump off and parks vtune at the preset.
+relock_on_loss set and no override set, a loss starts a new calibration. Otherwise the loop stays
+closed and can lock again by itself.
+
+An override takes effect at the next clk_logic edge, except during the band search, where it waits
+for the next trial. A band override also sets the mapped trim code of the new band unless
+trim_override is set. Under open_loop, COUNT is refreshed after every 64-cycle window, also after
+cal_fail.
 
 Bias
 ----

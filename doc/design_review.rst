@@ -323,19 +323,21 @@ AR-13 to AR-17.
      - overrides
      - Overrides are ignored while the loop is closed and not yet locked.
      - Overrides take effect at the next edge in every state.
-     - ``logic`` bench cases (later).
+     - ``logic`` bench cases ``band_override_while_closed`` and ``trim_override_while_closed``
+       (now).
    * - AR-9
      - hangs the product
      - A stopped reference during a count window steers the search off target, and the closed state
        then waits for ever with the pump on and no flag.
      - A close timeout with one recalibration, then cal_fail, and a retried implausible count.
-     - ``logic`` bench cases (later).
+     - ``logic`` bench cases ``reference_stop_mid_count`` and ``band_cannot_reach`` (now).
    * - AR-10
      - logic
      - COUNT stale under open_loop after cal_fail, recal dropped during power-up, the Gray counter
        unknown without a clk_cnt edge, the trim not mapped on a band override in lock.
      - Each mended in the controller.
-     - ``logic`` bench and reset test (later).
+     - ``logic`` bench cases ``open_loop_count_after_cal_fail``, ``recal_during_power_up`` and
+       ``band_override_in_lock``, and the reset test with rst_n low from time zero (now).
    * - AR-11
      - documents
      - The documents give different figures for the same quantity, and the datasheet does not name
@@ -375,7 +377,8 @@ AR-13 to AR-17.
        an override takes effect.
      - The close timer runs from every close, and an override waits for the next trial only in the
        band search.
-     - ``logic`` bench (later).
+     - ``logic`` bench cases ``trim_override_while_closed`` and ``band_override_while_closed``
+       (now).
    * - AR-17
      - miller_margin
      - The Miller core's range was judged at a 612 mV LO, above the oscillator's 600 mV swing floor.
