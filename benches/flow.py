@@ -4,10 +4,12 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from benchutil import Progress, cpu_seconds  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
@@ -27,8 +29,7 @@ class FlowError(RuntimeError):
     pass
 
 
-def progress(message):
-    print(f"flow: {message}", file=sys.stderr, flush=True)
+progress = Progress("flow")
 
 
 def read_text(path):
@@ -162,13 +163,11 @@ def main():
         progress(str(error))
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"violations = {figures['violations']}")
     print(f"unconstrained_endpoints = {figures['unconstrained_endpoints']}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     if figures["unconstrained_endpoints"]:
         progress(f"{figures['unconstrained_endpoints']} endpoints are unconstrained")
         return 1

@@ -2,7 +2,6 @@
 """Controller logic bench"""
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches"))
+from benchutil import Progress, cpu_seconds  # noqa: E402
 
 TESTS = ROOT / "tests" / "cocotb"
 TEST_MODULE = "controller_cases"
@@ -23,8 +24,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def progress(message):
-    print(f"logic: {message}", file=sys.stderr, flush=True)
+progress = Progress("logic")
 
 
 def count_failures(results_xml):
@@ -117,12 +117,10 @@ def main():
         if not keep:
             shutil.rmtree(work, ignore_errors=True)
 
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cases = {cases}")
     print(f"failures = {len(failed)}")
     print(f"reset_unknowns = {unknowns}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -2,7 +2,6 @@
 """Closed transistor loop bench"""
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -13,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 import ngspice  # noqa: E402
+from benchutil import Progress, cpu_seconds  # noqa: E402
 from startmeasure import filtered_nodes  # noqa: E402
 from loopdeck import (MAX_STEP, ROOT, TRIM_MAP, filter_deck, filter_elements, pump_deck,  # noqa: E402
                       run_closed_loop)
@@ -32,23 +32,6 @@ RIPPLE_HZ = 10e6
 RIPPLE_PP = 20e-3
 RIPPLE_SETTLE = 200e-9
 RIPPLE_READ = 200e-9
-
-
-class Progress:
-    """Progress lines on stderr and in a file that make can follow while signoff holds stdout."""
-
-    def __init__(self, corner):
-        self.corner = corner
-        self.path = ROOT / "build" / "progress" / f"loop_{corner}.txt"
-        self.path.parent.mkdir(parents=True, exist_ok=True)
-        self.path.write_text("")
-        self.start = time.time()
-
-    def __call__(self, text):
-        line = f"loop {self.corner} {time.time() - self.start:6.0f} s: {text}"
-        print(line, file=sys.stderr, flush=True)
-        with open(self.path, "a") as handle:
-            handle.write(line + "\n")
 
 
 def vco_deck(header, cells, band, vtune_source, stop, raw, saved="v(vp) v(vn)"):
@@ -199,17 +182,11 @@ def pump_currents(workdir, header, cells, vtune):
     return up, down
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     start = time.time()
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "local")
-    report = Progress(corner)
+    report = Progress(f"loop {corner}", ROOT / "build" / "progress" / f"loop_{corner}.txt", clock=True)
     header = workdir / "header.spice"
     cells = workdir / "cells.spice"
     header.write_text(ngspice.header())

@@ -10,8 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+from benchutil import MeasureError, Progress, cpu_seconds, vdd_of  # noqa: E402
 from biascell import bias_cell  # noqa: E402
-from miller import MeasureError, Prober, code_edges, cpu_seconds, progress, report, tank, vdd_of  # noqa: E402
+from miller import Prober, code_edges, report, tank  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CML_NETLIST = ROOT / "build" / "netlist" / "cml_div2.spice"
@@ -40,6 +41,8 @@ FILTER_STEP_S = 0.5e-9
 RELEASE_READ_S = 20e-9
 RIPPLE_HZ = 10e6
 FILTERS = (("lo", "flt_lo", "vblo"), ("rf", "flt_rf", "vbrf"))
+
+progress = Progress()
 
 
 def subcircuits(text):

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+from benchutil import MeasureError, Progress, cpu_seconds, vdd_of  # noqa: E402
 from biascell import bias_cell  # noqa: E402
 from loopdeck import TRIM_MAP  # noqa: E402
 
@@ -62,9 +62,7 @@ SILENT_STEPS = 12
 QUIET_STEPS = 4
 SILENT_TRIES = 3
 
-
-class MeasureError(ValueError):
-    pass
+progress = Progress()
 
 
 # ---------------------------------------------------------------- measurements
@@ -167,23 +165,6 @@ def least_margin(rows):
     if not values or not all(np.isfinite(values)):
         raise MeasureError("no finite margins")
     return float(min(values))
-
-
-def vdd_of(header):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise MeasureError("the model header sets no vdd parameter")
-    return float(match.group(1))
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def progress(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 # ---------------------------------------------------------------- oscillator plateaus

@@ -2,7 +2,6 @@
 """Model bench"""
 import json
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +21,7 @@ import loopdeck  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 import vco as vco_bench  # noqa: E402
+from benchutil import Progress, cpu_seconds  # noqa: E402
 from loopmeasure import startup_time  # noqa: E402
 
 BANDS = 16
@@ -53,14 +53,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def progress(text):
-    print(f"model: {text}", file=sys.stderr, flush=True)
+progress = Progress("model")
 
 
 def report(name, value):

@@ -1,7 +1,6 @@
 """Phase-noise sources of the loop"""
 import json
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+from benchutil import Progress, cpu_seconds, vdd_of  # noqa: E402
 from loopdeck import RATIO, ROOT, TRIM_MAP, reference_source  # noqa: E402
 
 KICKS = 20
@@ -41,13 +41,7 @@ class NoiseError(ValueError):
     pass
 
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def say(text):
-    print(f"noise: {text}", file=sys.stderr, flush=True)
+say = Progress("noise")
 
 
 # ---------------------------------------------------------------- feedback path
@@ -115,13 +109,6 @@ def coil_inductance(path):
     if total <= 0:
         raise NoiseError(f"{path} holds no inductor")
     return total
-
-
-def vdd_of(header):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise NoiseError("the model header sets no vdd parameter")
-    return float(match.group(1))
 
 
 def temperature_of(header):

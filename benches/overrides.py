@@ -2,7 +2,6 @@
 """Register overrides on transistors"""
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+from benchutil import MeasureError, Progress, cpu_seconds, vdd_of  # noqa: E402
 from loopdeck import filter_elements  # noqa: E402
 from vco import included_text  # noqa: E402
 
@@ -68,22 +68,11 @@ RATIO_TOLERANCE = 0.005
 FB_TOLERANCE = 0.02
 
 
-class MeasureError(ValueError):
-    pass
-
-
-def progress(text):
-    print(f"overrides: {text}", file=sys.stderr, flush=True)
+progress = Progress("overrides")
 
 
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ---------------------------------------------------------------- measurements
@@ -666,13 +655,6 @@ def judge_trims(raw, reads, windows, cases, constants, vdd):
 
 
 # ---------------------------------------------------------------- main
-
-def vdd_of(header):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise MeasureError("the model header sets no vdd parameter")
-    return float(match.group(1))
-
 
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """PFD and charge pump bench"""
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+from benchutil import MeasureError, Progress, cpu_seconds  # noqa: E402
 from loopdeck import ROOT, TRIM_MAP  # noqa: E402
 from measure import crossings  # noqa: E402
 
@@ -36,12 +36,7 @@ VCO_SPAN_V = 0.10
 PROBE_BANDS = (4, 12)
 
 
-class MeasureError(ValueError):
-    pass
-
-
-def log(text):
-    print(f"pfdcp: {text}", file=sys.stderr, flush=True)
+log = Progress("pfdcp")
 
 
 # ---------------------------------------------------------------- measurements
@@ -339,12 +334,6 @@ def run_loop(workdir, header, netlist, vtune, kvco, capacitance, offset):
     log(f"loop at {vtune:.2f} V: edge offsets {', '.join(f'{o * 1e12:+.2f}' for o in offsets)} ps, "
         f"ripple {ripple * 1e3:.3f} mV at fref")
     return offsets, ripple
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

@@ -3,7 +3,6 @@
 import importlib.util
 import math
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -21,6 +20,7 @@ sys.path.insert(1, str(ROOT / "benches"))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 import vco as vco_bench  # noqa: E402
+from benchutil import MeasureError, Progress, cpu_seconds, local_line, vdd_of  # noqa: E402
 from loopdeck import TRIM_MAP  # noqa: E402
 
 RIPPLE_HZ = 10e6
@@ -44,10 +44,6 @@ SPAN_MARGIN_V = 0.15
 SINK_V = 0.65
 
 
-class MeasureError(RuntimeError):
-    pass
-
-
 def load_model_bench():
     """benches/model.py under another name, because the model package already holds 'model'."""
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -56,14 +52,7 @@ def load_model_bench():
     return module
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def progress(text):
-    print(f"ripple: {text}", file=sys.stderr, flush=True)
+progress = Progress("ripple")
 
 
 # ---------------------------------------------------------------- deck
@@ -155,15 +144,7 @@ def band_targets(mid_hz, band, targets, margin=COUNT_MARGIN):
 
 def local_value(centres, values, v, half_span=PUSH_HALF_SPAN_V):
     """Straight-line fit of values against vtune over the points within half_span of v, at v."""
-    centres = np.asarray(centres, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if centres.shape != values.shape or not np.all(np.isfinite(values)):
-        raise MeasureError("points and values differ in shape or are not finite")
-    near = np.abs(centres - v) <= half_span + 1e-12
-    if np.count_nonzero(near) < 3:
-        raise MeasureError(f"fewer than three points within {half_span} V of {v:.3f} V")
-    slope, offset = np.polyfit(centres[near], values[near], 1)
-    return float(offset + slope * v)
+    return local_line(centres, values, v, half_span, least=3)[1]
 
 
 def predicted_range(curve, scale, span_hz, low_v, high_v, margin=SPAN_MARGIN_V):
@@ -258,7 +239,7 @@ def main():
     header, cells = workdir / "header.spice", workdir / "cells.spice"
     header.write_text(header_text)
     cells.write_text(cells_text)
-    vdd = vco_bench.vdd_of(header_text)
+    vdd = vdd_of(header_text)
     low_v, high_v = fit.window(vdd)
     targets = fit.output_range()
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', '')}, vdd {vdd} V, "
@@ -332,7 +313,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MeasureError, fit.FitError, vco_bench.MeasureError, ngspice.SimulationError, ValueError, KeyError,
-            OSError) as error:
+    except (MeasureError, fit.FitError, ngspice.SimulationError, ValueError, KeyError, OSError) as error:
         print(f"ripple bench failed: {error}", file=sys.stderr)
         sys.exit(1)

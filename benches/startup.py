@@ -9,12 +9,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ngspice  # noqa: E402
+from benchutil import Progress, cpu_seconds, vdd_of  # noqa: E402
 from biascell import bias_cell  # noqa: E402
-from loop import cpu_seconds, included_text  # noqa: E402
+from loop import included_text  # noqa: E402
 from loopdeck import ROOT, TRIM_MAP, code_sources  # noqa: E402
 from measure import crossings, mean_frequency  # noqa: E402
 from startmeasure import SettleError, end_change, filtered_nodes, latest, settle_edge  # noqa: E402
-from vco import vdd_of  # noqa: E402
 
 RATIO = 32
 TOLERANCE = 1e-3
@@ -37,8 +37,7 @@ END_SPAN = 20e-9
 RUNNING_V = 0.05
 
 
-def progress(text):
-    print(f"startup: {text}", file=sys.stderr, flush=True)
+progress = Progress("startup")
 
 
 def input_load(netlist, cell="pfd", pin="fb", name="fb_load"):

@@ -2,7 +2,6 @@
 """VCO band sweep bench"""
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -12,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+from benchutil import MeasureError, cpu_seconds, local_line, vdd_of  # noqa: E402
 from biascell import bias_cell  # noqa: E402
 from loopdeck import TRIM_MAP  # noqa: E402
 
@@ -33,10 +33,6 @@ MIN_CYCLES = 2
 MID_BAND = 8
 OUTBUF_LOAD = "100f"
 SAVED = ("v(outp)", "v(outn)", "v(vtune)", "i(vtune)", "i(vsupply)")
-
-
-class MeasureError(ValueError):
-    pass
 
 
 # ---------------------------------------------------------------- measurements
@@ -112,14 +108,7 @@ def value_at(centres, values, v):
 
 def slope_at(centres, values, v, half_span=KVCO_HALF_SPAN_V):
     """Least-squares slope of values against vtune over the points within half_span of v."""
-    centres = np.asarray(centres, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if centres.shape != values.shape or not np.all(np.isfinite(values)):
-        raise MeasureError("points and values differ in shape or are not finite")
-    near = np.abs(centres - v) <= half_span + 1e-12
-    if np.count_nonzero(near) < 2:
-        raise MeasureError(f"fewer than two points within {half_span} V of {v:.3f} V")
-    return float(np.polyfit(centres[near], values[near], 1)[0])
+    return local_line(centres, values, v, half_span)[0]
 
 
 def window_range(centres, frequencies, low_v, high_v):
@@ -262,24 +251,8 @@ def measure_band(raw, vdd, points, point_s):
                 common=mean_over(time_s, 0.5 * (raw["v(outp)"] + raw["v(outn)"]), start, stop))
 
 
-def vdd_of(header):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise MeasureError("the model header sets no vdd parameter")
-    return float(match.group(1))
-
-
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def cpu_seconds():
-    """User and system time of this process and its finished ngspice runs."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def main():

@@ -8,6 +8,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from benchutil import toml_value  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "wiska.toml"
 BENCHES = ("bias", "vco", "outbuf", "pfdlock", "miller")
@@ -59,20 +62,6 @@ def bench_is_built(bench):
         return (ROOT / bench["deck"]).is_file()
     scripts = [word for word in bench.get("command", "").split() if word.endswith(".py")]
     return bool(scripts) and all((ROOT / script).is_file() for script in scripts)
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    raise TypeError(f"no TOML form for {value!r}")
 
 
 def table(name, entries):
