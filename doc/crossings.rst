@@ -156,7 +156,7 @@ Each cell gives the figure and signoff's verdict at that corner.
      - 1.70997 V (met)
      - 1.88999 V (met)
 
-The bias cell's outputs at each crossing (bias deck, ``benches/tb_bias.sp``):
+The bias cell's outputs at each crossing (bias deck, ``benches/bias.sp``):
 
 .. list-table::
    :header-rows: 1

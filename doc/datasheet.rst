@@ -196,7 +196,7 @@ Bias
 The bias cell feeds every analog block, in every bench as in the core. The pump, the oscillator
 tail and the output buffer take V/R currents referred to the core diode, which do not follow vdd,
 and the Miller core, the CML divider and the converter take constant-gm currents. The table gives
-the bias deck's outputs (``benches/tb_bias.sp``) at the three corners, from ``signoff sim`` on commit 9d84ad4, and at the four
+the bias deck's outputs (``benches/bias.sp``) at the three corners, from ``signoff sim`` on commit 9d84ad4, and at the four
 crossings of ``make crossings`` (``doc/crossings.rst``), where the outputs move most: ss_cold is ss
 at 1.71 V and -40 C with high passives, ff_hot ff at 1.71 V and 105 C with low passives, ss_rc_low ss
 at 1.71 V and 105 C with low passives, and ff_rc_high ff at 1.89 V and -40 C with high passives.

@@ -175,7 +175,7 @@ def write_doc(path, corners, benches, left_out, rows, results, cpu, figures, com
                         for name, _ in rows]), "",
              ]
     if "bias" in benches:
-        text += ["The bias cell's outputs at each crossing (bias deck, ``benches/tb_bias.sp``):", "",
+        text += ["The bias cell's outputs at each crossing (bias deck, ``benches/bias.sp``):", "",
                  rst_table(["Output"] + names,
                            [[label] + [f"{figures['bias', c][name]:.4g}" if name in figures.get(("bias", c), {})
                                        else "not measured" for c in names] for name, label in BIAS_FIGURES]), ""]

@@ -48,7 +48,7 @@ least 2.14 MHz at ff_cold.
 The pd input stops the branch in three places. MPPDV pulls the pass gate gv to vdd, MNDV opens the
 divider, and the amplifier tail MNT shares the core's gate ng, which pd pulls to ground.
 
-The table below gives schematic figures from the bias testbench (benches/tb_bias.sp), which was run
+The table below gives schematic figures from the bias testbench (benches/bias.sp), which was run
 through signoff on the schematic netlist at each corner. The supply ramps in 100 ns and every output feeds a diode-connected nfet
 (the pump's input diode for ib_cp).
 
@@ -186,7 +186,7 @@ ib_vco and ib_ob now come from a second V/R branch (MNT2 to MPV2, RV2) that forc
 own voltage ng across a res_high_po of W 1 um. ng sits at 0.78 to 0.98 V over the range and does not
 follow vdd, so the branch moves by 2.6 %/V of supply at tt, against 55 %/V for a branch on vdd/2.
 The amplifier, compensation, kick and power-down are those of the pump's branch. The table gives the
-bias deck (``benches/tb_bias.sp``) on commit 3d61199, with pd released 300 ns after the supply
+bias deck (``benches/bias.sp``) on commit 3d61199, with pd released 300 ns after the supply
 ramp. The crossings are in ``doc/crossings.rst``.
 
 .. list-table::

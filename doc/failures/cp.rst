@@ -35,7 +35,7 @@ The mirrors now stay biased, and en opens a series switch in each output branch 
 about 100 ns after the bias starts. With en rising after start-up, the pump now delivers 108 fC in
 its first cycles and 120 fC once settled at 300 ps of error. The cost is output resistance: the
 up/dn mismatch over the window rose from 3.1 % to 5.8 % and the lock offset at vcp 0.9 V from
--0.7 ps to -10.5 ps at tt (benches/tb_pfdcp.sp), against the plan's 5 % budget.
+-0.7 ps to -10.5 ps at tt (benches/pfdlock.sp), against the plan's 5 % budget.
 
 Replica amplifier too weak for the lock point
 ---------------------------------------------
