@@ -2,7 +2,8 @@
 
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
-PDK_ROOT ?= /opt/pdk
+# Export the kit's path, because the kit's magicrc and xschemrc read it from the environment
+export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV := .venv
 PYTHON := $(VENV)/bin/python
