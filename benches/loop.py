@@ -214,7 +214,7 @@ def main():
 
     # Run the closed loop on transistors
     figures, trace = run_closed_loop(
-        lambda deck, folder, name: ngspice.run(deck, folder, name), workdir,
+        lambda deck, folder, name: ngspice.run(deck, folder, name, progress=report), workdir,
         includes=[header, cells, ROOT / "spice" / "ind_vco.spice", ROOT / "spice" / "ind_mil.spice",
                   ROOT / "spice" / "pll_core.spice"],
         core="pll_core", band=band, trim=TRIM_MAP[band], vtune=vtune, fref=FREF,

@@ -65,7 +65,7 @@ control, matplotlib, pytest and cocotb).
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job. It netlists every cell, runs the closed transistor loop at typical with its progress lines as they come, prints the verdict and its figures, and writes `doc/plots/lock_tt.png`. |
+| `make lock` | The main job. It netlists every cell, runs the closed transistor loop at typical with its progress lines as they come (in the closed-loop transients, the simulated time at every tenth of each run), prints the verdict and its figures, and writes `doc/plots/lock_tt.png`. |
 | `make test` | The tests. It netlists every cell, builds and extracts the Miller core's layout, lints the RTL, runs the measurement tests and the behavioural loop, prints `signoff/pending`, and runs `signoff run` whole on `signoff/miller_core.toml` and then `signoff/wiska.toml`. It fails if either fails. CI runs this through `.ci/run`. |
 
 The Miller core's layout is built from its Magic script by `make layout`, which writes
