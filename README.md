@@ -105,13 +105,15 @@ Verilator, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME` (de
 (numpy, scipy, control, matplotlib, pytest and cocotb).
 
 `make lock` is the main job. It netlists every cell, builds and extracts the Miller core, runs the
-closed transistor loop at typical with its progress lines as they come, prints the verdict and its
-figures, and writes `doc/plots/lock_tt.png`. It fails if the loop does not lock at tt.
+closed transistor loop at typical with its progress lines as they come (in each closed-loop
+transient, the simulated time at every tenth of the run), prints the verdict and its figures, and
+writes `doc/plots/lock_tt.png`. It fails if the loop does not lock at tt.
 
 `make test` runs the tests that CI runs through `.ci/run` on a clean clone. It netlists every cell,
 builds and extracts the Miller core's layout, lints the RTL, runs the pytest tests in `tests/`,
-runs the behavioural loop, prints `signoff/pending`, and runs `signoff run`
-whole on `signoff/miller_core.toml` and then on `signoff/wiska.toml`. It fails if either fails.
+runs the behavioural loop, prints `signoff/pending`, and runs `signoff run` whole on
+`signoff/wiska.toml` and, beside it on two cores, on `signoff/miller_core.toml`, whose output is
+printed after. It fails if either fails.
 
 | Command | What it does |
 |---|---|
