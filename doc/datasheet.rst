@@ -170,7 +170,8 @@ Reserved bits read 0, and every field resets to 0.
 
 An override pins its code. With band_override set, the band search is skipped and the loop closes
 on the written band. With trim_override set, the trim step is suspended, so a window that counts 0
-sets divider_fail and nothing else. open_loop holds the preset with the pump off, so the oscillator
+sets divider_fail without trying another code. The close timer still runs, and a loop that has not
+locked when it expires sets cal_fail and turns the pump off without a recalibration. open_loop holds the preset with the pump off, so the oscillator
 runs at the preset voltage on the band in use. This is how you characterise a band or a trim code.
 
 Operation

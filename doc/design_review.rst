@@ -304,21 +304,26 @@ AR-13 to AR-17.
      - ``miller`` bench at every corner (now).
    * - AR-6
      - bandwidth
-     - Row 6 is judged with the static pump current, but the PFD and pump deliver 1.10 to 1.14 times
-       it near lock, which puts the greatest bandwidth near 4.6 MHz.
-     - The model takes the near-lock slope, and the loop is centred at 3.0 MHz with it. The filter
-       is then designed with about 2 pF of C3 at the varactor wells, which the oscillator's 2f0 on
-       vtune needs (oscillator notes).
-     - ``model`` bench, rows 6 (later).
+     - Row 6 is judged with the static pump current, but the PFD and pump deliver more charge per
+       unit phase error near lock, which puts the greatest bandwidth near 4.6 MHz.
+     - The model bench measures the charge per unit phase error between feedback skews of 0 and
+       +10 ps, which bracket the lock offset, at five vtune points over the window, and scales the
+       pump by it (0.87 to 1.08 times the static current over the three corners). The pump's output
+       mirror went from 19 to 15 fingers, which puts the nominal at 2.95 / 3.07 / 2.96 MHz at tt /
+       ss_hot / ff_cold. The unity-gain and closed-loop -3 dB bandwidths are printed beside each
+       other. About 2 pF of C3 at the varactor wells, which the oscillator's 2f0 on vtune needs,
+       still costs too much phase margin with R1 at 6.5 k (oscillator notes).
+     - ``model`` bench, rows 6 (now).
    * - AR-7
      - step_agreement
      - The step comparison starts from a loop closed at zero error while its equilibrium is the
-       pump's static offset, and the slow zero has not settled.
-     - Start the reference at the measured equilibrium offset, or settle longer. First part (now):
-       the model's Kvco comes from two oscillator runs at the lock voltage, because the loop's own
-       fit of frequency against vtune took the filtered bias nodes' drift for tuning (199 MHz/V
-       where the oscillator gives 270 at ss_hot).
-     - ``step_agreement`` at every corner (now); the equilibrium start (later).
+       pump's lock offset, and the slow zero has not settled.
+     - The loop bench measures the pump's lock offset and near-lock slope at the preset vtune,
+       starts the reference that far ahead of the feedback, and runs the model at the near-lock
+       slope, with the charge that the step's own cycles deliver printed beside it. The model's
+       Kvco comes from two oscillator runs at the lock voltage. The remaining difference is the
+       loop's own transient after the close and the drift of flt_vb (loop notes).
+     - ``step_agreement`` at every corner (now).
    * - AR-8
      - overrides
      - Overrides are ignored while the loop is closed and not yet locked.
@@ -342,13 +347,19 @@ AR-13 to AR-17.
      - documents
      - The documents give different figures for the same quantity, and the datasheet does not name
        its bandwidth.
-     - One figure from one named run, and the bandwidth's definition stated.
-     - Read at the next review (later).
+     - The row tables of the README and the datasheet are generated from one run's
+       ``spec/values.csv`` by ``scripts/row_table.py`` (``make tables``), the model guide quotes
+       the same run, and row 6 is named as the open-loop unity-gain frequency.
+     - ``tests/test_row_table.py``; read at the next review.
    * - AR-12
      - documents
      - The README narrates history, and bench helpers are repeated across the benches.
-     - A user's guide, and one bench utility module.
-     - Read at the next review (later).
+     - The README is a user's guide that opens with the IP, its diagram and the row table. The
+       benches share ``benches/benchutil.py`` (CPU time, supply lookup, progress lines, the local
+       fit), and bench names match their files. The Makefile exports PDK_ROOT, and the loop bench
+       prints the simulated time at every tenth of each closed-loop transient.
+     - ``tests/test_benchutil.py``, ``tests/test_bench_names.py``, ``tests/test_ngspice.py``; read
+       at the next review.
    * - AR-13
      - lock_corners, lock_time
      - A bias filtered near 100 kHz settles in about 1.6 us, so it drifts the oscillator through

@@ -74,3 +74,20 @@ net charge a cycle at aligned clocks moved from +6 fC to -3 fC over those cycles
 sample at ff_cold. A testbench that enables the pump and measures in the next cycle therefore
 reads a wrong lock point. The pfdcp bench holds en high from the start and sets the PFD latches to
 their idle state, so the pump starts at its operating point.
+
+Loop gain taken from the static current
+---------------------------------------
+
+The model took the pump's static current as the loop gain, but near lock the reset overlap makes
+the PFD and pump deliver more charge per unit phase error, so row 6 was met only on that
+understatement and the nominal bandwidth stood about 25 % above 3.0 MHz. The model bench now
+scales the pump by the charge a cycle between feedback skews of 0 and +10 ps at five vtune
+points. With a 20 ps time step that charge carries about 0.5 fC of noise against 2.4 fC for 10 ps,
+so those runs take a 2 ps step. At tt the near-lock slope was 1.06 times the static current at
+mid-rail and 0.87 to 0.90 at the window's ends, where the pump's outputs lose headroom.
+
+The output mirror went from 19 to 15 fingers (MPSRC 15.3 and MNSINK 15 times the diodes), which
+cuts the static current from 455 to 360 uA at tt. The model bench (``signoff sim`` at each corner
+on that pump) gives a nominal unity-gain bandwidth of 2.97, 3.07 and 2.96 MHz at tt, ss_hot and
+ff_cold, 2.35 to 3.16 MHz where the cold starts settle, and 68.8 degrees or more of phase margin.
+The pump's mismatch over the model's window fell from 6.4 to 4.9 % at tt.

@@ -265,3 +265,34 @@ At ff_cold the least bandwidth now lies on band 4 at 0.867 V, where Kvco is 216 
 The pump outside preset does not see the change, because the divider is switched off there. The
 pfdcp bench at tt without mismatch samples gives a lock offset of 0.247 ps and a spur of
 -58.05 dBc with the old divider, and 0.241 ps and -58.05 dBc with the new one.
+
+Step from the pump's lock offset
+--------------------------------
+
+The loop used to close at zero phase error while its equilibrium is the pump's lock offset, so
+the step landed on a loop still taking up that offset through the slow zero. The loop bench now
+measures the PFD and pump's charge a cycle at feedback skews of 0 and +10 ps at the preset vtune
+(the same deck as the pfdcp bench's balance runs, with a 2 ps step), starts the reference that
+offset ahead of the feedback, and runs the model at that near-lock slope. In the runs of
+``signoff sim signoff/wiska.toml loop`` at each corner on the 15-finger pump (schematic cells,
+Miller core extracted) the lock offset was +4.7, +4.1 and +3.8 ps at tt, ss_hot and ff_cold, and the
+step agreement 13.8, 15.1 and 5.6 %, where the bench that closed at zero error and fitted the
+pump's gain from the step's own cycles had given 10.1, 10.7 and 3.7 % on the 19-finger pump. The
+100 ps step sees 0.95, 1.03 and 0.91 times the near-lock slope.
+
+The closing still leaves a transient. At tt the error starts at +4.7 ps, swings to -9.4 ps about
+15 cycles later and is still recovering when the step comes, and after the step the transistors
+settle about 10 ps above the model's tail for the rest of the judged microsecond. A scratch fit of
+the model's start state (the edge delay, a common offset on C1, C2 and C3, and a further one on
+C1) to the 30 cycles before the step explains them to 1.3 ps rms at tt and brings the difference
+after the step to 6.9 %, so the tt difference is the loop's own close transient, about 3 mV of
+vtune, and not its gain. At ss_hot the same fit leaves 45 %, because the error before the step
+climbs from +4 to +40 ps and settles at +54 ps in the judged microsecond. That is the drift of
+flt_vb, which the oscillator's 2f0 on vtune pumps (oscillator notes), and a lower bandwidth follows
+it less closely (static error 39.3 ps on the 19-finger pump, 54.1 ps on the 15-finger one). The scratch fits were
+run on the recorded runs' phase errors and are not part of a bench.
+
+About 2 pF of C3 at the varactor wells removes the drift, but below R3's corner it adds to C2,
+and with R1 at 6.5 k the model gives 57.6 degrees at the nominal gain and 51.2 at 1.5 times it.
+The cure is a filter with R1 about halved, C1 and the pump current about doubled, so that the pole
+of R1 with C2 and C3 stays near ten times the bandwidth.

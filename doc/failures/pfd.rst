@@ -162,3 +162,17 @@ more), and they now describe the transistors' loop gain.
 At ff_cold the pfdlock deck's operating point now needs gmin stepping at each point of the static
 pump sweep, because the PFD sits in the same netlist. The bench then takes about 1100 CPU seconds
 there against 385 s before.
+
+Shorter reset for the static phase error
+----------------------------------------
+
+Row 3 reads 26.6 ps at ss_hot over the 30 samples (pfdcp bench, ``signoff sim`` at ss_hot on the
+15-finger pump), and most of it is the reset overlap times the pump's mismatch. A first reset
+inverter at L = 0.15 um and W = 1.2 um cut the overlap at ss_hot from 277 to 201 ps (the model
+bench's PFD deck), but the pump's lock offset at vtune 0.63 to 1.08 V moved from +5 ps to +14 to
++20 ps and the near-lock slope rose by 15 %. The up and dn pullups (MPU4c at 1.3 times MPD4c) were
+sized to cancel the dn charge at the old overlap, so they must be sized again with it, and the
+runt up pulse above comes back at that length. The inverter was returned to L = 0.4 um. A shorter
+overlap needs the pullups and the first inverter sized together, with the runt case and the lock
+offset checked at every corner, and then the pump centred again, because the near-lock gain
+follows the overlap.
