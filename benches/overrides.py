@@ -400,14 +400,21 @@ def band_script(constants):
     starts and settles from the reset band through the probe, then every other band in turn with
     its mapped trim code, and a read of BAND, TRIM in each plateau."""
     script = Script()
-    start = int(np.ceil(RESET_RELEASE / LOGIC_PERIOD)) + 4
+    release = int(np.ceil(RESET_RELEASE / LOGIC_PERIOD))
+    start = release + 4
     trim_map = constants["trim_map"]
-    script.write(start, ADDR_CTRL, BAND_OVERRIDE | TRIM_OVERRIDE | OPEN_LOOP)
-    script.write(start + 1, ADDR_BAND_OVR, 0)
-    script.write(start + 2, ADDR_TRIM_OVR, trim_map[0])
+
+    # Hold the reset codes through power-up, because an override now reaches the pins at the next
+    # edge, and land band 0 on the step's first edge, two words after its writes
+    script.write(start, ADDR_BAND_OVR, RESET_BAND)
+    script.write(start + 1, ADDR_TRIM_OVR, trim_map[RESET_BAND])
+    script.write(start + 2, ADDR_CTRL, BAND_OVERRIDE | TRIM_OVERRIDE | OPEN_LOOP)
+    step = release + 2 + constants["POWER_UP_CYCLES"] + 1
+    script.write(step - 3, ADDR_BAND_OVR, 0)
+    script.write(step - 2, ADDR_TRIM_OVR, trim_map[0])
     run_entry = first_window_end(constants) - constants["MONITOR_CYCLES"]
     script.read(run_entry + 2, ADDR_CODES)
-    plan = [(0, start + 1)]
+    plan = [(0, step - 3)]
     for band in range(1, BANDS):
         word = run_entry + 2 + BAND_WORDS * band
         script.write(word, ADDR_BAND_OVR, band)

@@ -93,7 +93,14 @@ the reference. The sweep covers the reference range in 0.1 MHz steps and both si
 decision and trim-code edge at three counter phases, so the vtune span that the cold starts give
 each band is the span where it can settle. Each band is evaluated at 50 mV steps over that span,
 with Kvco from the measured curve (least squares over +-50 mV), the pump currents at that voltage
-and C3 from the ramp's charge. A cold start that settles outside the control window, or on a band
+scaled to the near-lock gain, and C3 from the ramp's charge.
+
+The loop gain is the PFD and pump's charge per unit phase error near lock, not the static pump
+current. The bench runs the PFD, pump and filter with the bias cell at feedback skews of 0 and
++10 ps, which bracket the pump's lock offset, at five vtune points over the control window, and
+takes the slope of the net charge of one cycle with a 2 ps step. The static currents are scaled by
+that slope over their mean, interpolated in vtune. The cold starts keep the static currents, because
+acquisition runs on errors far beyond the reset overlap. A cold start that settles outside the control window, or on a band
 that was not swept, stops the bench.
 
 Note that the cold starts leave the target between about 1.4 % below and 1.2 % above the band's
@@ -129,6 +136,10 @@ Figures
      - the nominal point with 0.67 and 1.5 times its loop gain
    * - ``bw_window_min_mhz``, ``bw_window_max_mhz``, ``pm_window_min_deg``
      - over every vtune of the control window at which a band meets the output range
+   * - ``near_lock_gain_min``, ``near_lock_gain_max``, ``icp_near_lock_ua``
+     - the near-lock slope over the static pump current at the five points, and the slope at mid-rail
+   * - ``lock_offset_max_ps``
+     - largest lock offset of the PFD and pump at the five points
    * - ``jitter_rms_ps``
      - integrated 10 kHz to 40 MHz at tt, an estimate from .noise and the ISF, not from a noisy run
    * - ``lock_time_us``

@@ -53,3 +53,18 @@ The Gray counter leaves reset on its first two clk_cnt edges and never counts th
 DC-coupled converter, tspc_div4 powered up at ss_hot so that the second of those edges fell inside
 the first judged window, and the bench expected one count more than COUNT held. The expected count
 now leaves out the first two clk_cnt edges after the reset release.
+
+Band 8 above band 9 at ss_hot
+-----------------------------
+
+The hardened controller applies an override at the next clk_logic edge in every state, so the band
+sweep's first writes put band 0 on the pins at 4.4 ns instead of holding the reset band until the
+step began at 22.9 ns. Every later code landed at the same time as before, but the sweep's history
+differed, and the preset, which holds vtune through C1, had not recovered from the bank's kicks
+in the same way. In the CI run of commit 65cc934 band 8 read 4.7625 GHz at ss_hot through the port
+and 4.7631 GHz driven, above band 9 at 4.7515 GHz, where the trim case on the same band reads
+4.7264 GHz, and the order check failed. The two sweeps still agreed within 0.03 %. A sweep with
+twice as long a plateau left band 8 at 4.6950 GHz, so the plateau's length alone does not settle
+it. The band script now writes the reset codes first and band 0 two words before the step, so that
+band 0 lands at 22.9 ns as before, and ``signoff sim`` of the overrides bench at the three corners
+then reads band 8 at 4.7782, 4.7247 and 4.8382 GHz at tt, ss_hot and ff_cold with no error.
