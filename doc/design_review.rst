@@ -309,7 +309,7 @@ AR-13 to AR-17.
      - The model bench measures the charge per unit phase error between feedback skews of 0 and
        +10 ps, which bracket the lock offset, at five vtune points over the window, and scales the
        pump by it (0.87 to 1.08 times the static current over the three corners). The pump's output
-       mirror went from 19 to 15 fingers, which puts the nominal at 2.95 / 3.07 / 2.96 MHz at tt /
+       mirror went from 19 to 15 fingers, which puts the nominal at 2.97 / 3.07 / 2.96 MHz at tt /
        ss_hot / ff_cold. The unity-gain and closed-loop -3 dB bandwidths are printed beside each
        other. About 2 pF of C3 at the varactor wells, which the oscillator's 2f0 on vtune needs,
        still costs too much phase margin with R1 at 6.5 k (oscillator notes).

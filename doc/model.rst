@@ -150,10 +150,8 @@ Figures
 Results
 -------
 
-These are the model bench's figures in the CI run of commit 9e46397, as the datasheet gives them.
-The cells of that run are those of commit 9d84ad4, and the model bench gave the same figures in
-the CI runs of both commits. The rows give the least and greatest figure over the three corners and
-the figure at tt.
+These are the model bench's figures in the CI run of commit 3a66486. The rows give the least and
+greatest figure over the three corners and the figure at tt.
 
 .. list-table::
    :header-rows: 1
@@ -163,24 +161,32 @@ the figure at tt.
      - tt
      - Greatest
    * - Least unity-gain frequency where the cold starts settle, ``bw_min_mhz`` (MHz)
-     - 2.75
-     - 2.98
-     - 3.30
+     - 2.35
+     - 2.49
+     - 2.49
    * - Greatest unity-gain frequency where the cold starts settle, ``bw_max_mhz`` (MHz)
-     - 3.73
-     - 3.85
-     - 3.98
+     - 3.11
+     - 3.11
+     - 3.16
+   * - Closed-loop -3 dB frequency over the same points, ``bw3db_min_mhz`` to ``bw3db_max_mhz`` (MHz)
+     - 3.27
+     - 3.47 to 4.41
+     - 4.55
    * - Least phase margin, ``pm_min_deg`` (deg)
-     - 68.6
-     - 69.7
-     - 69.7
+     - 68.8
+     - 70.7
+     - 70.7
+   * - Near-lock slope over the static pump current, ``near_lock_gain_min`` to ``near_lock_gain_max``
+     - 0.87
+     - 0.87 to 1.06
+     - 1.08
    * - Lock time, ``lock_time_us`` (us)
-     - 14.31
-     - 14.31
-     - 14.41
+     - 14.39
+     - 14.39
+     - 14.52
    * - Jitter, 10 kHz to 40 MHz, ``jitter_rms_ps`` (ps rms, estimate)
      -
-     - 0.353
+     - 0.336
      -
 
 The nominal point at each corner, from the same run:
@@ -192,24 +198,39 @@ The nominal point at each corner, from the same run:
      - tt
      - ss_hot
      - ff_cold
-   * - Nominal bandwidth and margin, ``bw_nominal_mhz`` and ``pm_nominal_deg``
-     - 3.61 MHz, 70.1 deg
-     - 3.75 MHz, 68.9 deg
-     - 3.47 MHz, 69.7 deg
+   * - Nominal unity-gain bandwidth, closed-loop -3 dB bandwidth and margin
+     - 2.97 MHz, 4.18 MHz, 71.1 deg
+     - 3.07 MHz, 4.44 MHz, 70.8 deg
+     - 2.96 MHz, 4.15 MHz, 69.9 deg
+   * - The nominal point at 0.67 and 1.5 times its loop gain (MHz, deg)
+     - 2.02, 71.0 and 4.40, 68.4
+     - 2.08, 72.4 and 4.52, 66.4
+     - 2.03, 68.2 and 4.37, 68.7
    * - Kvco at the nominal point (MHz/V)
      - 251
      - 277
      - 227
-   * - Pump up and down current at mid-rail (uA)
-     - 455, 458
-     - 370, 369
-     - 567, 575
+   * - Static pump up and down current at mid-rail (uA)
+     - 360, 363
+     - 293, 293
+     - 449, 456
+   * - Pump at the nominal point, scaled to the near-lock slope (uA)
+     - 372, 375
+     - 300, 300
+     - 480, 488
+   * - PFD reset overlap (ps)
+     - 232
+     - 277
+     - 184
+   * - Filter R1, C1, C2, R3
+     - 6.49 k, 60.0 p, 0.504 p, 0.997 k
+     - 7.63 k, 67.3 p, 0.569 p, 1.156 k
+     - 5.44 k, 53.1 p, 0.443 p, 0.848 k
    * - Preset voltage ``preset_v`` (V)
      - 1.047
      - 1.002
      - 1.091
 
-The bench's other figures (the closed-loop -3 dB bandwidth, the margins at 0.67 and 1.5 times the
-nominal gain, the bandwidth and margin over the whole window, the filter elements, the PFD reset
-overlap, the start-up and the bands where the cold starts settle) were printed in that run but not
-quoted from it, so they are not given here.
+Over the whole control window the least bandwidth is 1.26, 1.39 and 1.14 MHz (``bw_window_min_mhz``),
+because Kvco falls and the pump loses headroom towards vtune 0.40 V, and the least margin 66.6,
+70.4 and 60.0 degrees. The loop does not settle there after a calibration, so these gate nothing.
