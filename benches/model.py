@@ -22,7 +22,7 @@ import measure  # noqa: E402
 import ngspice  # noqa: E402
 import pfdcp  # noqa: E402
 import vco as vco_bench  # noqa: E402
-from benchutil import Progress, cpu_seconds  # noqa: E402
+from benchutil import Progress, cpu_seconds, vdd_of  # noqa: E402
 from loopmeasure import startup_time  # noqa: E402
 
 BANDS = 16
@@ -388,7 +388,7 @@ def main():
     header, cells = workdir / "header.spice", workdir / "cells.spice"
     header.write_text(header_text)
     cells.write_text(cells_text)
-    vdd = vco_bench.vdd_of(header_text)
+    vdd = vdd_of(header_text)
     f_low, f_high = fit.output_range()
     progress(f"corner {corner}, vdd {vdd} V, output range {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz")
 
