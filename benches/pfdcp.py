@@ -26,8 +26,9 @@ LOOP_CYCLES = 8
 JUDGED_CYCLES = 3
 RIPPLE_CYCLES = 2
 PUMP_STEP = 20e-12
-# The pump's lock offset lies between these two skews, so the slope between them is the charge
-# per unit phase error within 10 ps of the lock point
+# Inside the settled range the pump's lock offset lies between these two skews (+4 to +6 ps), so
+# the slope between them is the charge per unit phase error within 10 ps of the lock point. At the
+# window's ends the offset reaches -34 and +25 ps, and the slope there is taken nearer zero error.
 NEAR_LOCK_SKEWS = (0.0, 10e-12)
 # The charge a cycle moves by 2.4 fC for 10 ps, and a 20 ps step leaves about 0.5 fC of noise in it
 NEAR_LOCK_STEP = 2e-12
