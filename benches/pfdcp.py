@@ -11,7 +11,7 @@ import numpy as np
 if str(Path(__file__).resolve().parent) not in sys.path:
     sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
-from benchutil import MeasureError, Progress, cpu_seconds  # noqa: E402
+from benchutil import MeasureError, Progress, cpu_seconds, vdd_of  # noqa: E402
 from loopdeck import ROOT, TRIM_MAP  # noqa: E402
 from measure import crossings  # noqa: E402
 
@@ -36,6 +36,19 @@ PUMP_SLOPE = 550e-6
 SERVO_GAIN = 1.0
 SERVO_CYCLES = 4
 SPREAD_LIMIT = 2e-12
+
+# The core's drive: the reference through a kit buffer, the feedback from the divide-by-8 on a
+# clk_hs of eight times the reference. The first reference edge comes later than in the decks
+# with equal edges, so that the clk_hs edge that launches the first feedback edge lies after zero.
+KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+             / "spice" / "sky130_fd_sc_hd.spice")
+REF_BUFFER = "sky130_fd_sc_hd__buf_4"
+CORE_FIRST_EDGE = 2e-9
+CLOCK_RATIO = 8
+CLOCK_SHARPNESS = 5
+DRIVE_DELAYS = (80e-12, 800e-12)
+PLACEMENT_TOLERANCE = 20e-12
+EDGE_LEVELS = (0.1, 0.9)
 
 VCO_STEP = 6e-12
 VCO_SETTLE = 6e-9
@@ -89,6 +102,23 @@ def edge_offsets(time, ref, fb, start, level):
             raise MeasureError(f"no feedback edge near the reference edge at {edge:g} s")
         offsets.append(nearest - edge)
     return ref_edges, np.array(offsets)
+
+
+def rise_time(time, signal, vdd, start):
+    """Mean 10 to 90 % rise time of the edges of signal after start."""
+    time, (signal,) = checked_wave(time, signal)
+    low, high = (fraction * vdd for fraction in EDGE_LEVELS)
+    lows = crossings(time, signal, low, "rise")
+    highs = crossings(time, signal, high, "rise")
+    rises = []
+    for first in lows[lows >= start]:
+        later = highs[highs > first]
+        if later.size == 0 or np.any((lows > first) & (lows < later[0])):
+            continue
+        rises.append(later[0] - first)
+    if not rises:
+        raise MeasureError(f"no whole rising edge after {start:g} s")
+    return float(np.mean(rises))
 
 
 def tone_amplitude(time, signal, frequency, start, cycles, harmonics=8):
@@ -173,10 +203,37 @@ def clock_source(name, node, skew):
             f"(time - {FIRST_EDGE:.4e} - ({skew})))))")
 
 
-def pump_core(lines):
-    """PFD, pump and filter. The instance order is the same in every deck, so the kit's
-    mismatch draws for one seed are the same in each. The pump is enabled from the start,
-    because its dump node takes ten cycles to recover from an enable."""
+def core_sources(placement, skew):
+    """The reference source, first edge at CORE_FIRST_EDGE, and the divide-by-8's clk_hs source,
+    placed by the measured (reference, feedback) drive delays so that the feedback reaches the PFD
+    skew seconds after the reference. clk_hs stays low until a quarter cycle before its first
+    rising edge, which must find the divider in its start state."""
+    ref_delay, fb_delay = placement
+    clock = CLOCK_RATIO * FREF
+    launch = f"({CORE_FIRST_EDGE + ref_delay - fb_delay:.6e} + ({skew}))"
+    return [
+        f"bref refsrc 0 v = {{vdd}} * 0.5 * (1 + tanh({SHARPNESS} * sin(2 * pi * {FREF:.9e} * "
+        f"(time - {CORE_FIRST_EDGE:.4e}))))",
+        f"bclk clksrc 0 v = {{vdd}} * 0.25 * (1 + tanh((time - {launch} + {0.25 / clock:.4e}) / 20e-12)) * "
+        f"(1 + tanh({CLOCK_SHARPNESS} * sin(2 * pi * {clock:.9e} * (time - {launch}))))",
+    ]
+
+
+def kit_cell(name, path=KIT_CELLS):
+    """One subcircuit of the kit's standard cells, copied into the deck."""
+    text = Path(path).read_text()
+    start = text.find(f".subckt {name} ")
+    end = text.find(".ends", start)
+    if start < 0 or end < 0:
+        raise MeasureError(f"no subcircuit {name} in {path}")
+    return text[start:end + len(".ends")]
+
+
+def pump_core(lines, drive="equal"):
+    """PFD, pump and filter, with equal edges on both inputs through SOURCE_OHMS or with the
+    core's drive. The instance order is the same in every deck, so the kit's mismatch draws for
+    one seed are the same in each. The pump is enabled from the start, because its dump node
+    takes ten cycles to recover from an enable."""
     lines += [
         "xpfd vdd 0 ref fb up upb dn dnb wide_pulse pfd",
         "xcp vdd 0 up upb dn dnb vcp_out ib en preset cp",
@@ -186,66 +243,101 @@ def pump_core(lines):
         "xbias vdd 0 0 bias_vco bias_mil bias_cml bias_c2c ib bias_ob bias_pchg bias",
         "vpreset preset 0 0",
         "ven en 0 {vdd}",
-        f"rref refsrc ref {SOURCE_OHMS}",
-        f"rfb fbsrc fb {SOURCE_OHMS}",
+    ]
+    if drive == "equal":
+        lines += [f"rref refsrc ref {SOURCE_OHMS}", f"rfb fbsrc fb {SOURCE_OHMS}"]
+        return
+
+    # Reference through the kit buffer, loaded by the logic clock's divide-by-4
+    lines += [
+        f"rref refsrc refin {SOURCE_OHMS}",
+        f"xrefbuf refin 0 0 vdd vdd ref {REF_BUFFER}",
+        "xdivref vdd 0 ref clk_logic tspc_div4",
+    ]
+
+    # Feedback from the divide-by-8 with its wire and the counter's divide-by-4
+    lines += [
+        f"rclk clksrc clk_hs {SOURCE_OHMS}",
+        "xwclk clk_hs wire_clk",
+        "xdiv8 vdd 0 clk_hs fb tspc_div8",
+        "xwfb fb wire_fb",
+        "xdivfb vdd 0 fb clk_cnt tspc_div4",
     ]
 
 
-def start_state(vtune):
+def core_includes():
+    return [f".include {ROOT / 'spice' / 'wire_loads.spice'}", kit_cell(REF_BUFFER)]
+
+
+def start_state(vtune, drive="equal"):
     """Filter at vtune and every PFD latch idle. Without the latches the operating point can
-    leave dn set until the first reference edge, which pulls vcp down by up to 0.4 V."""
+    leave dn set until the first reference edge, which pulls vcp down by up to 0.4 V. With the
+    core's drive the divide-by-8 starts one clk_hs edge before its output rises (q1 and q2 low,
+    q3 high) and both divide-by-4 stages low, so that no flop rests between its states."""
     low = ["up", "dn", "xpfd.u1", "xpfd.u3", "xpfd.d1", "xpfd.d3", "xpfd.rst1"]
     high = ["upb", "dnb", "xpfd.u2", "xpfd.u4", "xpfd.d2", "xpfd.d4", "xpfd.rst", "xpfd.rstd"]
+    if drive != "equal":
+        low += ["xdiv8.q1", "xdiv8.q2", "xdiv8.a3", "fb"]
+        high += ["xdiv8.q3", "xdiv8.a1", "xdiv8.a2", "xdiv8.b1", "xdiv8.b2", "xdiv8.b3"]
+        for divider in ("xdivref", "xdivfb"):
+            low += [f"{divider}.q1", f"{divider}.out"]
+            high += [f"{divider}.a1", f"{divider}.b1", f"{divider}.a2", f"{divider}.b2"]
     return " ".join([f"v(vcp)={vtune:.4f} v(vtune)={vtune:.4f} v(xlf.zero)={vtune:.4f}"]
                     + [f"v({node})=0" for node in low] + [f"v({node})={{vdd}}" for node in high])
 
 
-def balance_deck(header, netlist, vtune, raw, skew=0.0, step=PUMP_STEP):
+def balance_deck(header, netlist, vtune, raw, skew=0.0, step=PUMP_STEP, placement=None, cycles=1.75):
     """PFD, pump and filter with the feedback skew seconds late, for the net charge of the
-    second cycle."""
+    second cycle. With a placement (the reference and feedback drive delays) the inputs have the
+    core's drive, and skew is that at the PFD's pins if the placement holds."""
+    drive = "equal" if placement is None else "core"
+    first_edge = FIRST_EDGE if placement is None else CORE_FIRST_EDGE
     lines = ["* WISKA pfdcp pump balance", header, netlist, "vdd vdd 0 {vdd}"]
-    pump_core(lines)
+    pump_core(lines, drive)
+    if placement is None:
+        lines += [clock_source("ref", "refsrc", "0"), clock_source("fb", "fbsrc", f"{skew:.4e}")]
+        saved = "i(vsense)"
+    else:
+        lines += core_includes() + core_sources(placement, f"{skew:.4e}")
+        saved = "i(vsense) v(ref) v(fb)"
     lines += [
-        clock_source("ref", "refsrc", "0"),
-        clock_source("fb", "fbsrc", f"{skew:.4e}"),
-        f".ic {start_state(vtune)}",
+        f".ic {start_state(vtune, drive)}",
         ".options method=trap trtol=1",
         ".control",
-        f"tran 2p {FIRST_EDGE + 1.75 * PERIOD + 0.1e-9:.4e} 0 {step:.3e}",
+        f"tran 2p {first_edge + cycles * PERIOD + 0.1e-9:.4e} 0 {step:.3e}",
         "set filetype=binary",
-        f"write {raw} i(vsense)",
+        f"write {raw} {saved}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(header, netlist, vtune, kvco, capacitance, offset, raw):
-    """The pump loop closed through a phase integrator. v(advance) is the feedback's lead in ps.
-    For SERVO_CYCLES after the first cycle it integrates the pump's own current, which pulls
-    the feedback to the pump's charge balance within a few cycles, where the filter alone would
-    take microseconds. From then on it integrates the measured Kvco. Its frequency is 32 fref at
-    v(hold), which follows the filter's zero until the servo stops and then holds, so that the
-    first cycle's charge on C1 does not set the loop drifting."""
+def loop_deck(header, netlist, vtune, kvco, capacitance, offset, placement, raw):
+    """The pump loop with the core's drive, closed through a phase integrator. v(advance) is the
+    feedback's lead in ps. For SERVO_CYCLES after the first cycle it integrates the pump's own
+    current, which pulls the feedback to the pump's charge balance within a few cycles, where the
+    filter alone would take microseconds. From then on it integrates the measured Kvco. Its
+    frequency is 32 fref at v(hold), which follows the filter's zero until the servo stops and
+    then holds, so that the first cycle's charge on C1 does not set the loop drifting."""
     gain_ps = 1e12 * kvco / (RATIO * FREF)
     servo_ps = 1e12 * SERVO_GAIN / PUMP_SLOPE
-    servo_start = FIRST_EDGE + 0.75 * PERIOD
+    servo_start = CORE_FIRST_EDGE + 0.75 * PERIOD
     servo_stop = servo_start + SERVO_CYCLES * PERIOD
     lines = ["* WISKA pfdcp closed loop", header, netlist, "vdd vdd 0 {vdd}"]
-    pump_core(lines)
+    pump_core(lines, "core")
+    lines += core_includes() + core_sources(placement, "-v(advance) * 1e-12")
     lines += [
-        clock_source("ref", "refsrc", "0"),
-        clock_source("fb", "fbsrc", "-v(advance) * 1e-12"),
         f"badvance 0 advance i = time < {servo_start:.4e} ? 0 : (time < {servo_stop:.4e} ? "
         f"{servo_ps:.6e} * i(vsense) : {gain_ps:.6e} * (v(vtune) - v(hold)))",
         "cadvance advance 0 1",
         f"bhold 0 hold i = time < {servo_stop:.4e} ? 1e9 * (v(xlf.zero) - v(hold)) : 0",
         "chold hold 0 1",
         f"cvaractor vtune 0 {capacitance:.4e}",
-        f".ic {start_state(vtune)} v(hold)={vtune:.4f} v(advance)={-offset * 1e12:.4f}",
+        f".ic {start_state(vtune, 'core')} v(hold)={vtune:.4f} v(advance)={-offset * 1e12:.4f}",
         ".options method=trap trtol=1",
         ".control",
-        f"tran 2p {FIRST_EDGE + (LOOP_CYCLES + 0.75) * PERIOD + 0.1e-9:.4e} 0 {PUMP_STEP:.3e}",
+        f"tran 2p {CORE_FIRST_EDGE + (LOOP_CYCLES + 0.75) * PERIOD + 0.1e-9:.4e} 0 {PUMP_STEP:.3e}",
         "set filetype=binary",
         f"write {raw} v(ref) v(fb) v(vtune) v(advance)",
         ".endc",
@@ -321,6 +413,55 @@ def near_lock_gain(workdir, header, netlist, vtune):
     return float(slope), float(-intercept / slope)
 
 
+def run_core_balance(workdir, header, netlist, vtune, placement, vdd, name):
+    """Net charge of the second cycle with the core's drive, the feedback's lag at the PFD's
+    pins, and the (reference, feedback) drive delays that the run shows."""
+    ngspice.run(balance_deck(header, netlist, vtune, f"{name}.raw", placement=placement), workdir, name)
+    wave = ngspice.read_raw(Path(workdir) / f"{name}.raw")
+    judged = CORE_FIRST_EDGE + PERIOD
+    charge = cycle_charge(wave["time"], wave["i(vsense)"], judged - 0.25 * PERIOD, judged + 0.75 * PERIOD)
+    edges, offsets = edge_offsets(wave["time"], wave["v(ref)"], wave["v(fb)"], CORE_FIRST_EDGE - 0.25 * PERIOD,
+                                  vdd / 2)
+    ref_pin, skew = edges[1], offsets[1]
+    ref_delay, fb_delay = placement
+    launch = judged + ref_delay - fb_delay
+    measured = (ref_pin - judged, ref_pin + skew - launch)
+    log(f"vtune {vtune:.2f} V, core drive: feedback {skew * 1e12:+.1f} ps at the pins, "
+        f"{charge * 1e15:+.2f} fC a cycle, drive delays {measured[0] * 1e12:.0f} and {measured[1] * 1e12:.0f} ps")
+    return charge, skew, measured
+
+
+def drive_delays(workdir, header, netlist, vtune, vdd):
+    """Delays from the reference source to the ref pin and from the launching clk_hs edge to the
+    fb pin, from a run that stops after the first edges."""
+    name = "drive"
+    ngspice.run(balance_deck(header, netlist, vtune, f"{name}.raw", placement=DRIVE_DELAYS, cycles=0.1),
+                workdir, name)
+    wave = ngspice.read_raw(Path(workdir) / f"{name}.raw")
+    time, (ref, fb) = checked_wave(wave["time"], wave["v(ref)"], wave["v(fb)"])
+    ref_edges, fb_edges = crossings(time, ref, vdd / 2, "rise"), crossings(time, fb, vdd / 2, "rise")
+    if ref_edges.size != 1 or fb_edges.size != 1:
+        raise MeasureError(f"{ref_edges.size} reference and {fb_edges.size} feedback edges in the first cycle, not one each")
+    ref_delay, fb_delay = DRIVE_DELAYS
+    launch = CORE_FIRST_EDGE + ref_delay - fb_delay
+    delays = (ref_edges[0] - CORE_FIRST_EDGE, fb_edges[0] - launch)
+    log(f"drive delays {delays[0] * 1e12:.0f} ps (ref) and {delays[1] * 1e12:.0f} ps (fb)")
+    return delays
+
+
+def lock_estimate(workdir, header, netlist, vtune, placement, vdd):
+    """The feedback's lag at the pins where the pump's charge balances, from one run near it,
+    and the drive delays. A run whose edges land too far apart is placed again from its own
+    delays."""
+    stem = f"core_{int(round(vtune * 1000)):04d}"
+    charge, skew, measured = run_core_balance(workdir, header, netlist, vtune, placement, vdd, stem)
+    if abs(skew) > PLACEMENT_TOLERANCE:
+        charge, skew, measured = run_core_balance(workdir, header, netlist, vtune, measured, vdd, stem + "_placed")
+        if abs(skew) > PLACEMENT_TOLERANCE:
+            raise MeasureError(f"the feedback lands {skew * 1e12:+.0f} ps from the reference after placing it")
+    return skew - charge / PUMP_SLOPE, measured
+
+
 def probe_vco(workdir, header, netlist, band, vtune):
     name = f"probe_b{band:02d}_{int(round(vtune * 1000)):04d}"
     ngspice.run(vco_deck(header, netlist, band, vtune, f"{name}.raw", probe=True), workdir, name)
@@ -343,19 +484,21 @@ def run_vco(workdir, header, netlist, band, vtune):
     return frequency, kvco, capacitance
 
 
-def run_loop(workdir, header, netlist, vtune, kvco, capacitance, offset):
+def run_loop(workdir, header, netlist, vtune, kvco, capacitance, offset, placement, vdd):
     name = f"loop_{int(round(vtune * 1000)):04d}"
-    deck = loop_deck(header, netlist, vtune, kvco, capacitance, offset, f"{name}.raw")
+    deck = loop_deck(header, netlist, vtune, kvco, capacitance, offset, placement, f"{name}.raw")
     ngspice.run(deck, workdir, name)
     wave = ngspice.read_raw(workdir / f"{name}.raw")
     time = wave["time"]
-    start = FIRST_EDGE + (LOOP_CYCLES - JUDGED_CYCLES + 0.5) * PERIOD
-    edges, offsets = edge_offsets(time, wave["v(ref)"], wave["v(fb)"], start, 0.9)
-    ripple_start = FIRST_EDGE + (LOOP_CYCLES - RIPPLE_CYCLES + 0.5) * PERIOD
+    start = CORE_FIRST_EDGE + (LOOP_CYCLES - JUDGED_CYCLES + 0.5) * PERIOD
+    edges, offsets = edge_offsets(time, wave["v(ref)"], wave["v(fb)"], start, vdd / 2)
+    rises = (rise_time(time, wave["v(ref)"], vdd, start), rise_time(time, wave["v(fb)"], vdd, start))
+    ripple_start = CORE_FIRST_EDGE + (LOOP_CYCLES - RIPPLE_CYCLES + 0.5) * PERIOD
     ripple = tone_amplitude(time, wave["v(vtune)"], FREF, ripple_start, RIPPLE_CYCLES)
     log(f"loop at {vtune:.2f} V: edge offsets {', '.join(f'{o * 1e12:+.2f}' for o in offsets)} ps, "
-        f"ripple {ripple * 1e3:.3f} mV at fref")
-    return offsets, ripple
+        f"ripple {ripple * 1e3:.3f} mV at fref, rise times {rises[0] * 1e12:.0f} ps (ref) and "
+        f"{rises[1] * 1e12:.0f} ps (fb)")
+    return offsets, ripple, rises
 
 
 def main():
@@ -363,12 +506,16 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     header = ngspice.header()
     netlist = ngspice.netlist()
+    vdd = vdd_of(header)
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', 'none')}")
 
-    # Find the end of the settled range where the pump is worse
-    charges = {vtune: run_balance(workdir, header, netlist, vtune) for vtune in SETTLED_ENDS_V}
-    vtune = max(SETTLED_ENDS_V, key=lambda end: abs(charges[end]))
-    offset = -charges[vtune] / PUMP_SLOPE
+    # Find the end of the settled range where the lock offset is larger
+    placement = drive_delays(workdir, header, netlist, SETTLED_ENDS_V[0], vdd)
+    estimates = {}
+    for end in SETTLED_ENDS_V:
+        estimates[end], placement = lock_estimate(workdir, header, netlist, end, placement, vdd)
+    vtune = max(SETTLED_ENDS_V, key=lambda end: abs(estimates[end]))
+    offset = estimates[vtune]
     log(f"judged at vtune {vtune:.2f} V, from an estimated lock offset of {offset * 1e12:+.1f} ps")
 
     # Pick the band that reaches 32 fref there, and measure its gain and load
@@ -380,19 +527,23 @@ def main():
         raise MeasureError(f"Kvco {kvco:g} Hz/V and vtune load {capacitance:g} F must be positive")
 
     # Close the loop from the estimated lock state
-    offsets, ripple = run_loop(workdir, header, netlist, vtune, kvco, capacitance, offset)
+    offsets, ripple, rises = run_loop(workdir, header, netlist, vtune, kvco, capacitance, offset, placement, vdd)
     error = float(np.mean(offsets))
     spread = float(np.ptp(offsets))
     if spread > SPREAD_LIMIT:
         raise MeasureError(f"the judged edges spread over {spread * 1e12:.1f} ps, so the loop is not locked")
 
     print(f"vtune_judged_v = {vtune:.2f}")
-    print(f"charge_low_end_fc = {charges[SETTLED_ENDS_V[0]] * 1e15:.3f}")
-    print(f"charge_high_end_fc = {charges[SETTLED_ENDS_V[1]] * 1e15:.3f}")
+    print(f"offset_low_end_ps = {estimates[SETTLED_ENDS_V[0]] * 1e12:.2f}")
+    print(f"offset_high_end_ps = {estimates[SETTLED_ENDS_V[1]] * 1e12:.2f}")
+    print(f"ref_drive_ps = {placement[0] * 1e12:.1f}")
+    print(f"fb_drive_ps = {placement[1] * 1e12:.1f}")
     print(f"band = {band}")
     print(f"vco_ghz = {frequency * 1e-9:.4f}")
     print(f"kvco_mhz_per_v = {kvco * 1e-6:.1f}")
     print(f"cvtune_ff = {capacitance * 1e15:.0f}")
+    print(f"ref_rise_ps = {rises[0] * 1e12:.1f}")
+    print(f"fb_rise_ps = {rises[1] * 1e12:.1f}")
     print(f"lock_offset_ps = {error * 1e12:.3f}")
     print(f"edge_spread_ps = {spread * 1e12:.3f}")
     print(f"ripple_mv = {ripple * 1e3:.4f}")

@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from pfdcp import (FREF, MeasureError, band_between, cycle_charge, edge_offsets, spur_dbc,
-                   tone_amplitude, vco_gain)
+from pfdcp import (FREF, MeasureError, band_between, cycle_charge, edge_offsets, kit_cell, rise_time,
+                   spur_dbc, tone_amplitude, vco_gain)
 
 PERIOD = 1 / FREF
 
@@ -36,6 +36,41 @@ def test_edge_offsets_rejects_garbled_waves():
     broken[100] = np.nan
     with pytest.raises(MeasureError):
         edge_offsets(time, broken, ref, 0.0, 0.9)
+
+
+def trapezoid(time, rise, fall, vdd=1.8):
+    """Pulses at fref, rising linearly over rise from 1 ns on and falling over fall half a cycle later."""
+    phase = np.mod(time - 1e-9, PERIOD)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - PERIOD / 2) / fall, 0, 1)
+    return vdd * np.where(phase < PERIOD / 2, up, 1 - down) * (time >= 1e-9)
+
+
+def test_rise_time_of_linear_edges():
+    time = np.arange(0, 4 * PERIOD, 1e-12)
+    for rise, fall in ((100e-12, 300e-12), (300e-12, 100e-12)):
+        assert rise_time(time, trapezoid(time, rise, fall), 1.8, 2e-9) == pytest.approx(0.8 * rise, rel=0.02)
+    assert rise_time(time, trapezoid(time, 100e-12, 300e-12, 1.71), 1.71, 0.0) == pytest.approx(80e-12, rel=0.02)
+
+
+def test_rise_time_needs_a_whole_edge():
+    time = np.arange(0, 4 * PERIOD, 1e-12)
+    with pytest.raises(MeasureError):
+        rise_time(time, np.full_like(time, 0.9), 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        rise_time(time, trapezoid(time, 100e-12, 100e-12), 1.8, 4 * PERIOD)
+    broken = trapezoid(time, 100e-12, 100e-12)
+    broken[50] = np.nan
+    with pytest.raises(MeasureError):
+        rise_time(time, broken, 1.8, 0.0)
+
+
+def test_kit_cell_copies_one_subcircuit(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt cell_a A Y\nX0 Y A vdd\n.ends\n\n.subckt cell_b A Y\nX1 Y A 0\n.ends\n")
+    assert kit_cell("cell_b", library) == ".subckt cell_b A Y\nX1 Y A 0\n.ends"
+    with pytest.raises(MeasureError):
+        kit_cell("cell_c", library)
 
 
 def test_cycle_charge_of_a_square_pulse():
