@@ -90,7 +90,10 @@ band, trim, cp_en and preset inputs.
      - in
      - power-down, active high. It stops the bias and holds the controller in power-up. While it is
        high and for 150 to 280 ns after it falls, the bias cell's pchg output pre-charges the
-       oscillator's and the Miller core's filtered bias nodes.
+       oscillator's and the Miller core's filtered bias nodes. Hold pd high while vdd ramps up and
+       release it once vdd is within range. The pre-charge follows only a falling pd, so a part
+       powered up with pd held low starts without it, and its feedback settles only after the
+       controller's power-up wait has ended.
    * - band[3:0]
      - in
      - VCO band, band 15 is the highest frequency
@@ -228,6 +231,11 @@ until the next reset, pd cycle or recal.
 Loss of lock is 4 cycles with wide_pulse high in any 16, or a window that counts 0. With
 relock_on_loss set and no override set, a loss starts a new calibration. Otherwise the loop stays
 closed and can lock again by itself.
+
+The band and trim code are chosen at calibration and are not tracked. A loop calibrated at one end
+of the temperature range can lose lock at the other (a band found at -40 C cannot reach the output
+frequency at 105 C at ff, 1.89 V), so you should write recal after a large temperature change, or
+set relock_on_loss, which recalibrates after a loss of lock with the output unlocked while it does.
 
 An override takes effect at the next clk_logic edge, except during the band search, where it waits
 for the next trial. A band override also sets the mapped trim code of the new band unless
