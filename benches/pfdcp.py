@@ -26,6 +26,9 @@ LOOP_CYCLES = 8
 JUDGED_CYCLES = 3
 RIPPLE_CYCLES = 2
 PUMP_STEP = 20e-12
+# The closed loop takes a finer step, because at 20 ps the divide-by-8's edges scatter by about
+# 1 ps from cycle to cycle, where 10 ps holds them within 0.2 ps
+LOOP_STEP = 10e-12
 # Inside the settled range the pump's lock offset lies between these two skews (+4 to +6 ps), so
 # the slope between them is the charge per unit phase error within 10 ps of the lock point. At the
 # window's ends the offset reaches -34 and +25 ps, and the slope there is taken nearer zero error.
@@ -47,7 +50,7 @@ CORE_FIRST_EDGE = 2e-9
 CLOCK_RATIO = 8
 CLOCK_SHARPNESS = 5
 DRIVE_DELAYS = (80e-12, 800e-12)
-PLACEMENT_TOLERANCE = 20e-12
+PLACEMENT_TOLERANCE = 5e-12
 EDGE_LEVELS = (0.1, 0.9)
 
 VCO_STEP = 6e-12
@@ -279,8 +282,8 @@ def start_state(vtune, drive="equal"):
     if drive != "equal":
         low += ["xdiv8.q1", "xdiv8.q2", "xdiv8.a3", "fb"]
         high += ["xdiv8.q3", "xdiv8.a1", "xdiv8.a2", "xdiv8.b1", "xdiv8.b2", "xdiv8.b3"]
-        for divider in ("xdivref", "xdivfb"):
-            low += [f"{divider}.q1", f"{divider}.out"]
+        for divider, output in (("xdivref", "clk_logic"), ("xdivfb", "clk_cnt")):
+            low += [f"{divider}.q1", output]
             high += [f"{divider}.a1", f"{divider}.b1", f"{divider}.a2", f"{divider}.b2"]
     return " ".join([f"v(vcp)={vtune:.4f} v(vtune)={vtune:.4f} v(xlf.zero)={vtune:.4f}"]
                     + [f"v({node})=0" for node in low] + [f"v({node})={{vdd}}" for node in high])
@@ -337,7 +340,7 @@ def loop_deck(header, netlist, vtune, kvco, capacitance, offset, placement, raw)
         f".ic {start_state(vtune, 'core')} v(hold)={vtune:.4f} v(advance)={-offset * 1e12:.4f}",
         ".options method=trap trtol=1",
         ".control",
-        f"tran 2p {CORE_FIRST_EDGE + (LOOP_CYCLES + 0.75) * PERIOD + 0.1e-9:.4e} 0 {PUMP_STEP:.3e}",
+        f"tran 2p {CORE_FIRST_EDGE + (LOOP_CYCLES + 0.75) * PERIOD + 0.1e-9:.4e} 0 {LOOP_STEP:.3e}",
         "set filetype=binary",
         f"write {raw} v(ref) v(fb) v(vtune) v(advance)",
         ".endc",
@@ -433,26 +436,28 @@ def run_core_balance(workdir, header, netlist, vtune, placement, vdd, name):
 
 def drive_delays(workdir, header, netlist, vtune, vdd):
     """Delays from the reference source to the ref pin and from the launching clk_hs edge to the
-    fb pin, from a run that stops after the first edges."""
+    fb pin, from the second edges of a run that stops soon after them. The first feedback edge
+    comes from the divider's start state and lands about 15 ps later than the next."""
     name = "drive"
-    ngspice.run(balance_deck(header, netlist, vtune, f"{name}.raw", placement=DRIVE_DELAYS, cycles=0.1),
+    ngspice.run(balance_deck(header, netlist, vtune, f"{name}.raw", placement=DRIVE_DELAYS, cycles=1.1),
                 workdir, name)
     wave = ngspice.read_raw(Path(workdir) / f"{name}.raw")
     time, (ref, fb) = checked_wave(wave["time"], wave["v(ref)"], wave["v(fb)"])
     ref_edges, fb_edges = crossings(time, ref, vdd / 2, "rise"), crossings(time, fb, vdd / 2, "rise")
-    if ref_edges.size != 1 or fb_edges.size != 1:
-        raise MeasureError(f"{ref_edges.size} reference and {fb_edges.size} feedback edges in the first cycle, not one each")
+    if ref_edges.size != 2 or fb_edges.size != 2:
+        raise MeasureError(f"{ref_edges.size} reference and {fb_edges.size} feedback edges in the run, not two each")
     ref_delay, fb_delay = DRIVE_DELAYS
-    launch = CORE_FIRST_EDGE + ref_delay - fb_delay
-    delays = (ref_edges[0] - CORE_FIRST_EDGE, fb_edges[0] - launch)
+    launch = CORE_FIRST_EDGE + PERIOD + ref_delay - fb_delay
+    delays = (ref_edges[1] - CORE_FIRST_EDGE - PERIOD, fb_edges[1] - launch)
     log(f"drive delays {delays[0] * 1e12:.0f} ps (ref) and {delays[1] * 1e12:.0f} ps (fb)")
     return delays
 
 
 def lock_estimate(workdir, header, netlist, vtune, placement, vdd):
-    """The feedback's lag at the pins where the pump's charge balances, from one run near it,
-    and the drive delays. A run whose edges land too far apart is placed again from its own
-    delays."""
+    """The feedback's lag at the pins where the pump's charge balances, from one run with the
+    edges aligned, and the drive delays. A run whose edges land apart is placed again from its
+    own delays, because the estimate takes the pump's slope from PUMP_SLOPE and the worse end is
+    picked by its size."""
     stem = f"core_{int(round(vtune * 1000)):04d}"
     charge, skew, measured = run_core_balance(workdir, header, netlist, vtune, placement, vdd, stem)
     if abs(skew) > PLACEMENT_TOLERANCE:
