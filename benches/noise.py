@@ -64,6 +64,8 @@ DIVIDER_NODES = [
     ("tspc_div8", ("xdiv8.q2",), ("xdiv8.e2",)),
     ("tspc_div8", ("xdiv8.b3",), ("xdiv8.c3",)),
     ("tspc_div8", ("xdiv8.q3",), ("xdiv8.e3",)),
+    ("tspc_div8", ("xdiv8.pre1",), ()),
+    ("tspc_div8", ("xdiv8.pre2",), ()),
     ("tspc_div8", ("fb",), ()),
 ]
 

@@ -7,7 +7,7 @@ E {}
 C {devices/iopin.sym} -420 -220 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -420 220 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} -420 0 0 0 {name=p3 lab=clk}
-C {devices/opin.sym} 4540 0 0 0 {name=p4 lab=out}
+C {devices/opin.sym} 5180 0 0 0 {name=p4 lab=out}
 N -420 -220 20 -220 {}
 N -420 0 -200 0 {}
 N -420 220 -200 220 {}
@@ -168,8 +168,30 @@ N 4340 140 4360 140 {}
 N 4400 -220 4400 -170 {}
 N 4400 -110 4400 0 {}
 N 4400 0 4400 110 {}
-N 4400 0 4540 0 {}
 N 4400 170 4400 220 {}
+N 4720 -220 4720 -170 {}
+N 4720 -110 4720 0 {}
+N 4720 0 4720 110 {}
+N 4720 170 4720 220 {}
+N 4660 -140 4680 -140 {}
+N 4660 -140 4660 0 {}
+N 4660 0 4660 140 {}
+N 4660 140 4680 140 {}
+N 4400 0 4660 0 {}
+N 4400 -220 4720 -220 {}
+N 4400 220 4720 220 {}
+N 5040 -220 5040 -170 {}
+N 5040 -110 5040 0 {}
+N 5040 0 5040 110 {}
+N 5040 170 5040 220 {}
+N 4980 -140 5000 -140 {}
+N 4980 -140 4980 0 {}
+N 4980 0 4980 140 {}
+N 4980 140 5000 140 {}
+N 4720 0 4980 0 {}
+N 4720 -220 5040 -220 {}
+N 4720 220 5040 220 {}
+N 5040 0 5180 0 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 -140 0 0 {name=M11 L=0.15 W=1.0 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -322,6 +344,22 @@ C {sky130_fd_pr/nfet3_01v8.sym} 4380 140 0 0 {name=M42 L=0.15 W=1.0 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet3_01v8.sym} 4700 -140 0 0 {name=M43 L=0.15 W=4.0 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} 4700 140 0 0 {name=M44 L=0.15 W=2.0 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet3_01v8.sym} 5020 -140 0 0 {name=M45 L=0.15 W=10.0 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} 5020 140 0 0 {name=M46 L=0.15 W=5.0 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/capa.sym} -200 30 0 0 {name=Cwclk
 m=1
 value=3f
@@ -374,6 +412,8 @@ C {devices/lab_wire.sym} 3780 70 0 0 {name=l39 lab=e3}
 C {devices/lab_wire.sym} 1240 0 0 0 {name=l40 lab=q1}
 C {devices/lab_wire.sym} 2720 0 0 0 {name=l41 lab=q2}
 C {devices/lab_wire.sym} 4200 0 0 0 {name=l42 lab=q3}
+C {devices/lab_wire.sym} 4540 0 0 0 {name=l43 lab=pre1}
+C {devices/lab_wire.sym} 4860 0 0 0 {name=l44 lab=pre2}
 T {input latch, 1.5 GHz at ss_hot} 30 -114 0 0 0.15 0.15 {}
 T {input latch clock, 1.5 GHz at ss_hot} 30 26 0 0 0.15 0.15 {}
 T {pull-down, half the series pfets} 30 166 0 0 0.15 0.15 {}
@@ -412,5 +452,10 @@ T {weak keeper: q static with clock low} 4130 -114 0 1 0.15 0.15 {}
 T {weak keeper: q static with clock low} 4130 166 0 1 0.15 0.15 {}
 T {wire load estimate} -220 26 0 1 0.15 0.15 {}
 T {wire load estimate} 1320 26 0 1 0.15 0.15 {}
-T {drives pfd, tspc_div4 and wire} 4410 -114 0 0 0.15 0.15 {}
-T {drives pfd, tspc_div4 and wire} 4410 166 0 0 0.15 0.15 {}
+T {first driver, q3's load as before} 4410 -114 0 0 0.15 0.15 {}
+T {first driver, q3's load as before} 4410 166 0 0 0.15 0.15 {}
+T {fanout 2.5 taper} 4730 -114 0 0 0.15 0.15 {}
+T {fanout 2.5 taper} 4730 166 0 0 0.15 0.15 {}
+T {drives wire_fb, pfd and tspc_div4,} 5050 -114 0 0 0.15 0.15 {}
+T {edge as fast as the ref buffer's} 5050 -94 0 0 0.15 0.15 {}
+T {drives wire_fb, pfd and tspc_div4} 5050 166 0 0 0.15 0.15 {}
