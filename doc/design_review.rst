@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before the blocks were designed, by reading the specification and the
 plan and by hand arithmetic. No circuit was simulated during either review. A third review read
-the loop as signed off at the three corners, and its findings (AR-1 to AR-17) close the page. The tables below keep
+the loop as signed off at the three corners, and its findings (AR-1 to AR-17) and a later one on the feedback edge (AR-18) close the page. The tables below keep
 each fault that held, with its failing case, severity, fix and the test or run that covers it. A
 test marked *later* belongs to a part that is not built yet, and its case stands in
 ``signoff/pending`` until it exists.
@@ -395,3 +395,9 @@ AR-13 to AR-17.
      - The Miller core's range was judged at a 612 mV LO, above the oscillator's 600 mV swing floor.
      - Judge the range at 600 mV.
      - ``milcore`` bench (now).
+   * - AR-18
+     - static_phase_error
+     - The divide-by-8's 2 um output inverter gave fb a 263 ps edge. At ss_hot the loop locked
+       32 ps early, which the pfdcp bench's equal edges hid.
+     - Three-stage driver (2, 4, 10 um pfets).
+     - ``pfdcp`` bench with the core's drive (now).

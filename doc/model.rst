@@ -150,7 +150,8 @@ Figures
 Results
 -------
 
-These are the model bench's figures in the CI run of commit 3a66486. The rows give the least and
+These are the model bench's figures in the CI run of commit 3a66486, which the make test run of
+commit edcc99e gave again to the digits shown. The rows give the least and
 greatest figure over the three corners and the figure at tt.
 
 .. list-table::

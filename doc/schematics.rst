@@ -183,11 +183,14 @@ Divide-by-8 counter
 -------------------
 
 The divide-by-8 counter tspc_div8 is drawn like the divide-by-4 counter, with a third stage and
-the output inverter M41 and M42 at the right end. The line from the third stage (q3) drives both
-gates of the output inverter, whose drains form the out port. The estimated wire loads keep their
-values and hang from the lines they load. Cwclk (3 fF) sits on the clock input between the port
-and the first stage, and Cwq1 (2 fF) on the line from the first stage to the second. The names
-of the b, c, q and e nodes of every stage must stay, because the noise bench probes them by name.
+the three output inverters at the right end. The line from the third stage (q3) drives the gates
+of M41 and M42, whose drains (pre1) drive M43 and M44, whose drains (pre2) drive M45 and M46, and
+their drains form the out port. The pfets hang from the vdd line at the top and the nfets stand
+on the vss line at the bottom, as in the stages. The estimated wire loads keep their values and
+hang from the lines they load. Cwclk (3 fF) sits on the clock input between the port and the
+first stage, and Cwq1 (2 fF) on the line from the first stage to the second. The names of the b,
+c, q and e nodes of every stage and of pre1 and pre2 must stay, because the noise bench probes
+them by name.
 
 Divide-by-4 counter
 -------------------
@@ -308,7 +311,8 @@ For nine of the other cells the new netlist is identical to the old one byte for
 same device order, net names, wire-load capacitors and junction areas. No bench was rerun for a
 redraw itself, and the benches of the whole run that follows simulate the new netlists. The
 oscillator was redesigned later, and its row compares its drawing with the design netlist that it
-was drawn from.
+was drawn from. The divide-by-8's output driver grew from one inverter to three after its
+comparison, so its row describes the drawing as it was then.
 
 .. list-table::
    :header-rows: 1
