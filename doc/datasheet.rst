@@ -79,7 +79,9 @@ without mismatch, a buf_2 and a buf_1 in its place gave 105 and 230 ps edges and
 changed, not a committed bench), about 2.4 ps for each 10 ps of edge. At the slow and cold crossing
 (ss, 1.71 V, -40 C, resistors and MIM high) row 3 is not met: the 30 samples read 9.5 to 43.1 ps
 with the buf_4, and the item stands in ``signoff/pending``. At the fast and hot crossing (ff,
-1.71 V, 105 C, resistors and MIM low) they read 7.8 to 20.0 ps.
+1.71 V, 105 C, resistors and MIM low) they read 7.8 to 20.0 ps. Both come from ``signoff sim`` of
+the pfdcp bench at commit edcc99e, at ss_hot with temp -40 and at ff_cold with temp 105 and vdd
+1.71.
 
 Ports
 -----
