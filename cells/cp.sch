@@ -99,10 +99,12 @@ N -1400 250 -1320 250 {}
 N -1320 250 -1320 330 {}
 N -1360 330 -1320 330 {}
 N -1320 330 -1260 330 {}
-N -1220 300 -1220 -270 {}
-N -1220 -270 -1220 -300 {}
-N -1220 -270 -1160 -270 {}
-N -1160 -270 -1160 -330 {}
+N -1220 -300 -1220 -230 {}
+N -1220 -170 -1220 -140 {}
+N -1220 -140 -1220 300 {}
+N -1220 -140 -1160 -140 {}
+N -1160 -140 -1160 -330 {}
+N -1180 -200 -1140 -200 {}
 N -1180 -330 -1160 -330 {}
 N -1160 -330 -1130 -330 {}
 N -1400 360 -1400 470 {}
@@ -191,35 +193,40 @@ C {sky130_fd_pr/nfet3_01v8.sym} 130 380 0 0 {name=MNSINK L=2.0 W=150.0 nf=15 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} -1240 330 0 0 {name=MNPB L=2.0 W=10.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=vss
+C {sky130_fd_pr/nfet3_01v8.sym} -1240 330 0 0 {name=MNPB L=2.0 W=40.0 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} -1200 -330 0 1 {name=MPDIO L=1.0 W=10.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+C {sky130_fd_pr/pfet3_01v8.sym} -1200 -330 0 1 {name=MPDIO L=1.0 W=40.8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet3_01v8.sym} -1200 -200 0 1 {name=MPRSW L=0.15 W=8.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -1140 -200 0 1 {name=l33 lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 320 -90 0 1 {name=MPEN L=0.15 W=40.0 nf=4 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 130 -380 0 0 {name=MPSRC L=1.0 W=153.0 nf=15 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+C {sky130_fd_pr/pfet3_01v8.sym} 130 -380 0 0 {name=MPSRC L=1.0 W=159.0 nf=15 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 320 -250 0 1 {name=MPSWO L=0.15 W=20.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+C {sky130_fd_pr/pfet3_01v8.sym} 320 -250 0 1 {name=MPSWO L=0.15 W=32.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} -20 -250 0 0 {name=MPSWD L=0.15 W=20.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
+C {sky130_fd_pr/pfet3_01v8.sym} -20 -250 0 0 {name=MPSWD L=0.15 W=32.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 250 0 1 {name=MNSWO L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=vss
+C {sky130_fd_pr/nfet3_01v8.sym} 320 250 0 1 {name=MNSWO L=0.15 W=8.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} -20 250 0 0 {name=MNSWD L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=vss
+C {sky130_fd_pr/nfet3_01v8.sym} -20 250 0 0 {name=MNSWD L=0.15 W=8.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -322,19 +329,21 @@ C {devices/lab_wire.sym} -560 -200 0 0 {name=l29 lab=ptail}
 C {devices/lab_wire.sym} 1060 150 0 0 {name=l30 lab=div_top}
 C {devices/lab_wire.sym} 1060 350 0 0 {name=l31 lab=div_bot}
 C {devices/lab_wire.sym} 960 250 0 0 {name=l32 lab=mid}
-T {up source 15.3x: 2 % over dn
-centres the lock offset between
-ss_hot and ff_cold, L 1 for a fast
-start} 250 -440.5 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} -1220 -260 0 0 {name=l34 lab=pr}
+T {up source 3.9x the pfet diode
+(15.6 ib): centres the lock
+offset over the corners, L 1
+for a fast start} 250 -440.5 0 0 0.2 0.2 {}
 T {same as up switch} -65 -282 0 1 0.2 0.2 {}
-T {up switch: low drop at vcp
-1.4 V} 365 -295.5 0 0 0.2 0.2 {}
+T {up switch, 32 um: low drop,
+so psrc leaves the up source
+its headroom} 365 -295.5 0 0 0.2 0.2 {}
 T {series enable: opens the up
 branch, 2x switch for low drop} 365 -135.5 0 0 0.2 0.2 {}
 T {series enable: opens the dn
 branch, mirrors stay biased} 365 110 0 0 0.2 0.2 {}
-T {dn switch: low drop at vcp
-0.4 V} 365 270 0 0 0.2 0.2 {}
+T {dn switch, 8 um: low drop,
+nsink clear of the sink's knee} 365 270 0 0 0.2 0.2 {}
 T {same as dn switch} -65 270 0 1 0.2 0.2 {}
 T {dn source 15x ib: wide for 0.3
 V headroom, L 2 for ro and a
@@ -368,10 +377,14 @@ T {ib diode at 20 to 31 uA
 (V/R), L 2: matching,
 yet the mirror gate
 charges within 100 ns} -1395 370 0 0 0.2 0.2 {}
-T {feeds the pfet diode,
-same as ib diode} -1215 370 0 0 0.2 0.2 {}
-T {pfet diode, same current
-as the ib diode} -1225 -401.5 0 1 0.2 0.2 {}
+T {feeds the pfet diode 4x ib:
+40 um2 for matching} -1215 370 0 0 0.2 0.2 {}
+T {pfet diode at 4x ib, 40.8 um2
+for matching} -1225 -401.5 0 1 0.2 0.2 {}
+T {copy of the up switch at its
+current density: the diode's drain
+sits where the source's does, so
+up tracks dn over temperature} -1240 -235 0 1 0.2 0.2 {}
 T {control inverter} -1795 -118 0 0 0.2 0.2 {}
 T {preset inverter, as
 the control inverter} -1515 -131.5 0 0 0.2 0.2 {}

@@ -401,3 +401,9 @@ AR-13 to AR-17.
        32 ps early, which the pfdcp bench's equal edges hid.
      - Three-stage driver (2, 4, 10 um pfets).
      - ``pfdcp`` bench with the core's drive (now).
+   * - AR-19
+     - static_phase_error
+     - At ss, 1.71 V, -40 C the dn sink drew 3 to 4 % more than the up source, and row 3 read
+       43.1 ps.
+     - A copy of the up switch in the pfet diode's branch, and wider switches.
+     - ``static_phase_error_slow_cold`` (now).

@@ -261,12 +261,13 @@ The unity-gain buffer that holds dump at vcp is placed left of the core. Its two
 images, with the nfet pair and its pfet mirror on the left and the pfet pair and its nfet mirror on
 the right. The dump gates and outputs of both halves meet in the middle, and the output wire
 crosses the oa_p wire once on its way to CDUMP and the dump column. The vcp inputs of both pairs
-use labels. Further left are the ib diode MNDIO with MNPB, the pfet diode MPDIO that sets pg, and
-the two inverters that make enb and presetb. The bias lines ib and pg and the control lines en, enb,
+use labels. Further left are the ib diode MNDIO with MNPB, the pfet diode MPDIO that sets pg, with
+MPRSW, a copy of the up switch with its gate on vss, drawn below it between its drain (pr) and pg,
+and the two inverters that make enb and presetb. The bias lines ib and pg and the control lines en, enb,
 preset and presetb reach their gates through labels.
 
 The tags upout, dnout, psrc, nsink, dump, oa_n, oa_p, ntail, ptail, div_top, mid and div_bot keep
-every internal net name of the old netlist. Devices that had no size text in the grid (the second
+every internal net name of the old netlist, and pr names the diode's drain. Devices that had no size text in the grid (the second
 device of each matched pair, MNPRE, MPTG and the preset inverter) now carry a short one, and each
 inverter keeps one text for both of its devices. The transistors use the kit's three-terminal
 symbols (nfet3_01v8, pfet3_01v8 and their lvt forms) with the body property set to vss for every

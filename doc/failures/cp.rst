@@ -91,3 +91,62 @@ cuts the static current from 455 to 360 uA at tt. The model bench (``signoff sim
 on that pump) gives a nominal unity-gain bandwidth of 2.97, 3.07 and 2.96 MHz at tt, ss_hot and
 ff_cold, 2.35 to 3.16 MHz where the cold starts settle, and 68.8 degrees or more of phase margin.
 The pump's mismatch over the model's window fell from 6.4 to 4.9 % at tt.
+
+Up source short at the slow and cold crossing
+---------------------------------------------
+
+At ss, 1.71 V, -40 C with resistors and MIM high, row 3 read 9.5 to 43.1 ps over the 30 samples
+of the pfdcp bench (``signoff sim`` at ss_hot with temp -40, commit c050683), 16 of them beyond
+30 ps, from a lock offset of about +26 ps with the feedback late. Without mismatch the dn sink
+drew 2.5 to 4.1 % more than the up source over the settled range there, against +0.6 to -1.8 % at
+tt, and through the reset overlap of about 340 ps that difference alone asks for 9 to 14 ps of
+extra up time. The rest, about 10 ps, is the PFD and pump's own timing.
+
+The cause is the up source's drain. The idle pump steers the source through the dump switch, a
+pfet with its gate at vss, so psrc sits at that switch's source-gate voltage, which rises with the
+pfet threshold in the cold, and the source's drain-source voltage shrinks there. The pfet diode
+MPDIO had its drain on its gate, so its drain-source voltage grew with the threshold instead, and
+the mirror's ratio moved with temperature and process.
+
+MPDIO now carries MPRSW, a copy of the up switch at the same current density with its gate at
+vss, between its drain and pg, so the diode's drain sits where psrc sits at every corner. The
+diode and its feed MNPB were made four times wider for matching (4 ib), the switches wider for
+headroom (32 um pfets, 8 um nfets), and the up source 159 um (3.9 times the diode) to centre the
+offset. The figures below are nominal lock offsets at the PFD's pins with the core's drive, each
+from the net charge a cycle at two feedback skews (scratch decks with the pfdcp bench's drive and
+start state at commit c050683 with the pump changed, not a committed bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump
+     - tt at vcp 0.6 / 0.9 / 1.2 V (ps)
+     - ss, 1.71 V, -40 C (ps)
+     - ff, 1.71 V, 105 C (ps)
+   * - 20 um pfet and 4 um nfet switches, diode on its own drain (before)
+     - +5.3 / +6.1 / +6.3
+     - +25.9 / +21.5 / +19.0
+     - -8.1 / -0.2 / +10.1
+   * - Switch copy in the diode branch
+     - +0.3 / +1.5 / +1.9
+     - +16.4 / +13.5 / +10.4
+     - -12.6 / -4.5 / +6.5
+   * - Same with 10 um pfet switches
+     - +1.0 / +2.7 / +5.0
+     - +28.0 / +27.3 / +29.2
+     - -12.7 / -2.7 / +17.2
+   * - Same with 32 um pfet and 8 um nfet switches, 4x diode, 159 um source (kept)
+     - +0.9 / -2.1 / -4.4
+     - +12.2 / +3.2 / -1.6
+     - -9.8 / -6.0 / +3.0
+
+Three other changes were tried on the same decks and dropped. Equal up and dn output stages in the
+PFD with 20 um nfet switches matched the gate edges within 3 ps, yet the pfet switches then
+delivered more charge than the nfet switches, and the offsets read -16 to -61 ps over the corners.
+A transmission gate for each series enable device held the branch nodes at vcp while idle, and
+the offset then swung from -25 ps at vcp 0.6 V to +41 ps at 1.2 V. Stronger up output stages in
+the PFD (1.6 times) moved every offset to +26 to +48 ps. The PFD is unchanged.
+
+The pfdcp bench on the kept pump reads 5.9 to 26.6 ps over its 30 samples at the slow and cold
+crossing (``signoff sim`` at ss_hot with temp -40, the working tree of the mend). The spread of the
+samples (9 ps sigma) did not shrink with the four-times diode, so most of it is in the PFD.
