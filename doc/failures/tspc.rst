@@ -92,4 +92,6 @@ commit 3a66486) to 35.4, 87.8 and 21.1 ps, with a worst edge of 92.6 ps at ss_ho
 bench's 100 ps lock window. At the slow and cold crossing (ss, 1.71 V, -40 C, passives high) the
 pfdcp samples read -43.4 to -7.3 ps with the old inverter and 9.5 to 43.1 ps with the new driver,
 so row 3 is missed there either way. With matched edges what is left is the PFD and pump's own
-lock offset, +26.4 ps nominal there. Both cases are listed in ``signoff/pending``.
+lock offset, +26.4 ps nominal there. The loop bench's reference edge is listed in
+``signoff/pending``, and the pump's part is mended in the charge pump's design-failure notes
+(Up source short at the slow and cold crossing).

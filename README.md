@@ -215,9 +215,8 @@ to a copy of the tree, and each was caught in the CI run of commit 3a66486.
 | Item | State |
 |---|---|
 | Supply ripple (stretch row `supply_ripple`) | 10.3 to 11.5 ps peak-to-peak on the closed transistor loop against 2 ps (loop bench), where the oscillator's static pushing accounts for 2.2 to 4.4 ps through the model (ripple bench, stretch row `supply_ripple_model`). The paths that act at 10 MHz are not yet separated. |
-| Pump mismatch over the whole window | 4.5 to 5.3 % over vcp 0.40 V to vdd - 0.40 V against the plan's 5 % (pfdlock bench), and within 2 % over the settled range 0.6 to 1.2 V, which the pfdcp samples judge |
+| Pump mismatch over the whole window | 5.4 to 6.6 % over vcp 0.40 V to vdd - 0.40 V against the plan's 5 % (pfdlock bench), worst at 0.40 V. Inside the settled range the up source stands 3.4 to 4.1 % above the dn sink at 0.6 V and 0.8 to 1.4 % at 1.2 V, which cancels the PFD and pump's own timing offset in lock; the pfdcp samples judge the result |
 | Oscillator layout | The oscillator core is not drawn yet, so its own configuration and its planted layout fault do not exist. The schematic's least swing stands in. |
-| Static phase error at the slow and cold crossing | Row 3 reads 9.5 to 43.1 ps over the 30 samples at ss, 1.71 V, -40 C with passives high (pfdcp bench, outside the locked corners), the PFD and pump's own lock offset with matched edges. The fast and hot crossing meets it at 20.0 ps. |
 | Loop bench reference edge | The loop bench's reference edge, about 117 ps, is slower than the 68 ps for which row 3 is met, so its static error reads 87.8 ps at ss_hot and its worst edge 92.6 ps against the bench's 100 ps lock window. |
 
 One design fault fails no row and stays open as well. The oscillator's 2f0 on the bare vtune node
