@@ -150,8 +150,7 @@ Figures
 Results
 -------
 
-These are the model bench's figures in the CI run of commit 3a66486, which the make test run of
-commit edcc99e gave again to the digits shown. The rows give the least and
+These are the model bench's figures in the CI run of commit 8de437d. The rows give the least and
 greatest figure over the three corners and the figure at tt.
 
 .. list-table::
@@ -162,32 +161,32 @@ greatest figure over the three corners and the figure at tt.
      - tt
      - Greatest
    * - Least unity-gain frequency where the cold starts settle, ``bw_min_mhz`` (MHz)
-     - 2.35
-     - 2.49
-     - 2.49
+     - 2.41
+     - 2.57
+     - 2.57
    * - Greatest unity-gain frequency where the cold starts settle, ``bw_max_mhz`` (MHz)
-     - 3.11
-     - 3.11
-     - 3.16
+     - 3.18
+     - 3.18
+     - 3.23
    * - Closed-loop -3 dB frequency over the same points, ``bw3db_min_mhz`` to ``bw3db_max_mhz`` (MHz)
-     - 3.27
-     - 3.47 to 4.41
-     - 4.55
+     - 3.36
+     - 3.60 to 4.54
+     - 4.67
    * - Least phase margin, ``pm_min_deg`` (deg)
-     - 68.8
-     - 70.7
-     - 70.7
+     - 68.9
+     - 70.6
+     - 70.6
    * - Near-lock slope over the static pump current, ``near_lock_gain_min`` to ``near_lock_gain_max``
      - 0.87
-     - 0.87 to 1.06
-     - 1.08
+     - 0.89 to 1.07
+     - 1.09
    * - Lock time, ``lock_time_us`` (us)
-     - 14.39
-     - 14.39
-     - 14.52
+     - 14.36
+     - 14.36
+     - 14.49
    * - Jitter, 10 kHz to 40 MHz, ``jitter_rms_ps`` (ps rms, estimate)
      -
-     - 0.336
+     - 0.329
      -
 
 The nominal point at each corner, from the same run:
@@ -200,29 +199,29 @@ The nominal point at each corner, from the same run:
      - ss_hot
      - ff_cold
    * - Nominal unity-gain bandwidth, closed-loop -3 dB bandwidth and margin
-     - 2.97 MHz, 4.18 MHz, 71.1 deg
-     - 3.07 MHz, 4.44 MHz, 70.8 deg
-     - 2.96 MHz, 4.15 MHz, 69.9 deg
+     - 3.04 MHz, 4.29 MHz, 71.0 deg
+     - 3.14 MHz, 4.57 MHz, 70.6 deg
+     - 3.02 MHz, 4.25 MHz, 69.9 deg
    * - The nominal point at 0.67 and 1.5 times its loop gain (MHz, deg)
-     - 2.02, 71.0 and 4.40, 68.4
-     - 2.08, 72.4 and 4.52, 66.4
-     - 2.03, 68.2 and 4.37, 68.7
+     - 2.07, 71.1 and 4.49, 68.1
+     - 2.13, 72.3 and 4.63, 66.0
+     - 2.07, 68.4 and 4.46, 68.5
    * - Kvco at the nominal point (MHz/V)
      - 251
      - 277
      - 227
    * - Static pump up and down current at mid-rail (uA)
-     - 360, 363
-     - 293, 293
-     - 449, 456
+     - 374, 365
+     - 304, 295
+     - 465, 458
    * - Pump at the nominal point, scaled to the near-lock slope (uA)
-     - 372, 375
-     - 300, 300
-     - 480, 488
+     - 386, 378
+     - 311, 303
+     - 498, 491
    * - PFD reset overlap (ps)
-     - 232
-     - 277
-     - 184
+     - 235
+     - 280
+     - 186
    * - Filter R1, C1, C2, R3
      - 6.49 k, 60.0 p, 0.504 p, 0.997 k
      - 7.63 k, 67.3 p, 0.569 p, 1.156 k
@@ -232,6 +231,6 @@ The nominal point at each corner, from the same run:
      - 1.002
      - 1.091
 
-Over the whole control window the least bandwidth is 1.26, 1.39 and 1.14 MHz (``bw_window_min_mhz``),
-because Kvco falls and the pump loses headroom towards vtune 0.40 V, and the least margin 66.6,
-70.4 and 60.0 degrees. The loop does not settle there after a calibration, so these gate nothing.
+Over the whole control window the least bandwidth is 1.34, 1.46 and 1.21 MHz (``bw_window_min_mhz``),
+because Kvco falls and the pump loses headroom towards vtune 0.40 V, and the least margin 67.2,
+70.2 and 60.9 degrees. The loop does not settle there after a calibration, so these gate nothing.

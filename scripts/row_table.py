@@ -49,7 +49,8 @@ def spec_numbers(text):
         elif stripped == "[[spec]]":
             in_spec = True
         elif stripped.startswith("["):
-            in_spec = False
+            # A row number covers the rows under its comment, not those after a bench or a fault
+            in_spec, current = False, None
         elif in_spec and stripped.startswith("name"):
             name = tomllib.loads(stripped)["name"]
             if current is not None:

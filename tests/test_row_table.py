@@ -285,3 +285,25 @@ def test_a_missing_marker_or_log_fails(project):
     result = generate(project)
     assert result.returncode != 0
     assert "prints no bw3db_min_mhz" in result.stderr
+
+
+def test_a_row_number_stops_at_a_bench():
+    sys.path.insert(0, str(SCRIPT.parent))
+    try:
+        import row_table
+    finally:
+        sys.path.remove(str(SCRIPT.parent))
+    text = """# 3. Static phase error
+[[spec]]
+name = "static_phase_error"
+
+[[spec]]
+name = "ref_spur_same_bench"
+
+[[bench]]
+name = "pfdlock"
+
+[[spec]]
+name = "lock_sample_quiet"
+"""
+    assert row_table.spec_numbers(text) == {"static_phase_error": 3, "ref_spur_same_bench": 3}

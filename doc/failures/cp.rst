@@ -148,9 +148,12 @@ the offset then swung from -25 ps at vcp 0.6 V to +41 ps at 1.2 V. Stronger up o
 the PFD (1.6 times) moved every offset to +26 to +48 ps. The PFD is unchanged.
 
 The pfdcp bench on the kept pump reads 5.9 to 26.6 ps over its 30 samples at the slow and cold
-crossing, and 14.0, 14.9 and 10.8 ps at worst at tt, ss_hot and ff_cold, against 16.7, 26.1 and
-16.3 ps before (``signoff sim`` on the schematics of commit 2717603). The samples' spread (9 ps
+crossing, 4.4 to 16.4 ps at the fast and hot crossing (20.0 ps at worst before), and 14.0, 14.9 and
+10.8 ps at worst at tt, ss_hot and ff_cold, against 16.7, 26.1 and 16.3 ps before (``signoff sim``
+on the schematics of commit 2717603; the CI run of commit 8de437d gave the same figures at the
+three corners and the slow and cold crossing). The samples' spread (9 ps
 sigma at the crossing, 8 ps before) did not shrink with the four-times diode and its feed, so their
 mismatch is not its main source; the rest of the spread was not separated. The up source now stands
 3.4 to 4.1 % above the dn sink at vcp 0.6 V, and the pump's mismatch over the whole window rose to
-5.4 to 6.6 % (pfdlock bench), which the open items list.
+5.4 to 6.6 % at the three corners and up to 8.5 % at the crossing corners (pfdlock bench, CI run
+of commit 8de437d and ``scripts/crossings.py pfdlock``), which the open items list.
