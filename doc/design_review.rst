@@ -403,7 +403,7 @@ AR-13 to AR-17.
      - ``pfdcp`` bench with the core's drive (now).
    * - AR-19
      - static_phase_error
-     - At ss, 1.71 V, -40 C the dn sink drew 3 to 4 % more than the up source, and row 3 read
+     - At ss, 1.71 V, -40 C the dn sink exceeded the up source by 3 to 4 %; row 3 read
        43.1 ps.
-     - A copy of the up switch in the pfet diode's branch, and wider switches.
+     - An up-switch copy in the pfet diode's branch; wider switches.
      - ``static_phase_error_slow_cold`` (now).
