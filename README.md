@@ -112,9 +112,10 @@ writes `doc/plots/lock_tt.png`. It fails if the loop does not lock at tt.
 
 `make test` runs the tests that CI runs through `.ci/run` on a clean clone. It netlists every cell,
 builds and extracts the Miller core's layout, lints the RTL, runs the pytest tests in `tests/`,
-runs the behavioural loop, prints `signoff/pending`, and runs `signoff run` whole on
-`signoff/wiska.toml` and, beside it on two cores, on `signoff/miller_core.toml`, whose output is
-printed after. It fails if either fails.
+prints `signoff/pending`, and runs `signoff run` whole on `signoff/wiska.toml`. When that run
+reaches its planted faults, which leave cores idle, it starts `signoff run` whole on
+`signoff/miller_core.toml` on three cores and the behavioural loop beside them, and prints their
+output after. It fails if any of them fails.
 
 | Command | What it does |
 |---|---|
@@ -189,8 +190,10 @@ and 45 minutes on eight cores there. The CI run of commit 8de437d used 233 CPU-m
 benches print them (197 for the rows of `signoff/wiska.toml` and 20 for its faults, 16 for the
 Miller core's configuration), with the loop bench at 1022 s at tt, which comes to about 228 on the
 budget's machine, 2 under the budget; the 30 samples at the slow and cold crossing take about 14 of
-them. It took 36 minutes. `make test` runs the Miller core's configuration on two cores beside the
-whole loop's, whose last benches and faults leave cores idle.
+them. It took 36 minutes, of which the faults of `signoff/wiska.toml` took the last 8 on three
+cores, and it ran the Miller core's configuration on two cores beside the whole loop's from the
+start. `make test` now starts the Miller core's configuration and the behavioural loop when the
+whole loop's faults start, on the cores that they leave idle.
 Several benches run over their own budgets (pfdcp, model, overrides and milcore most), because
 every block takes its bias from the bias cell, which about doubles the cost of each time step in
 the block benches. The Miller core's extraction is simulated with its parallel fingers merged,
