@@ -86,26 +86,18 @@ logic: venv
 flow: venv
 	$(PYTHON) benches/flow.py
 
-# What CI runs. The whole loop's configuration fills every core until its rows are judged, and
-# its faults then use three. The Miller core's configuration and the behavioural loop start when
-# the loop's faults folder appears (or when its run ends, whichever comes first), so they run on
-# the idle cores, and their output is printed once all have ended.
+# What CI runs. The Miller core's configuration runs on two cores beside the whole loop's,
+# whose last benches and faults leave cores idle, and its output is printed once both have ended.
 test: venv netlist extracted rtl-lint
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) benches/behav_loop.py build/behav
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@mkdir -p build
-	@rm -rf build/signoff/wiska/faults
 	status=0; \
-	signoff run signoff/wiska.toml & wiska=$$!; \
-	while kill -0 $$wiska 2>/dev/null && [ ! -d build/signoff/wiska/faults ]; do sleep 5; done; \
-	signoff run signoff/miller_core.toml -j 3 > build/miller_core_signoff.txt 2>&1 & miller=$$!; \
-	$(PYTHON) benches/behav_loop.py build/behav > build/behav_loop.txt 2>&1 & behav=$$!; \
-	wait $$wiska || status=1; \
-	wait $$behav || status=1; \
+	signoff run signoff/miller_core.toml -j 2 > build/miller_core_signoff.txt 2>&1 & miller=$$!; \
+	signoff run signoff/wiska.toml || status=1; \
 	wait $$miller || status=1; \
-	echo "---- behavioural loop ----"; \
-	cat build/behav_loop.txt; \
 	echo "---- signoff/miller_core.toml ----"; \
 	cat build/miller_core_signoff.txt; \
 	exit $$status

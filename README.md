@@ -112,10 +112,9 @@ writes `doc/plots/lock_tt.png`. It fails if the loop does not lock at tt.
 
 `make test` runs the tests that CI runs through `.ci/run` on a clean clone. It netlists every cell,
 builds and extracts the Miller core's layout, lints the RTL, runs the pytest tests in `tests/`,
-prints `signoff/pending`, and runs `signoff run` whole on `signoff/wiska.toml`. When that run
-reaches its planted faults, which leave cores idle, it starts `signoff run` whole on
-`signoff/miller_core.toml` on three cores and the behavioural loop beside them, and prints their
-output after. It fails if any of them fails.
+runs the behavioural loop, prints `signoff/pending`, and runs `signoff run` whole on
+`signoff/wiska.toml` and, beside it on two cores, on `signoff/miller_core.toml`, whose output is
+printed after. It fails if either fails.
 
 | Command | What it does |
 |---|---|
@@ -190,13 +189,10 @@ and 45 minutes on eight cores there. The CI run of commit 8de437d used 233 CPU-m
 benches print them (197 for the rows of `signoff/wiska.toml` and 20 for its faults, 16 for the
 Miller core's configuration), with the loop bench at 1022 s at tt, which comes to about 228 on the
 budget's machine. The 30 samples at the slow and cold crossing take about 14 of them. It took 36
-minutes, of which the faults of `signoff/wiska.toml` took the last 8 on three cores, and it ran the
-Miller core's configuration on two cores beside the whole loop's from the start. `make test` now
-starts the Miller core's configuration and the behavioural loop when the whole loop's faults
-start, on the cores that they leave idle. The CI run of commit a8cc52b, which does so, took 35
-minutes and gave the same figures, with 240 CPU-minutes as the benches print them and the loop
-bench at 1028 s at tt, about 233 on the budget's machine. The run stands at the budget, and
-`signoff/pending` lists it.
+minutes, of which the faults of `signoff/wiska.toml` took the last 8 on three cores. Two later CI
+runs of the same cells gave the same figures with 233 and 228 on the budget's machine, so the run
+stands at the budget, and `signoff/pending` lists it. `make test` runs the Miller core's
+configuration on two cores beside the whole loop's, whose last benches and faults leave cores idle.
 Several benches run over their own budgets (pfdcp, model, overrides and milcore most), because
 every block takes its bias from the bias cell, which about doubles the cost of each time step in
 the block benches. The Miller core's extraction is simulated with its parallel fingers merged,
@@ -225,7 +221,7 @@ to a copy of the tree, and each was caught in the CI run of commit 8de437d.
 | Pump mismatch over the whole window | 5.4 to 6.6 % over vcp 0.40 V to vdd - 0.40 V at the three corners and up to 8.5 % at the crossing corners, against the plan's 5 % (pfdlock bench), worst at 0.40 V. Inside the settled range the up source stands 3.4 to 4.1 % above the dn sink at 0.6 V and 0.8 to 1.4 % at 1.2 V, which cancels the PFD and pump's own timing offset in lock; the pfdcp samples judge the result |
 | Oscillator layout | The oscillator core is not drawn yet, so its own configuration and its planted layout fault do not exist. The schematic's least swing stands in. |
 | Loop bench reference edge | The loop bench's reference edge, about 117 ps, is slower than the 67 ps for which row 3 is met, so its static error reads 74.5 ps at ss_hot and its worst edge 79.4 ps against the bench's 100 ps lock window. |
-| CPU budget of the sign-off | 228 and 233 CPU-minutes on the budget's machine in the CI runs of commits 8de437d and a8cc52b, against 230; no bench has been made cheaper for the slow and cold row's 30 samples yet. |
+| CPU budget of the sign-off | 228 to 233 CPU-minutes on the budget's machine in three CI runs of the same cells (commits 8de437d, a8cc52b and d8a5216), against 230; no bench has been made cheaper for the slow and cold row's 30 samples yet. |
 
 One design fault fails no row and stays open as well. The oscillator's 2f0 on the bare vtune node
 pumps the varactor bias flt_vb up, which the loop follows with vtune (the oscillator's
